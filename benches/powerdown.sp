@@ -1,0 +1,33 @@
+Liaison power-down: supply current with PD high and DATA toggling, codes 0000b and 1111b
+.lib sky130.lib.spice tt
+.param vdd=1.8 code=0
+.include fixture.spice
+
+* power-down from the supply ramp, data toggling at 5 Mb/s
+VPD PDS 0 pwl(0 0 {tramp} {vdd})
+RPD PDS PD 1k
+VDATA DATAS 0 pulse(0 {vdd} 100n 0.2n 0.2n 99.8n 200n)
+RDATA DATAS DATA 1k
+
+.control
+save i(vsup) v(lx) v(xdut.vg) v(xdut.xcore.s)
+setplot const
+let code_now = 0
+while code_now <= 15
+  alterparam code = $&code_now
+  reset
+  tran 100p 2u 0 1n
+
+  * current over the last microsecond, after the leakage settles
+  meas tran isup avg i(vsup) from=1u to=2u
+  let idd_ua = -isup*1e6
+  print idd_ua
+
+  let m1_vds = v(lx) - v(xdut.xcore.s)
+  let m1_vdg = v(lx) - v(xdut.vg)
+  meas tran m1_vds_max max m1_vds
+  meas tran m1_vdg_max max m1_vdg
+  let code_now = code_now + 15
+end
+.endc
+.end

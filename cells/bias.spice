@@ -1,0 +1,130 @@
+* Oscillator bias: reference mirror, tail current, M1 gate replica and trim pull-up line
+
+.subckt bias IREF SLEEP SLEEP_B VG NB VPU VDD VSS
+
+* reference input gate
+* 1/0.5 pair, about 60 mV at 10 uA, well inside the sink's compliance; at 1.6 V the pin sits
+* near 0.36 V and only the NMOS conducts
+XREFN MIRROR SLEEP_B IREF VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+* PMOS half of the gate, same size: keeps it conducting when the pin sits high at fast corners
+XREFP MIRROR SLEEP IREF VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* PMOS reference mirror
+* 2 uA fingers of 4/1: L of 1 um keeps each copy within 3 % down to 0.4 V of drain headroom
+* diode, 5 fingers for 10 uA
+XMREF MIRROR MIRROR VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=1 nf=5
++ ad=3.48 as=3.48 pd=5.74 ps=5.74
+* tail diode feed, 12 fingers for 24 uA
+XMNB NB MIRROR VDD VDD sky130_fd_pr__pfet_01v8 w=48 l=1 nf=12
++ ad=6.96 as=8.12 pd=3.48 ps=12.06
+* replica feed, 10 fingers for 20 uA
+XMVG VG MIRROR VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=1 nf=10
++ ad=5.8 as=6.96 pd=2.9 ps=11.48
+* pull-up line feed, 1 finger for 2 uA
+XMVPU VPU MIRROR VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1
++ ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* M1 replica
+* one 5 um finger of M1 at 20 uA, 1.17 times M1's current density; the resistor absorbs the offset
+XREP VG VG REP_SOURCE VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1
++ ad=1.45 as=1.45 pd=10.58 ps=10.58
+* Source drop by a poly resistor, so that S does not follow the NMOS threshold over corners.
+* Its 19.9 kohm drops 0.39 V, not 0.5 V: M1's mean VGS while oscillating is 0.15 V below the DC VGS.
+XRREP REP_SOURCE REP_FOOT VSS sky130_fd_pr__res_high_po_0p35 l=19
+* 4/0.5: about 10 mV at 20 uA, and little leakage when open
+XSREP REP_FOOT SLEEP_B VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1
++ ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* wake boost
+* A copy of the replica branch drives VG through a gate for about 220 ns after PD release.
+* Through the resistor alone VG settles with a 110 ns time constant on its 4.6 pF; the copy
+* halves it. The copy has settled to VG's own voltage when its gate opens, so VG sees no step.
+* 10 fingers of the mirror, 20 uA as in the replica branch
+XMBST BOOST BOOST_GATE VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=1 nf=10
++ ad=5.8 as=6.96 pd=2.9 ps=11.48
+* same as the replica
+XREPB BOOST BOOST BOOST_SOURCE VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1
++ ad=1.45 as=1.45 pd=10.58 ps=10.58
+* same as the replica resistor
+XRBST BOOST_SOURCE BOOST_FOOT VSS sky130_fd_pr__res_high_po_0p35 l=19
+* same as the replica switch
+XSBST BOOST_FOOT SLEEP_B VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1
++ ad=1.16 as=1.16 pd=8.58 ps=8.58
+* gate to VG, 1/0.15: about 1 fF of channel charge when it opens
+XGBN VG WAKE BOOST VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+* PMOS half, 1/0.25: L of 0.25 um for low leakage into VG once open
+XGBP VG WAKE_B BOOST VDD sky130_fd_pr__pfet_01v8 w=1 l=0.25 nf=1
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+* mirror gate of the copy: taken from MIRROR in the window, else held at VDD
+* minimum devices: they only move the copy's gate, and leave little charge on MIRROR
+XBGN BOOST_GATE WAKE MIRROR VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XBGP BOOST_GATE WAKE_B MIRROR VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 nf=1
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XBGH BOOST_GATE WAKE VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 nf=1
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* wake timer
+* one mirror finger, 2 uA, starts charging TIMER only once MIRROR has settled
+XMTIM TIMER MIRROR VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1
++ ad=1.16 as=1.16 pd=8.58 ps=8.58
+* 0.46 pF: 2 uA reaches the NOR threshold near 0.75 V in about 180 ns
+XCTIM TIMER VSS sky130_fd_pr__cap_mim_m3_1 w=15 l=15
+* minimum clamp, holds TIMER at ground in power-down
+XCLTIM TIMER SLEEP VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* window NOR of TIMER and SLEEP
+* L of 1 um on the TIMER inputs keeps the crossing current of the slow ramp to a few uA
+XWNT WINDOW TIMER VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* minimum, a logic input
+XWNS WINDOW SLEEP VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* 0.84/0.25, twice the NMOS width against the weak PMOS; L of 0.25 um for low leakage
+XWPS WINDOW_STACK SLEEP VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 nf=1
++ ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* 0.84/1, on the slow TIMER ramp as its NMOS
+XWPT WINDOW TIMER WINDOW_STACK VDD sky130_fd_pr__pfet_01v8 w=0.84 l=1 nf=1
++ ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+* window buffers
+* minimum inverters square up the slow NOR output for the gates above
+XWBN WAKE_B WINDOW VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XWBP WAKE_B WINDOW VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 nf=1
++ ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XWKN WAKE WAKE_B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XWKP WAKE WAKE_B VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 nf=1
++ ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+* trim pull-up line
+* PMOS diode at 2 uA, 12/0.5: its VSG of 1.0 to 1.2 V follows VG over the corners, and its
+* square law pulls VPU down from VDD within 300 ns of PD release
+XDVPU VPU VPU_FOOT VPU_FOOT VDD sky130_fd_pr__pfet_01v8 w=12 l=0.5 nf=2
++ ad=1.74 as=3.48 pd=0.58 ps=13.16
+* 1/0.5: a few mV at 2 uA
+XSVPU VPU_FOOT SLEEP_B VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+* bypass, 2 x 1.8 pF
+* A 2.5 pC draw of the bank dips VPU by 0.7 V; the 2 uA feed restores it in about 1.3 us.
+XCVPA VPU VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCVPB VPU VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+
+* power-down clamps
+* minimum width, they only hold nodes against leakage; L of 0.25 um on the PMOS for low
+* leakage into the bias lines in operation
+XCLMIR MIRROR SLEEP_B VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.25 nf=1
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+XCLNB NB SLEEP VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+XCLVG VG SLEEP_B VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.25 nf=1
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+XCLVPU VPU SLEEP_B VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.25 nf=1
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+.ends bias

@@ -1,0 +1,17 @@
+* Liaison OOK transmitter macro
+.include core.spice
+.include bias.spice
+.include driver.spice
+.include coil.spice
+
+.subckt liaison DATA PD TRIM3 TRIM2 TRIM1 TRIM0 IREF ANT LX VDD VSS
+XCORE LX ANT VG NB VPU KEY TRIM3 TRIM2 TRIM1 TRIM0 VSS core
+XBIAS IREF SLEEP SLEEP_B VG NB VPU VDD VSS bias
+XDRIVER DATA PD KEY SLEEP SLEEP_B VDD VSS driver
+XCOIL VDD LX coil
+
+* estimated wire loads between the blocks
+CWKEY KEY VSS 20f
+CWSLEEP SLEEP VSS 10f
+CWSLEEPB SLEEP_B VSS 10f
+.ends liaison

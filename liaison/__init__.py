@@ -1,0 +1,1 @@
+"""Waveform measures for the Liaison OOK transmitter benches."""

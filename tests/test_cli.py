@@ -1,0 +1,200 @@
+import math
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from liaison.__main__ import main
+
+NS = 1e-9
+LN10 = math.log(10)
+ROOT = Path(__file__).resolve().parents[1]
+FIGURE = re.compile(r"^([a-z_]+) = (-?\d+(\.\d+)?(e[-+]\d+)?)$")
+
+
+def figures(text):
+    lines = text.splitlines()
+    parsed = [FIGURE.match(line) for line in lines]
+    assert all(parsed), lines
+    return {match.group(1): float(match.group(2)) for match in parsed}
+
+
+def run(argv, capsys):
+    code = main(argv)
+    captured = capsys.readouterr()
+    return code, captured.out, captured.err
+
+
+@pytest.fixture
+def run_dir(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    return tmp_path
+
+
+def carrier_table(synth, path, stop=300 * NS):
+    time = synth.ragged_time(stop, 1 / synth.CARRIER / 40, seed=11)
+    return synth.write_table(path, time, {"v(ant)": synth.carrier_wave(time, synth.AMPLITUDE),
+                                          "v(vg)": np.full_like(time, 0.6)})
+
+
+def ook_table(synth, path, bits, **options):
+    record = synth.ook_record(bits, 5e6, [6 * NS] * 4, [3 * NS] * 4, **options)
+    synth.write_table(path, record.time, {"v(ant)": record.ant, "v(data_in)": record.data})
+    return record
+
+
+def test_carrier(run_dir, synth, capsys):
+    carrier_table(synth, run_dir / "carrier.txt")
+
+    code, out, err = run(["carrier"], capsys)
+
+    assert code == 0, err
+    values = figures(out)
+    assert list(values) == ["pout_dbm", "f_mhz"]
+    assert values["pout_dbm"] == pytest.approx(-16.0206, abs=0.05)
+    assert values["f_mhz"] == pytest.approx(405.0, abs=0.05)
+
+
+def test_ook_with_a_planted_error(run_dir, synth, capsys):
+    bits = [1, 1, 0, 0, 1, 1, 0, 1, 0, 0, 1, 0]
+    ook_table(synth, run_dir / "ook.txt", bits, delays={("rise", 1): 170 * NS})
+
+    code, out, err = run(["ook", "--rate", "5e6", "--start", "100e-9", "--bits", "12",
+                          "--data", "v(data_in)"], capsys)
+
+    assert code == 0, err
+    values = figures(out)
+    assert list(values) == ["rise_ns", "fall_ns", "bit_errors"]
+    assert values["rise_ns"] == pytest.approx(170 + 6 * LN10, abs=0.5)
+    assert values["fall_ns"] == pytest.approx(3 + 3 * LN10, abs=0.5)
+    assert re.search(r"^bit_errors = 1$", out, re.M)
+
+
+def test_ook_clean_pattern_from_explicit_file(tmp_path, synth, capsys, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    bits = [1, 1, 0, 1, 0, 0, 1, 1, 0, 0]
+    path = tmp_path / "keyed.txt"
+    ook_table(synth, path, bits)
+
+    code, out, err = run(["ook", "--file", str(path), "--rate", "5e6", "--start", "100e-9",
+                          "--data", "data_in"], capsys)
+
+    assert code == 0, err
+    values = figures(out)
+    assert values["rise_ns"] == pytest.approx(3 + 6 * LN10, abs=0.5)
+    assert values["bit_errors"] == 0
+
+
+def test_wake_with_data_edge(run_dir, synth, capsys):
+    release, stop = 100 * NS, 500 * NS
+    pd_corners = [(0, 1.8), (release - 0.1 * NS, 1.8), (release + 0.1 * NS, 0.0)]
+    data_corners = synth.logic_points([300 * NS, 350 * NS], 1)
+    time = synth.ragged_time(stop, 1 / synth.CARRIER / 40, seed=12,
+                             breakpoints=[t for t, _ in pd_corners + data_corners])
+    events = [(release + 15 * NS, synth.AMPLITUDE, 8 * NS), (302 * NS, 0.0, 3 * NS),
+              (352 * NS, synth.AMPLITUDE, 6 * NS)]
+    settle = np.clip(time - release, 0, None)
+    synth.write_table(run_dir / "wake.txt", time, {
+        "v(ant)": synth.carrier_wave(time, synth.amplitude_model(time, events)),
+        "v(pd)": synth.pwl(time, pd_corners),
+        "v(data)": synth.pwl(time, data_corners + [(stop, 1.8)]),
+        "v(vg)": 0.6 * (1 - np.exp(-settle / (12 * NS))),
+        "v(nb)": 1.2 + 0.6 * np.exp(-settle / (5 * NS)),
+    })
+
+    code, out, err = run(["wake", "--nodes", "v(vg),v(nb)", "--data-edge"], capsys)
+
+    assert code == 0, err
+    values = figures(out)
+    assert list(values) == ["wake_ns", "bias_settle_ns", "start_ns", "rise_ns"]
+    assert values["wake_ns"] == pytest.approx(15 + 8 * LN10, abs=0.6)
+    assert values["bias_settle_ns"] == pytest.approx(12 * math.log(50), abs=0.1)
+    assert values["start_ns"] == pytest.approx(8 * math.log(9), abs=0.6)
+    assert values["rise_ns"] == pytest.approx(2 + 6 * LN10, abs=0.5)
+
+    code, out, err = run(["wake", "--nodes", "v(nb)"], capsys)
+    assert code == 0, err
+    assert list(figures(out)) == ["wake_ns", "bias_settle_ns", "start_ns"]
+    assert figures(out)["bias_settle_ns"] == pytest.approx(5 * math.log(25), abs=0.1)
+
+    code, out, err = run(["wake", "--nodes", "v(nb)", "--data-edge", "--prefix", "late_"], capsys)
+    assert code == 0, err
+    assert list(figures(out)) == ["late_wake_ns", "late_bias_settle_ns", "late_start_ns",
+                                  "late_rise_ns"]
+    assert figures(out)["late_rise_ns"] == pytest.approx(2 + 6 * LN10, abs=0.5)
+
+
+OOK = ["ook", "--rate", "5e6", "--start", "100e-9", "--data", "v(data_in)"]
+
+
+def write_good_ook(directory, synth):
+    return ook_table(synth, directory / "ook.txt", [1, 1, 0, 0, 1, 0, 1, 0])
+
+
+@pytest.mark.parametrize("prepare, argv, message", [
+    (None, OOK, r"ook\.txt: file not found"),
+    (lambda d, s: (d / "ook.txt").write_text(""), OOK, "file is empty"),
+    (lambda d, s: (d / "ook.txt").write_text(" time v(ant) v(data_in)\n 0 0 0\n 1e-9 x 0\n 2e-9 0 0\n"),
+     OOK, "non-numeric value 'x'"),
+    (lambda d, s: (d / "ook.txt").write_text(" time v(ant) v(data_in)\n 0 0 0\n 1e-9 0\n 2e-9 0 0\n"),
+     OOK, "2 values, the header names 3"),
+    (lambda d, s: (d / "ook.txt").write_text(" time v(ant) v(data_in)\n 0 0 0\n 2e-9 0 0\n 1e-9 0 0\n"),
+     OOK, "does not increase"),
+    (write_good_ook, OOK[:-2], r"no vector 'v\(data\)'"),
+    (write_good_ook, OOK + ["--ant", "v(out)"], r"no vector 'v\(out\)'"),
+    (lambda d, s: s.write_table(d / "ook.txt", np.linspace(0, 2e-6, 5000),
+                                {"v(ant)": np.sin(2 * np.pi * 405e6 * np.linspace(0, 2e-6, 5000)),
+                                 "v(data_in)": np.zeros(5000)}),
+     OOK, "no edge"),
+    (lambda d, s: s.write_table(d / "ook.txt", np.linspace(0, 2e-6, 5000),
+                                {"v(ant)": np.zeros(5000),
+                                 "v(data_in)": 1.8 * (np.linspace(0, 2e-6, 5000) % 4e-7 > 2e-7)}),
+     OOK, "no carrier"),
+    (lambda d, s: carrier_table(s, d / "carrier.txt", stop=80 * NS), ["carrier"],
+     "shorter than the 100.000 ns window"),
+    (lambda d, s: carrier_table(s, d / "carrier.txt"), ["wake", "--nodes", "v(vg)", "--file", "carrier.txt"],
+     r"no vector 'v\(pd\)'"),
+], ids=["missing", "empty", "garbled", "ragged", "unordered", "no-data-column", "no-ant-column",
+        "no-edge", "no-carrier", "short-window", "no-pd"])
+def test_errors_exit_nonzero_with_a_reason(run_dir, synth, capsys, prepare, argv, message):
+    if prepare:
+        prepare(run_dir, synth)
+
+    code, out, err = run(argv, capsys)
+
+    assert code != 0
+    assert out == ""
+    assert err.startswith(f"liaison {argv[0]}: error: ")
+    assert re.search(message, err), err
+
+
+def test_no_run_folder(monkeypatch, capsys):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    code, out, err = run(["carrier"], capsys)
+    assert code != 0 and out == ""
+    assert "SIGNOFF_DIR is not set" in err
+
+
+def test_missing_required_option_is_a_usage_error(run_dir, capsys):
+    with pytest.raises(SystemExit) as stop:
+        main(["ook"])
+    assert stop.value.code == 2
+    assert "--rate" in capsys.readouterr().err
+
+
+def test_module_entry_point(run_dir, synth):
+    carrier_table(synth, run_dir / "carrier.txt")
+    done = subprocess.run([sys.executable, "-m", "liaison", "carrier", "--window", "50e-9"],
+                          cwd=ROOT, capture_output=True, text=True, timeout=60)
+    assert done.returncode == 0, done.stderr
+    assert figures(done.stdout)["f_mhz"] == pytest.approx(405.0, abs=0.05)
+
+    (run_dir / "carrier.txt").write_text("")
+    done = subprocess.run([sys.executable, "-m", "liaison", "carrier"],
+                          cwd=ROOT, capture_output=True, text=True, timeout=60)
+    assert done.returncode == 1
+    assert done.stdout == ""
+    assert "file is empty" in done.stderr

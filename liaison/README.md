@@ -1,0 +1,110 @@
+# liaison: bench post-processing
+
+`python3 -m liaison BENCH [options]` reads a table written by ngspice with
+
+```
+set wr_singlescale
+set wr_vecnames
+wrdata BENCH.txt v(ant) v(data) ...
+```
+
+from the run folder in `$SIGNOFF_DIR` (or `--file NAME`, relative to that folder
+when it is set) and prints one `name = number` line per figure. Any missing,
+empty or malformed input, and any measure that finds nothing, ends with exit
+status 1 and a one-line reason on stderr; nothing is printed on stdout then.
+Vector names match with or without `v(...)` and in any case.
+
+| bench | options | figures |
+| --- | --- | --- |
+| `carrier` | `--window 100e-9`, `--resistance 50`, `--ant v(ant)` | `pout_dbm`, `f_mhz` |
+| `ook` | `--rate` (required), `--start 0`, `--bits` (all whole bits), `--data v(data)`, `--ant v(ant)`, `--floor 1e-3` | `rise_ns`, `fall_ns`, `bit_errors` |
+| `wake` | `--nodes v(vg),v(nb)` (required), `--pd v(pd)`, `--data v(data)`, `--data-edge`, `--ant v(ant)`, `--floor 1e-3` | `wake_ns`, `bias_settle_ns`, `start_ns`, and `rise_ns` with `--data-edge` |
+| `pnoise` | `--reference`, `--kicked`, `--density`, `--ant v(ant)`, `--tkick 400e-9`, `--tspace 30.15e-9`, `--kicks 16`, `--charge 20e-15`, `--offset 1e6` | `pn_1mhz_dbc`, `sensitivity_rms`, `noise_current_pa`, `kick_count`, `f_mhz` |
+
+The default table is `BENCH.txt`; a bench that writes another name needs `--file`.
+`pnoise` reads three tables instead, see below.
+
+## Definitions
+
+- Carrier frequency: rising crossings of the antenna voltage through its median,
+  with hysteresis of 10 % of the peak deviation; the mean over whole periods,
+  leaving out periods more than 25 % away from the median period (keyed-off gaps).
+- Fundamental amplitude: DFT at the measured frequency over the whole carrier
+  periods that end at the window's end, on a grid of 64 points per period.
+  Power is `A^2 / (2 R)` in dBm.
+- Envelope: amplitude of the fundamental from a single-bin DFT at the measured
+  frequency with a triangular window two carrier periods wide (two one-period
+  sums in cascade), centred on each instant of a 32-points-per-period grid.
+  It nulls DC and every harmonic in steady state and neither leads nor lags a
+  smooth amplitude change; a hard amplitude step is spread over about one
+  period. A carrier off the measured frequency reads low with a little ripple:
+  0.5 % at 2.5 % off, 2.7 % with 1 % ripple at 9 % off.
+- Logic edges: crossings of the midpoint of the signal's swing, with 10 %
+  hysteresis; a swing under 0.1 V counts as no edge.
+- Bits sent: data at each bit centre, `start + (i + 0.5) / rate`, against the
+  midpoint of its swing.
+- One level: median envelope over the second half of every one that follows a
+  one. A pattern without two consecutive ones is refused.
+- Rise: from each rising data edge that begins a bit to the envelope first
+  reaching 90 % of the one level. Fall: from each falling data edge to the
+  envelope staying below 10 % of the one level. Both are searched up to one
+  carrier period before the next rising data edge; the figures are the worst.
+- Bits received: envelope at 80 % of each bit against half the one level.
+  `bit_errors` counts bits received wrong, and also each sent one whose
+  envelope never exceeds `--floor` within the bit.
+- Wake-up: the release is the first falling edge of `v(pd)`. Final values are
+  taken over the last 10 % of the time from the release to the end, so the run
+  must end with the carrier steadily on. `wake_ns` is the first instant the
+  envelope is at 90 % of its final level while the carrier, averaged over the
+  20 nominal periods centred on that instant (at least 5 whole periods found),
+  lies within 395-415 MHz. `start_ns` is the envelope's growth from 10 % to
+  90 %. `bias_settle_ns` is the latest time at which a node enters and then
+  stays within 2 % of its final value or 5 mV, whichever is larger.
+  `rise_ns` runs from the first rising data edge after the release.
+
+Time stamps must increase strictly. The default wrdata precision is nine
+digits, so a run with time steps under about 10 fs needs `set numdgt=12`
+before `wrdata`.
+
+## Phase noise
+
+This is an estimate, not a simulation of phase noise. ngspice has no periodic
+noise analysis and its devices are silent in a transient run, so the noise
+current density comes from `.noise` at the data-on operating point and the
+impulse sensitivity from charge kicks in a transient run. Only white noise is
+covered: the cyclostationary noise of M1 and all flicker noise are not
+modelled.
+
+`benches/pnoise.sp` writes three tables, found in `$SIGNOFF_DIR` like the
+others: `pnoise_reference.txt` and `pnoise_kicked.txt` (time, `v(ant)`) from
+two transient runs that keep the same steps up to the first kick, and
+`pnoise_density.txt` (frequency, `inoise_spectrum`, the total noise current
+density at LX in A/sqrt(Hz), single-sided). The kicked run adds `--kicks`
+charge pulses of `--charge` into LX, starting at `tkick + k * tspace`; each is
+centred 25 ps after its start.
+
+- Carrier: frequency as for `carrier`, from `--tkick` to the end of the
+  reference run. Crossings of both runs are taken at one level, the reference's
+  mean over whole periods from `--tkick` on, and paired by index; the kicked
+  run's phase is `-2 pi (t_kicked - t_reference) / T` with T the period, so a
+  delay is negative.
+- The runs must agree within 1 ps at every crossing before the first kick,
+  and no pair may slip by half a period, or the runs are refused.
+- Phase step of kick k: the mean phase over the crossings from
+  `t_k + 0.5 tspace` to `t_k + 0.93 tspace` (15.1 to 28.0 ns by default), less
+  the same mean for kick k-1, or zero for the first kick. The phase settles
+  some 10 ns after a kick in this design. Each window needs 3 crossings, and
+  the phase may move within it by at most 10 % of the rms step, which catches
+  a `--tkick` or `--tspace` that does not match the deck.
+- Kick phase: where the kick's centre falls after the last rising reference
+  crossing, as a fraction of the period times 2 pi.
+- `sensitivity_rms`: the steps divided by the charge, in rad/C, sorted by
+  kick phase; the rms over one cycle is the trapezoid integral of s^2 taken as
+  periodic, divided by 2 pi, square root. It is Gamma_rms / q_max of the
+  Hajimiri-Lee theory. Kicks that leave more than a third of the cycle
+  unsampled are refused.
+- `noise_current_pa`: the density interpolated at the measured carrier, which
+  must lie within the table, in pA/sqrt(Hz).
+- `L(df) = 10 log10(s_rms^2 i_n^2 / (2 (2 pi df)^2))` in dBc/Hz at `--offset`.
+  The figure is named by the offset: `pn_1mhz_dbc`, `pn_100khz_dbc`,
+  `pn_2p5mhz_dbc`.
