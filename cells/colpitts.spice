@@ -15,10 +15,11 @@ XC1B LX S sky130_fd_pr__cap_mim_m3_1 w=22.75 l=22.75
 XC1C LX S sky130_fd_pr__cap_mim_m3_1 w=22.75 l=22.75
 XC1D LX S sky130_fd_pr__cap_mim_m3_1 w=22.75 l=22.75
 
-* C2, source to ground, 2 x 1.3 pF
-* fixed part of C2; the trim bank adds 0 to 5.3 pF beside it
-XC2A S VSS sky130_fd_pr__cap_mim_m3_1 w=25.35 l=25.35
-XC2B S VSS sky130_fd_pr__cap_mim_m3_1 w=25.35 l=25.35
+* C2, source to ground, 2 x 1.65 pF
+* fixed part of C2; the trim bank adds 0.2 to 5.3 pF beside it. Sized so that the
+* best codes at slow_cold and fast_hot sit about equally far from the ends of the bank.
+XC2A S VSS sky130_fd_pr__cap_mim_m3_1 w=28.57 l=28.57
+XC2B S VSS sky130_fd_pr__cap_mim_m3_1 w=28.57 l=28.57
 
 * gate bypass, 4 x 1 pF
 * about 10 x (Cgs + Cgd) of M1, so the gate follows under 10% of the source swing
