@@ -38,13 +38,13 @@ set wr_singlescale
 set wr_vecnames
 
 * noise current at LX, all sources, at the data-on operating point
-noise v(lx) IPROBE lin 3 400meg 410meg
+noise v(lx) IPROBE lin 9 360meg 440meg
 setplot noise1
 wrdata pnoise_density.txt inoise_spectrum
 save v(ant)
 
 * placement run
-* Kick k goes in about 40 ns after the previous one, at k/16 of a period after a rising zero
+* Kick k goes in about 44 ns after the previous one, at k/16 of a period after a rising zero
 * crossing, so that the 16 kicks sample the cycle evenly whatever the carrier.
 setplot const
 let k = 0
@@ -53,13 +53,13 @@ let period = 0
 let tk = 0
 alterparam kick = 0
 reset
-tran 5p 1045n 0 20p
+tran 5p 1105n 0 20p
 meas tran period_first when v(ant)=0 rise=1 from=380n
 meas tran period_last when v(ant)=0 rise=41 from=380n
 let period = (period_last - period_first)/40
 echo "kick start times" > pnoise_kicks.txt
 while k < 16
-  let tfrom = 400e-9 + k*40e-9
+  let tfrom = 400e-9 + k*44e-9
   meas tran crossing when v(ant)=0 rise=1 from=$&tfrom
   let tk = crossing + k*period/16 - 25e-12
   alterparam tk$&k = $&tk
@@ -71,11 +71,11 @@ end
 * Both runs keep the same steps until the first kick, so the zero crossings compare exactly.
 alterparam kick = 0
 reset
-tran 5p 1045n 0 20p
+tran 5p 1105n 0 20p
 wrdata pnoise_reference.txt v(ant)
 alterparam kick = 2.5m
 reset
-tran 5p 1045n 0 20p
+tran 5p 1105n 0 20p
 wrdata pnoise_kicked.txt v(ant)
 .endc
 .end

@@ -4,7 +4,8 @@ Design review
 The plan was checked by hand calculation before any circuit was drawn: linear pole analysis of the
 core, describing functions of M1, the kit's model files, and the CPU time of each bench. Each line
 below is a case that broke the first plan, with what was changed and the bench or run that now
-covers it. Cases R1 to R9 come from the first review, and S1 and S2 from a second one.
+covers it. Cases R1 to R9 come from the first review, and S1 and S2 from a second one. S3 was found in
+simulation and changed the tail, so it is listed in the same form.
 
 .. list-table::
    :header-rows: 1
@@ -92,3 +93,11 @@ covers it. Cases R1 to R9 come from the first review, and S1 and S2 from a secon
        see the step.
      - ``wake`` bench, second run: DATA low at release and the first one 600 ns later, with its
        rise time held to the envelope rise limit (row ``wake_first_rise``).
+   * - S3
+     - After a wake-up with DATA low, S stays near VDD - VT, and the first one slews it by 0.9 V
+       through C2 and the bank with M1 off. At fast_hot and code 1111b the carrier then grows from
+       about 10 mV and reaches 90% after 52 ns, close to the 60 ns limit.
+     - serious
+     - A keep-alive unit of the tail mirror sinks 24 uA from S whatever the data, so S idles near
+       its working level. The same rise is 36 ns.
+     - ``wake`` bench, second run, row ``wake_first_rise`` at every corner.

@@ -36,3 +36,49 @@ Slow pull-ups at slow_cold
    With 0.42/0.42 pull-ups the open plates took about 450 ns to recover from a 0.8 V step at
    slow_cold. The pull-ups are now minimum length, which gives the most large-signal current for
    the small-signal loss that they put on S.
+
+VG slow to settle through the replica
+   The replica's resistor and the 4.6 pF on VG made a 110 ns time constant, so VG needed about
+   400 ns after PD release to come within 10 mV. A copy of the replica branch now drives VG in
+   parallel for about 220 ns after release, timed by a mirror finger charging a small MIM
+   capacitor.
+
+Wake boost that disturbed VG
+   The first boost switched the copy at its PMOS drain, and the drain's jump coupled into the
+   mirror gate and dipped VG by 35 mV. The copy now joins VG through a transmission gate, and its
+   own mirror gate is switched instead. A boost of twice the strength undershot VG by 80 mV before
+   the mirror settled, so the boost stays at one replica's strength.
+
+PMOS leakage in power-down
+   Minimum-length PMOS leak about 0.1 uA per um at ff and 105 C, and the driver alone drew
+   0.64 uA in power-down. Every PMOS of the driver and of the bias block's switches and clamps now
+   has L of at least 0.25 um, and the driver draws 0.2 nA.
+
+Slow trim pull-up line
+   A first VPU branch of an NMOS diode and a resistor took over 2 us to charge its 3.6 pF after
+   release. VPU is now a PMOS diode at 2 uA, clamped to VDD in power-down, so it only has to fall.
+
+Measure names that hid nodes
+   In the bias bench, ``meas tran vg avg v(VG)`` made a vector ``vg`` that later measures of
+   ``v(VG)`` read, and they failed. Measure results are named unlike any node.
+
+Trim range off centre
+   With C2 at 2.6 pF the best codes were 0011b at slow_cold, 1000b at tt and 1111b at fast_hot,
+   where the carrier was 411 MHz with no code left. C2 is now 3.3 pF, which gives 0001b, 0110b and
+   1111b at 406 to 407 MHz, with code 0000b at 412 MHz at slow_cold and 1111b at 407 MHz at
+   fast_hot.
+
+Kicks too close to settle
+   Kicks 16.6 ns apart left the phase still moving in the window after each kick, because the
+   amplitude disturbance settles with a time constant near 5.5 ns and turns into phase as it does.
+   Any spacing near 30 or 40 ns made the kick phases bunch at some carrier in the band. Each kick
+   is now placed from a first run's zero crossings, about 44 ns after the last and k/16 of a period
+   into the cycle, and its phase is read from 30 ns after it.
+
+Slow first one after a wake-up with data low
+   At fast_hot, with the best code 1111b, the first one after a wake-up with DATA low took
+   52 ns to reach 90%. S had stayed near VDD - VT since power-down, because M1 charges it while
+   VG sits at VDD and nothing discharges it afterwards. The first one then slewed S by 0.9 V
+   through C2 and the 5.3 pF of the bank with M1 off, which cancelled most of the kick, and the
+   carrier grew from about 10 mV. A keep-alive unit of the tail mirror now sinks 24 uA from S at
+   all times, so S idles near 0.6 V and the same rise takes 36 ns.
