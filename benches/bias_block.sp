@@ -1,11 +1,10 @@
 Liaison bias and driver block bench
 
 * kit models
-* The kit's combined folder must be on ngspice's source path. For the other corners set the
-* section, .temp and vsup to ss, -40, 1.6 and to ff, 105, 1.95.
+* signoff supplies the corner's models, temperature and vdd; by hand, the kit's combined
+* folder must be on ngspice's source path (make spiceinit).
 .lib sky130.lib.spice tt
-.temp 27
-.param vsup=1.8
+.param vdd=1.8
 
 .include ../cells/driver.spice
 .include ../cells/bias.spice
@@ -16,8 +15,8 @@ Liaison bias and driver block bench
 
 * supplies
 * The reference sink runs from its own supply so that the VDD current is the macro's alone.
-VDD VDD 0 PWL(0 0 50n {vsup})
-VREF_SUPPLY REF_SUPPLY 0 PWL(0 0 50n {vsup})
+VDD VDD 0 PWL(0 0 50n {vdd})
+VREF_SUPPLY REF_SUPPLY 0 PWL(0 0 50n {vdd})
 
 * 10 uA reference sink
 * L of 4 um, as a bias generator's output would have
@@ -30,9 +29,9 @@ XSINK IREF SINK_GATE 0 0 sky130_fd_pr__nfet_01v8 w=4 l=4 nf=1
 * PD and DATA through 1 kohm
 * PD releases at 1 us and returns at 3 us with DATA high; DATA is one from 1.6 to 2.4 us
 * and again from 2.9 us.
-VPD PD_SOURCE 0 PWL(0 0 50n {vsup} 1000n {vsup} 1000.2n 0 3000n 0 3000.2n {vsup})
+VPD PD_SOURCE 0 PWL(0 0 50n {vdd} 1000n {vdd} 1000.2n 0 3000n 0 3000.2n {vdd})
 RPD PD_SOURCE PD 1k
-VDATA DATA_SOURCE 0 PWL(0 0 1600n 0 1600.2n {vsup} 2400n {vsup} 2400.2n 0 2900n 0 2900.2n {vsup})
+VDATA DATA_SOURCE 0 PWL(0 0 1600n 0 1600.2n {vdd} 2400n {vdd} 2400.2n 0 2900n 0 2900.2n {vdd})
 RDATA DATA_SOURCE DATA 1k
 
 * blocks under test

@@ -1,13 +1,11 @@
 Trim bank block bench
 
-* The kit's combined model folder must be on ngspice's source path
-* (setcs sourcepath in .spiceinit). Other corners: change the section,
-* .temp and supply together (ss -40 1.6, ff 105 1.95).
+* signoff supplies the corner's models, temperature and vdd; by hand, the kit's combined
+* folder must be on ngspice's source path (make spiceinit).
 .lib sky130.lib.spice tt
 .include ../cells/trim_bank.spice
 
-.temp 27
-.param supply=1.8
+.param vdd=1.8
 .param bit3=0 bit2=0 bit1=0 bit0=0
 .param step=0
 
@@ -27,17 +25,18 @@ RPULLUP PULLUP VPU 1k
 * trim inputs
 * The DC value sets the code for the AC analysis; the transient starts from
 * code 0 and steps to the code at 10 ns.
-VTRIM3 DRIVE3 0 DC {bit3*supply} PULSE(0 {bit3*supply} 10n 0.2n 0.2n 1 2)
-VTRIM2 DRIVE2 0 DC {bit2*supply} PULSE(0 {bit2*supply} 10n 0.2n 0.2n 1 2)
-VTRIM1 DRIVE1 0 DC {bit1*supply} PULSE(0 {bit1*supply} 10n 0.2n 0.2n 1 2)
-VTRIM0 DRIVE0 0 DC {bit0*supply} PULSE(0 {bit0*supply} 10n 0.2n 0.2n 1 2)
+VTRIM3 DRIVE3 0 DC {bit3*vdd} PULSE(0 {bit3*vdd} 10n 0.2n 0.2n 1 2)
+VTRIM2 DRIVE2 0 DC {bit2*vdd} PULSE(0 {bit2*vdd} 10n 0.2n 0.2n 1 2)
+VTRIM1 DRIVE1 0 DC {bit1*vdd} PULSE(0 {bit1*vdd} 10n 0.2n 0.2n 1 2)
+VTRIM0 DRIVE0 0 DC {bit0*vdd} PULSE(0 {bit0*vdd} 10n 0.2n 0.2n 1 2)
 RTRIM3 DRIVE3 TRIM3 1k
 RTRIM2 DRIVE2 TRIM2 1k
 RTRIM1 DRIVE1 TRIM1 1k
 RTRIM0 DRIVE0 TRIM0 1k
 
-* VSS return
-VGROUND VSS 0 0
+* VSS return through 1 ohm
+* A 0 V source here stopped the transient at its last point with a timestep too small.
+RGROUND VSS 0 1
 
 XBANK S VPU TRIM3 TRIM2 TRIM1 TRIM0 VSS trim_bank
 
@@ -67,9 +66,9 @@ while code < 16
   echo "q_code$&code = $&quality"
   echo "rp_kohm_code$&code = $&rp_kohm"
 
-  tran 0.1n 1u 0 0.05n
+  tran 0.1n 1.05u 0 0.05n
   meas tran ivpu avg i(vpullup) from=0.8u to=1u
-  meas tran ivss avg i(vground) from=0.8u to=1u
+  meas tran ivss avg v(vss) from=0.8u to=1u
   let ivpu_na = -ivpu*1e9
   let ivss_na = ivss*1e9
   echo "ivpu_na_code$&code = $&ivpu_na"

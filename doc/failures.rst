@@ -82,3 +82,8 @@ Slow first one after a wake-up with data low
    through C2 and the 5.3 pF of the bank with M1 off, which cancelled most of the kick, and the
    carrier grew from about 10 mV. A keep-alive unit of the tail mirror now sinks 24 uA from S at
    all times, so S idles near 0.6 V and the same rise takes 36 ns.
+
+Trim block bench stopped at its last point
+   Under the sign-off settings the trim bank's block bench ended each transient with a timestep
+   too small on the 0 V source that returned VSS to ground. The return is now a 1 ohm resistor,
+   and the VSS current is read from its voltage.

@@ -16,7 +16,7 @@ import numpy as np
 
 from liaison import measure
 from liaison.measure import MeasureError
-from liaison.waveform import WaveformError, _is_number, vector_key
+from liaison.waveform import WaveformError, _is_number, table_lines, vector_key
 
 # A kick rises for 10 ps, holds for 30 ps and falls for 10 ps: its charge is centred 25 ps in.
 KICK_CENTRE = 25e-12
@@ -41,27 +41,13 @@ def _ns(seconds: float) -> str:
 def read_density(path: str | Path, name: str = DENSITY_VECTOR) -> tuple[np.ndarray, np.ndarray]:
     """Frequency and noise density columns of a wrdata table written in a noise plot."""
     path = Path(path)
-    try:
-        text = path.read_text()
-    except FileNotFoundError:
-        raise WaveformError(f"{path}: file not found") from None
-    except UnicodeDecodeError:
-        raise WaveformError(f"{path}: not a text file") from None
-    except OSError as error:
-        raise WaveformError(f"{path}: cannot read ({error.strerror})") from None
-
-    lines = [(number, line.split()) for number, line in enumerate(text.splitlines(), 1)
-             if line.strip()]
-    if not lines:
-        raise WaveformError(f"{path}: file is empty")
-    names = lines[0][1]
+    names, rows = table_lines(path)
     if names[0].lower() != "frequency":
         raise WaveformError(f"{path}: first column is {names[0]!r}, expected 'frequency'")
     keys = [vector_key(column) for column in names]
     if vector_key(name) not in keys[1:]:
         raise WaveformError(f"{path}: no vector {name!r} (the file has {', '.join(names[1:])})")
     column = keys.index(vector_key(name), 1)
-    rows = lines[1:]
     if len(rows) < 2:
         raise WaveformError(f"{path}: {len(rows)} data row(s), need at least 2")
 

@@ -74,9 +74,8 @@ def _check_header(path: Path, names: list[str]) -> None:
         seen[key] = name
 
 
-def read_wrdata(path: str | Path) -> Waveform:
-    """Read a single-scale wrdata table with a header of vector names."""
-    path = Path(path)
+def table_lines(path: Path) -> tuple[list[str], list[tuple[int, list[str]]]]:
+    """Header names and numbered, split data rows of a text table."""
     try:
         text = path.read_text()
     except FileNotFoundError:
@@ -90,9 +89,14 @@ def read_wrdata(path: str | Path) -> Waveform:
              if line.strip()]
     if not lines:
         raise WaveformError(f"{path}: file is empty")
-    names = lines[0][1]
+    return lines[0][1], lines[1:]
+
+
+def read_wrdata(path: str | Path) -> Waveform:
+    """Read a single-scale wrdata table with a header of vector names."""
+    path = Path(path)
+    names, rows = table_lines(path)
     _check_header(path, names)
-    rows = lines[1:]
     if len(rows) < 2:
         raise WaveformError(f"{path}: {len(rows)} data row(s), need at least 2")
 

@@ -115,3 +115,10 @@ def synth():
                            amplitude_model=amplitude_model, carrier_wave=carrier_wave,
                            ook_record=ook_record, write_table=write_table,
                            CARRIER=CARRIER, AMPLITUDE=AMPLITUDE, VDD=VDD)
+
+
+@pytest.fixture
+def run_dir(tmp_path, monkeypatch):
+    """Run folder of the post command, as signoff names it in SIGNOFF_DIR."""
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    return tmp_path

@@ -8,30 +8,11 @@ import numpy as np
 import pytest
 
 from liaison.__main__ import main
+from tests.cli_helpers import figures, run
 
 NS = 1e-9
 LN10 = math.log(10)
 ROOT = Path(__file__).resolve().parents[1]
-FIGURE = re.compile(r"^([a-z_]+) = (-?\d+(\.\d+)?(e[-+]\d+)?)$")
-
-
-def figures(text):
-    lines = text.splitlines()
-    parsed = [FIGURE.match(line) for line in lines]
-    assert all(parsed), lines
-    return {match.group(1): float(match.group(2)) for match in parsed}
-
-
-def run(argv, capsys):
-    code = main(argv)
-    captured = capsys.readouterr()
-    return code, captured.out, captured.err
-
-
-@pytest.fixture
-def run_dir(tmp_path, monkeypatch):
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    return tmp_path
 
 
 def carrier_table(synth, path, stop=300 * NS):

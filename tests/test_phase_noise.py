@@ -6,6 +6,7 @@ import pytest
 
 from liaison import phase_noise
 from liaison.__main__ import main
+from tests.cli_helpers import figures, run
 from liaison.measure import MeasureError
 from liaison.waveform import WaveformError
 
@@ -18,20 +19,6 @@ CHARGE = 20e-15
 KICK_CENTRE = 25e-12
 SWING = 0.02
 OFFSET = -0.005
-FIGURE = re.compile(r"^([a-z0-9_]+) = (-?\d+(\.\d+)?(e[-+]\d+)?)$")
-
-
-def figures(text):
-    lines = text.splitlines()
-    parsed = [FIGURE.match(line) for line in lines]
-    assert all(parsed), lines
-    return {match.group(1): float(match.group(2)) for match in parsed}
-
-
-def run(argv, capsys):
-    code = main(argv)
-    captured = capsys.readouterr()
-    return code, captured.out, captured.err
 
 
 # Synthetic runs
@@ -87,12 +74,6 @@ def write_density(directory, points=((400e6, 30e-12), (410e6, 20e-12))):
     path = directory / "pnoise_density.txt"
     path.write_text("\n".join(lines) + "\n")
     return path
-
-
-@pytest.fixture
-def run_dir(tmp_path, monkeypatch):
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    return tmp_path
 
 
 # Kick steps and sensitivity

@@ -109,7 +109,8 @@ under `PDK_ROOT`. Python packages are listed in `requirements.txt`.
 | `make` | runs the whole transmitter at the typical corner (carrier and 5 Mb/s OOK benches) and prints its figures |
 | `make test` | runs the Python tests, then `signoff run` on each configuration in `signoff/` |
 
-`make sim BENCH=trim CORNER=slow_cold` runs one bench at one corner while designing, and
+`make sim BENCH=trim CORNER=slow_cold` runs one bench at one corner while designing (the block
+benches `bias_block` and `trim_block` too, which no row uses), and
 `make spiceinit` writes `benches/.spiceinit` so that a deck can be run by hand from `benches/`.
 The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off.
 
@@ -121,21 +122,21 @@ ramp or a PD edge with a bounded time step (40 ps, trapezoidal), drives DATA, PD
 Python package `liaison/` reads each run's waveforms and prints the figures (see
 `liaison/README.md`).
 
-| Bench | What it does | Runs a corner | CPU time a corner |
+| Bench | What it does | Runs a corner | Time at tt, slow_cold, fast_hot (s) |
 |---|---|---|---|
-| startup | AC of the whole macro at the data-on operating point, loop gain at each of the 16 codes | 16 AC | 4 s |
-| trim | binary search of the code, the neighbours, and codes 0000b and 1111b | 6 to 8 of 500 ns | 40 s |
-| carrier | data at one, code 1000b, power and supply current | 1 of 600 ns | 6 s |
-| ook | 16-bit pattern at 5 Mb/s after a supply ramp | 1 of 3.6 us | 35 s |
-| ook10 | the same pattern at 10 Mb/s | 1 of 2 us | 20 s |
-| wake | code search, then PD release with data at one, and with a late first one | 6 to 8 of 500 ns, then 2 of about 1.3 us | 65 s |
-| powerdown | PD high with DATA toggling, codes 0000b and 1111b | 2 of 2 us | 6 s |
-| pnoise | `.noise` at LX, then a placement run, a reference run and a kicked run | 3 of 1.1 us | 55 s |
+| startup | AC of the whole macro at the data-on operating point, loop gain at each of the 16 codes | 16 AC | 2.8, 1.9, 2.0 |
+| trim | binary search of the code, the neighbours, and codes 0000b and 1111b | 6 to 8 of 500 ns | 30.0, 26.3, 23.7; 30.2 a mismatch sample |
+| carrier | data at one, code 1000b, power and supply current | 1 of 600 ns | 6.4, 5.6, 6.0; 5.5 a mismatch sample |
+| ook | 16-bit pattern at 5 Mb/s after a supply ramp | 1 of 3.6 us | 31.2, 35.3, 29.4 |
+| ook10 | the same pattern at 10 Mb/s, at tt | 1 of 2 us | 20.8 |
+| wake | code search, then PD release with data at one, and with a late first one | 6 to 8 of 500 ns, then 1.5 and 1.1 us | 50.3, 46.0, 43.7 |
+| powerdown | PD high with DATA toggling, codes 0000b and 1111b, at fast_hot | 2 of 2 us | 1.9 at fast_hot |
+| pnoise | `.noise` at LX, then a placement run, a reference run and a kicked run | 3 of 1.1 us | 65.0, 56.5, 62.1 |
 
-The CPU times are the wall times of single-threaded ngspice runs at tt in this configuration, from
-`signoff sim` on an 8-core machine. A whole `signoff run` (three corners, ten mismatch samples
-of trim and carrier, and the planted fault) took 2 min 36 s of wall time and 15 min of CPU time
-here, so about 8 minutes on two cores.
+The times are those of the clean-clone CI run of this commit: for each run folder, from the
+deck's writing to the post's last file, with one ngspice thread a run and eight runs side by side
+on an 8-core machine. That run took 2 min 39 s of wall time and 14 min 45 s of CPU time in all,
+mismatch samples and the planted fault included, so about 8 minutes on two cores.
 
 ## Documents
 

@@ -18,8 +18,8 @@ Vector names match with or without `v(...)` and in any case.
 | --- | --- | --- |
 | `carrier` | `--window 100e-9`, `--resistance 50`, `--ant v(ant)` | `pout_dbm`, `f_mhz` |
 | `ook` | `--rate` (required), `--start 0`, `--bits` (all whole bits), `--data v(data)`, `--ant v(ant)`, `--floor 1e-3` | `rise_ns`, `fall_ns`, `bit_errors` |
-| `wake` | `--nodes v(vg),v(nb)` (required), `--pd v(pd)`, `--data v(data)`, `--data-edge`, `--ant v(ant)`, `--floor 1e-3` | `wake_ns`, `bias_settle_ns`, `start_ns`, and `rise_ns` with `--data-edge` |
-| `pnoise` | `--reference`, `--kicked`, `--density`, `--ant v(ant)`, `--tkick 400e-9`, `--tspace 30.15e-9`, `--kicks 16`, `--charge 20e-15`, `--offset 1e6` | `pn_1mhz_dbc`, `sensitivity_rms`, `noise_current_pa`, `kick_count`, `f_mhz` |
+| `wake` | `--nodes v(vg),v(nb)` (required), `--pd v(pd)`, `--data v(data)`, `--data-edge`, `--prefix`, `--ant v(ant)`, `--floor 1e-3` | `wake_ns`, `bias_settle_ns`, `start_ns`, and `rise_ns` with `--data-edge`, each after `--prefix` |
+| `pnoise` | `--reference`, `--kicked`, `--density`, `--ant v(ant)`, `--kick-file` with `--settle 30e-9` and `--span 8e-9`, or `--tkick 400e-9`, `--tspace 30.15e-9` and `--kicks 16`; `--charge 20e-15`, `--offset 1e6` | `pn_1mhz_dbc`, `sensitivity_rms`, `noise_current_pa`, `kick_count`, `f_mhz` |
 
 The default table is `BENCH.txt`; a bench that writes another name needs `--file`.
 `pnoise` reads three tables instead, see below.
@@ -79,9 +79,11 @@ modelled.
 others: `pnoise_reference.txt` and `pnoise_kicked.txt` (time, `v(ant)`) from
 two transient runs that keep the same steps up to the first kick, and
 `pnoise_density.txt` (frequency, `inoise_spectrum`, the total noise current
-density at LX in A/sqrt(Hz), single-sided). The kicked run adds `--kicks`
-charge pulses of `--charge` into LX, starting at `tkick + k * tspace`; each is
-centred 25 ps after its start.
+density at LX in A/sqrt(Hz), single-sided). The kicked run adds charge pulses
+of `--charge` into LX, each centred 25 ps after its start. The bench places
+them itself, one for each 16th of the carrier cycle, and writes their start
+times to `pnoise_kicks.txt` (a title line, then one time a line), which
+`--kick-file` reads. Without it the kicks start at `tkick + k * tspace`.
 
 - Carrier: frequency as for `carrier`, from `--tkick` to the end of the
   reference run. Crossings of both runs are taken at one level, the reference's
@@ -90,12 +92,15 @@ centred 25 ps after its start.
   delay is negative.
 - The runs must agree within 1 ps at every crossing before the first kick,
   and no pair may slip by half a period, or the runs are refused.
-- Phase step of kick k: the mean phase over the crossings from
-  `t_k + 0.5 tspace` to `t_k + 0.93 tspace` (15.1 to 28.0 ns by default), less
-  the same mean for kick k-1, or zero for the first kick. The phase settles
-  some 10 ns after a kick in this design. Each window needs 3 crossings, and
-  the phase may move within it by at most 10 % of the rms step, which catches
-  a `--tkick` or `--tspace` that does not match the deck.
+- Phase step of kick k: the mean phase over the crossings in its window, less
+  the same mean for kick k-1, or zero for the first kick. With `--kick-file`
+  the window runs from `--settle` after the kick for `--span`, and must end
+  before the next kick; otherwise from `t_k + 0.5 tspace` to
+  `t_k + 0.93 tspace`. In this design the phase settles with a time constant
+  near 5.5 ns after a kick, as the amplitude disturbance dies away, so the
+  bench reads it from 30 ns on. Each window needs 3 crossings, and the phase
+  may move within it by at most 10 % of the rms step, which catches a window
+  that opens too early or kick times that do not match the deck.
 - Kick phase: where the kick's centre falls after the last rising reference
   crossing, as a fraction of the period times 2 pi.
 - `sensitivity_rms`: the steps divided by the charge, in rad/C, sorted by
