@@ -10,7 +10,8 @@ VDATA DATAS 0 pulse(0 {vdd} 100n 0.2n 0.2n 99.8n 200n)
 RDATA DATAS DATA 1k
 
 .control
-save i(vsup) v(lx) v(xdut.vg) v(xdut.xcore.s)
+save i(vsup) v(lx) v(xdut.vg) v(xdut.xcore.s) v(trim0) v(trim1) v(trim2) v(trim3)
+save v(xdut.xcore.xbank.plate0) v(xdut.xcore.xbank.plate1) v(xdut.xcore.xbank.plate2) v(xdut.xcore.xbank.plate3)
 setplot const
 let code_now = 0
 while code_now <= 15
@@ -27,6 +28,14 @@ while code_now <= 15
   let m1_vdg = v(lx) - v(xdut.vg)
   meas tran m1_vds_max max m1_vds
   meas tran m1_vdg_max max m1_vdg
+  let bit = 0
+  while bit < 4
+    let gate_drain = vecmax(v(trim$&bit) - v(xdut.xcore.xbank.plate$&bit))
+    let drain_source = vecmax(v(xdut.xcore.xbank.plate$&bit))
+    echo "bank_vgd_max_bit$&bit = $&gate_drain"
+    echo "bank_vds_max_bit$&bit = $&drain_source"
+    let bit = bit + 1
+  end
   let code_now = code_now + 15
 end
 .endc

@@ -1,0 +1,36 @@
+* OOK keying run: the 16-bit pattern after a supply ramp, untrimmed code
+.include fixture.spice
+.include pattern.spice
+
+VPD PDS 0 0
+RPD PDS PD 1k
+
+.tran 40p {tstart+16*tbit+20n} 0 40p
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(ant) v(data) v(lx) v(xdut.vg) v(xdut.xcore.s) v(trim0) v(trim1) v(trim2) v(trim3)
+save v(xdut.xcore.xbank.plate0) v(xdut.xcore.xbank.plate1) v(xdut.xcore.xbank.plate2) v(xdut.xcore.xbank.plate3)
+run
+
+* device stress on M1
+let m1_vds = v(lx) - v(xdut.xcore.s)
+let m1_vgd = v(xdut.vg) - v(lx)
+let m1_vdg = v(lx) - v(xdut.vg)
+meas tran m1_vds_max max m1_vds
+meas tran m1_vgd_max max m1_vgd
+meas tran m1_vdg_max max m1_vdg
+
+* device stress on the bank switches, plate to gate and plate to VSS
+let bit = 0
+while bit < 4
+  let gate_drain = vecmax(v(trim$&bit) - v(xdut.xcore.xbank.plate$&bit))
+  let drain_source = vecmax(v(xdut.xcore.xbank.plate$&bit))
+  echo "bank_vgd_max_bit$&bit = $&gate_drain"
+  echo "bank_vds_max_bit$&bit = $&drain_source"
+  let bit = bit + 1
+end
+
+wrdata keying.txt v(ant) v(data)
+.endc

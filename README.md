@@ -58,13 +58,20 @@ its devices are silent in transient, so the noise current at LX comes from `.noi
 data-on operating point and the impulse sensitivity from charge kicks in transient. The
 cyclostationary noise of M1 and flicker noise are not modelled.
 
+The ook and powerdown benches also print the largest voltages across M1 and the bank switches.
+M1 sees at most 1.77 V from drain to source and 1.91 V from drain to gate (at fast_hot, during
+the supply ramp). The closed switch of bit 3 sees 1.955 V from gate to drain at fast_hot, 5 mV
+above the 1.95 V that a 1.8 V device may take, because its plate sits at 0 V under the carrier's
+ripple. That excursion is open and listed in `signoff/pending`.
+
 The planted circuit fault `tests/faults/tail_mirror_ratio.patch` (a tail mirror drawn with 5
 output fingers in place of 50) drops the start-up loop gain to 0.23 to 0.30, and the faults check
 catches it at every corner.
 
 What is not built yet stands in `signoff/pending`, which `signoff run` prints: the envelope model
 and its row, the drawn and extracted core with its configuration of kind analog, the crossings
-run, the model and layout faults, and the datasheet. Until then the verdict is SIGNOFF OPEN.
+run, the model and layout faults, and the datasheet, with the bank switch excursion above. Until
+then the verdict is SIGNOFF OPEN.
 
 ## Ports
 
