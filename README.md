@@ -131,19 +131,19 @@ Python package `liaison/` reads each run's waveforms and prints the figures (see
 
 | Bench | What it does | Runs a corner | Time at tt, slow_cold, fast_hot (s) |
 |---|---|---|---|
-| startup | AC of the whole macro at the data-on operating point, loop gain at each of the 16 codes | 16 AC | 2.8, 1.9, 2.0 |
-| trim | binary search of the code, the neighbours, and codes 0000b and 1111b | 6 to 8 of 500 ns | 30.0, 26.3, 23.7; 30.2 a mismatch sample |
-| carrier | data at one, code 1000b, power and supply current | 1 of 600 ns | 6.4, 5.6, 6.0; 5.5 a mismatch sample |
-| ook | 16-bit pattern at 5 Mb/s after a supply ramp | 1 of 3.6 us | 31.2, 35.3, 29.4 |
-| ook10 | the same pattern at 10 Mb/s, at tt | 1 of 2 us | 20.8 |
-| wake | code search, then PD release with data at one, and with a late first one | 6 to 8 of 500 ns, then 1.5 and 1.1 us | 50.3, 46.0, 43.7 |
-| powerdown | PD high with DATA toggling, codes 0000b and 1111b, at fast_hot | 2 of 2 us | 1.9 at fast_hot |
-| pnoise | `.noise` at LX, then a placement run, a reference run and a kicked run | 3 of 1.1 us | 65.0, 56.5, 62.1 |
+| startup | AC of the whole macro at the data-on operating point, loop gain at each of the 16 codes | 16 AC | 2.6, 2.8, 2.2 |
+| trim | binary search of the code, the neighbours, and codes 0000b and 1111b | 6 to 8 of 500 ns | 38.3, 27.5, 23.2; 36.0 a mismatch sample |
+| carrier | data at one, code 1000b, power and supply current | 1 of 600 ns | 6.0, 5.8, 6.0; 7.1 a mismatch sample |
+| ook | 16-bit pattern at 5 Mb/s after a supply ramp | 1 of 3.6 us | 40.0, 34.9, 38.4 |
+| ook10 | the same pattern at 10 Mb/s, at tt | 1 of 2 us | 16.9 |
+| wake | code search, then PD release with data at one, and with a late first one | 6 to 8 of 500 ns, then 1.5 and 1.1 us | 53.4, 48.6, 54.6 |
+| powerdown | PD high with DATA toggling, codes 0000b and 1111b, at fast_hot | 2 of 2 us | 2.0 at fast_hot |
+| pnoise | `.noise` at LX, then a placement run, a reference run and a kicked run | 3 of 1.1 us | 66.5, 69.4, 75.0 |
 
 The times are those of the clean-clone CI run of this commit: for each run folder, from the
 deck's writing to the post's last file, with one ngspice thread a run and eight runs side by side
-on an 8-core machine. That run took 2 min 39 s of wall time and 14 min 45 s of CPU time in all,
-mismatch samples and the planted fault included, so about 8 minutes on two cores.
+on an 8-core machine. That run took 3 min 10 s of wall time and 17 min 33 s of CPU time in all,
+Python tests, mismatch samples and the planted fault included, so about 9 minutes on two cores.
 
 ## Documents
 
