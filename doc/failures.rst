@@ -65,8 +65,8 @@ Measure names that hid nodes
 Trim range off centre
    With C2 at 2.6 pF the best codes were 0011b at slow_cold, 1000b at tt and 1111b at fast_hot,
    where the carrier was 411 MHz with no code left. C2 is now 3.3 pF, which gives 0001b, 0110b and
-   1111b at 406 to 407 MHz, with code 0000b at 412 MHz at slow_cold and 1111b at 407 MHz at
-   fast_hot.
+   1111b at 406.5, 405.6 and 407.2 MHz, with code 0000b at 412 MHz at slow_cold and 1111b at
+   407.2 MHz at fast_hot.
 
 Kicks too close to settle
    Kicks 16.6 ns apart left the phase still moving in the window after each kick, because the
@@ -87,3 +87,14 @@ Trim block bench stopped at its last point
    Under the sign-off settings the trim bank's block bench ended each transient with a timestep
    too small on the 0 V source that returned VSS to ground. The return is now a 1 ohm resistor,
    and the VSS current is read from its voltage.
+
+Noise table that missed the carrier
+   The first ``pnoise`` deck took the noise density at 400 to 410 MHz only. After C2 grew, the
+   untrimmed carrier at tt was 399.4 MHz, and the estimate stopped with the carrier outside the
+   table. The density is now taken from 360 to 440 MHz, which holds the untrimmed carrier at
+   every corner.
+
+Kick windows that overran the next kick
+   Placing each kick at its phase after a zero crossing can bring two kicks within 38 ns of each
+   other, so with 40 ns between placements one window ended after the next kick. Placements are
+   now 44 ns apart, and the post refuses any window that reaches the next kick.
