@@ -1,12 +1,14 @@
 * Bench fixture around the macro: supply ramp, reference sink, antenna and trim pins
 .include ../cells/liaison.spice
 
-.param tramp=20n
+.param tramp=20n powered=0
 .param bit3={floor(code/8)} bit2={floor(code/4)-2*floor(code/8)}
 .param bit1={floor(code/2)-2*floor(code/4)} bit0={code-2*floor(code/2)}
 
 * supply
-VSUP VDD 0 dc {vdd} pwl(0 0 {tramp} {vdd})
+* With powered=1 the supply and trim pins are up from the start, so that the operating point
+* is the settled state of whatever the pins hold at time zero.
+VSUP VDD 0 dc {vdd} pwl(0 {vdd*powered} {tramp} {vdd})
 
 * reference sink of the chip's bias generator
 * A kit NMOS mirror, so the pin has a real compliance in power-down. L of 4 um holds the
@@ -17,10 +19,10 @@ XSINK0 SINK SINK 0 0 sky130_fd_pr__nfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.5
 XSINK1 IREF SINK 0 0 sky130_fd_pr__nfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * static trim pins, rising with the supply
-VT3 T3S 0 dc {vdd*bit3} pwl(0 0 {tramp} {vdd*bit3})
-VT2 T2S 0 dc {vdd*bit2} pwl(0 0 {tramp} {vdd*bit2})
-VT1 T1S 0 dc {vdd*bit1} pwl(0 0 {tramp} {vdd*bit1})
-VT0 T0S 0 dc {vdd*bit0} pwl(0 0 {tramp} {vdd*bit0})
+VT3 T3S 0 dc {vdd*bit3} pwl(0 {vdd*bit3*powered} {tramp} {vdd*bit3})
+VT2 T2S 0 dc {vdd*bit2} pwl(0 {vdd*bit2*powered} {tramp} {vdd*bit2})
+VT1 T1S 0 dc {vdd*bit1} pwl(0 {vdd*bit1*powered} {tramp} {vdd*bit1})
+VT0 T0S 0 dc {vdd*bit0} pwl(0 {vdd*bit0*powered} {tramp} {vdd*bit0})
 RT3 T3S TRIM3 1k
 RT2 T2S TRIM2 1k
 RT1 T1S TRIM1 1k

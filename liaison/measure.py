@@ -385,6 +385,23 @@ def band_mask(edges, instants, frequency: float, band=BAND,
     return ok & (local >= band[0]) & (local <= band[1])
 
 
+def period_mean(time, values, frequency: float,
+                points_per_period: int = 32) -> tuple[np.ndarray, np.ndarray]:
+    """Mean over one carrier period, centred on each instant of a uniform grid.
+
+    A bias node that carries the carrier's ripple is judged on this mean, which
+    nulls the fundamental and every harmonic.
+    """
+    step = 1.0 / (frequency * points_per_period)
+    grid, samples = resample(time, values, step)
+    if grid.size <= points_per_period:
+        raise MeasureError("record is shorter than one carrier period")
+    sums = np.concatenate(([0], np.cumsum(samples)))
+    means = (sums[points_per_period:] - sums[:-points_per_period]) / points_per_period
+    centres = grid[:means.size] + 0.5 * (points_per_period - 1) * step
+    return centres, means
+
+
 @dataclass(frozen=True)
 class WakeTiming:
     """Wake-up delays in seconds from the power-down release."""
@@ -449,11 +466,12 @@ def wake_timing(time, ant, pd, nodes: dict[str, np.ndarray], data=None,
         raise MeasureError("envelope never lies below 10 % of its final level before 90 %")
     growth = reached - _cross_time(env_time, env, int(below[-1]), 0.1 * final)
 
-    # bias settling
+    # bias settling, on the mean over a carrier period
     settles = []
     for name, values in nodes.items():
         try:
-            settles.append(settle_time(time, values, release, tail_start))
+            mean_time, mean = period_mean(time, values, frequency)
+            settles.append(settle_time(mean_time, mean, release, tail_start))
         except MeasureError as error:
             raise MeasureError(f"{name}: {error}") from None
 

@@ -323,6 +323,33 @@ def test_wake_failures(synth):
         measure.wake_timing(time, 1e-6 * ant, pd, nodes)
 
 
+def test_wake_settle_ignores_carrier_ripple_on_a_node(synth):
+    events = [(RELEASE + 15 * NS, synth.AMPLITUDE, 8 * NS)]
+    time, ant, pd, nodes, _ = wake_record(synth, events)
+    ripple = 0.03 * np.sin(2 * np.pi * synth.CARRIER * time) * (time > RELEASE + 15 * NS)
+    nodes["v(vg)"] = nodes["v(vg)"] + ripple
+
+    result = measure.wake_timing(time, ant, pd, nodes)
+
+    # 30 mV of ripple against a 12 mV band: the raw node would never settle
+    assert result.bias_settle == pytest.approx(12 * NS * math.log(50), abs=0.2 * NS)
+
+
+def test_period_mean_nulls_the_carrier_and_keeps_a_step(synth):
+    time = synth.ragged_time(100 * NS, 0.05 * NS, seed=11, breakpoints=[50 * NS])
+    step = np.where(time >= 50 * NS, 0.4, 0.1)
+    values = step + 0.2 * np.sin(2 * np.pi * synth.CARRIER * time)
+
+    centres, means = measure.period_mean(time, values, synth.CARRIER)
+
+    flat = (np.abs(centres - 50 * NS) > 2 / synth.CARRIER)
+    assert np.max(np.abs(means[flat] - np.where(centres[flat] >= 50 * NS, 0.4, 0.1))) < 0.01
+    half = centres[np.argmax(means >= 0.25)]
+    assert half == pytest.approx(50 * NS, abs=0.1 / synth.CARRIER)
+    with pytest.raises(MeasureError, match="shorter than one carrier period"):
+        measure.period_mean(time[:5], values[:5], synth.CARRIER)
+
+
 def test_settle_time_waits_for_the_last_excursion(synth):
     release = 10 * NS
     corners = [(0, 0.0), (release, 0.0), (release + 5 * NS, 0.6), (80 * NS, 0.6),
