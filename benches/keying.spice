@@ -11,7 +11,7 @@ RPD PDS PD 1k
 set wr_singlescale
 set wr_vecnames
 save v(ant) v(data) v(lx) v(xdut.vg) v(xdut.xcore.s) v(trim0) v(trim1) v(trim2) v(trim3)
-save v(xdut.xcore.xbank.plate0) v(xdut.xcore.xbank.plate1) v(xdut.xcore.xbank.plate2) v(xdut.xcore.xbank.plate3)
+save v(xdut.xcore.xbank_plate0) v(xdut.xcore.xbank_plate1) v(xdut.xcore.xbank_plate2) v(xdut.xcore.xbank_plate3)
 run
 
 * device stress on M1
@@ -25,8 +25,8 @@ meas tran m1_vdg_max max m1_vdg
 * device stress on the bank switches, plate to gate and plate to VSS
 let bit = 0
 while bit < 4
-  let gate_drain = vecmax(v(trim$&bit) - v(xdut.xcore.xbank.plate$&bit))
-  let drain_source = vecmax(v(xdut.xcore.xbank.plate$&bit))
+  let gate_drain = vecmax(v(trim$&bit) - v(xdut.xcore.xbank_plate$&bit))
+  let drain_source = vecmax(v(xdut.xcore.xbank_plate$&bit))
   echo "bank_vgd_max_bit$&bit = $&gate_drain"
   echo "bank_vds_max_bit$&bit = $&drain_source"
   let bit = bit + 1

@@ -11,7 +11,7 @@ RDATA DATAS DATA 1k
 
 .control
 save i(vsup) v(lx) v(xdut.vg) v(xdut.xcore.s) v(trim0) v(trim1) v(trim2) v(trim3)
-save v(xdut.xcore.xbank.plate0) v(xdut.xcore.xbank.plate1) v(xdut.xcore.xbank.plate2) v(xdut.xcore.xbank.plate3)
+save v(xdut.xcore.xbank_plate0) v(xdut.xcore.xbank_plate1) v(xdut.xcore.xbank_plate2) v(xdut.xcore.xbank_plate3)
 setplot const
 let code_now = 0
 while code_now <= 15
@@ -30,8 +30,8 @@ while code_now <= 15
   meas tran m1_vdg_max max m1_vdg
   let bit = 0
   while bit < 4
-    let gate_drain = vecmax(v(trim$&bit) - v(xdut.xcore.xbank.plate$&bit))
-    let drain_source = vecmax(v(xdut.xcore.xbank.plate$&bit))
+    let gate_drain = vecmax(v(trim$&bit) - v(xdut.xcore.xbank_plate$&bit))
+    let drain_source = vecmax(v(xdut.xcore.xbank_plate$&bit))
     echo "bank_vgd_max_bit$&bit = $&gate_drain"
     echo "bank_vds_max_bit$&bit = $&drain_source"
     let bit = bit + 1
