@@ -1,34 +1,67 @@
 # Liaison build, simulation and sign-off
 
 PYTHON ?= python3
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNED := $(filter-out %.limits.toml,$(CONFIGS))
 CORNER ?= tt
 BENCH ?= carrier
 KIT_MODELS := $(PDK_ROOT)/sky130A/libs.tech/combined
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+CROSSINGS := ss_hot,ff_hot_low_supply,ff_cold,ss_cold_low_cap,ff_hot_high_cap
+CROSSING_BENCHES := startup trim carrier ook wake powerdown bias_block trim_block
+# NETLIST=--schematic runs the crossings on the core's schematic in place of its layout
+NETLIST ?=
 
-.PHONY: all transmitter sim test pytest signoff spiceinit clean
+.PHONY: all transmitter layout picture sim crossings test pytest signoff pending spiceinit clean
 
 all: transmitter
 
 # whole transmitter at the typical corner
-transmitter:
+transmitter: layout
 	signoff sim signoff/liaison.toml carrier ook --corner tt
 
+# drawn core
+layout: build/layout/core.gds
+
+build/layout/core.gds: layout/core.tcl layout/colpitts.tcl layout/tail.tcl \
+		layout/trim_bank.tcl layout/match.tcl
+	mkdir -p build/layout
+	$(MAGIC) layout/core.tcl < /dev/null
+	test -s $@
+
+# layout picture for the documents
+picture: layout
+	$(KLAYOUT_PYTHON) layout/render.py build/layout/core.gds doc/core_layout.png
+
 # one bench at one corner, while designing
-sim:
+sim: layout
 	signoff sim signoff/liaison.toml $(BENCH) --corner $(CORNER)
 
-test: pytest signoff
+# shortest bench of each block at the crossings of the specification's ranges
+crossings: layout
+	signoff sim crossings/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) \
+	  --samples 0 --out build/crossings $(NETLIST)
+	$(PYTHON) crossings/table.py build/crossings $(if $(NETLIST),schematic,extracted) \
+	  "make crossings$(if $(NETLIST), NETLIST=$(NETLIST))"
+
+test: layout pytest signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
+# every configuration, then the open items, which signoff run does not print
 signoff:
 	@status=0; for config in $(SIGNED); do \
 	  echo "== signoff run $$config"; \
 	  signoff run $$config || status=1; \
-	done; exit $$status
+	done; \
+	$(MAKE) --no-print-directory pending; \
+	exit $$status
+
+pending:
+	@printf '\n== Open items (signoff/pending)\n'
+	@cat signoff/pending
 
 # ngspice start-up file for running a bench by hand from benches/
 spiceinit: benches/.spiceinit

@@ -16,6 +16,13 @@ let code_best = chosen
 print code_best
 print f_best_mhz
 
+* codes to spare beyond the best one, toward the nearer end of the bank
+let code_margin = code_best
+if 15 - code_best < code_margin
+  let code_margin = 15 - code_best
+end
+print code_margin
+
 * end codes, unless the search probed them
 setplot const
 let f_code0_mhz = probed[0]/1e6
