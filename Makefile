@@ -40,10 +40,11 @@ sim: layout
 
 # shortest bench of each block at the crossings of the specification's ranges
 crossings: layout
-	signoff sim crossings/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) \
-	  --samples 0 --out build/crossings $(NETLIST)
+	@status=0; signoff sim crossings/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) \
+	  --samples 0 --out build/crossings $(NETLIST) || status=1; \
 	$(PYTHON) crossings/table.py build/crossings $(if $(NETLIST),schematic,extracted) \
-	  "make crossings$(if $(NETLIST), NETLIST=$(NETLIST))"
+	  "make crossings$(if $(NETLIST), NETLIST=$(NETLIST))" || status=1; \
+	exit $$status
 
 test: layout pytest signoff
 

@@ -25,10 +25,10 @@ RPULLUP PULLUP VPU 1k
 * trim inputs
 * The DC value sets the code for the AC analysis; the transient starts from
 * code 0 and steps to the code at 10 ns.
-VTRIM3 DRIVE3 0 DC {bit3*vdd} PULSE(0 {bit3*vdd} 10n 0.2n 0.2n 1 2)
-VTRIM2 DRIVE2 0 DC {bit2*vdd} PULSE(0 {bit2*vdd} 10n 0.2n 0.2n 1 2)
-VTRIM1 DRIVE1 0 DC {bit1*vdd} PULSE(0 {bit1*vdd} 10n 0.2n 0.2n 1 2)
-VTRIM0 DRIVE0 0 DC {bit0*vdd} PULSE(0 {bit0*vdd} 10n 0.2n 0.2n 1 2)
+VTRIM3 DRIVE3 0 DC {bit3*vdd} PWL(0 0 10n 0 10.2n {bit3*vdd})
+VTRIM2 DRIVE2 0 DC {bit2*vdd} PWL(0 0 10n 0 10.2n {bit2*vdd})
+VTRIM1 DRIVE1 0 DC {bit1*vdd} PWL(0 0 10n 0 10.2n {bit1*vdd})
+VTRIM0 DRIVE0 0 DC {bit0*vdd} PWL(0 0 10n 0 10.2n {bit0*vdd})
 RTRIM3 DRIVE3 TRIM3 1k
 RTRIM2 DRIVE2 TRIM2 1k
 RTRIM1 DRIVE1 TRIM1 1k
@@ -66,7 +66,7 @@ while code < 16
   echo "q_code$&code = $&quality"
   echo "rp_kohm_code$&code = $&rp_kohm"
 
-  tran 0.1n 1.05u 0 0.05n
+  tran 0.1n 1.05u 0 0.1n
   meas tran ivpu avg i(vpullup) from=0.8u to=1u
   meas tran ivss avg v(vss) from=0.8u to=1u
   let ivpu_na = -ivpu*1e9

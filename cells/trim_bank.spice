@@ -26,7 +26,7 @@ XCAP1B PLATE1 S sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 * 2 x the bit 0 switch, 8 fingers of 6 um; junctions as drawn
 XSWITCH1 PLATE1 TRIM1 VSS VSS sky130_fd_pr__nfet_01v8 w=48 l=0.15 nf=8
 + ad=7.92 as=9.66 pd=50.64 ps=63.22
-* 0.42/0.15 restores the 0.8 pF plate from a 0.8 V step in about 100 ns at tt.
+* 0.42/0.15 restores the 0.8 pF plate from a 0.8 V step in about 90 ns at tt.
 * Minimum length gives the most large-signal current for the small-signal
 * conductance, and that conductance is what loads S with RF loss.
 XPULLUP1 PLATE1 TRIM1 VPU VPU sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1

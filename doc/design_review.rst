@@ -5,7 +5,8 @@ The plan was checked by hand calculation before any circuit was drawn: linear po
 core, describing functions of M1, the kit's model files, and the CPU time of each bench. Each line
 below is a case that broke the first plan, with what was changed and the bench or run that now
 covers it. Cases R1 to R9 come from the first review, and S1 and S2 from a second one. S3 was found in
-simulation and changed the tail, so it is listed in the same form.
+simulation and changed the tail, so it is listed in the same form. Cases C1 to C7 come from the
+review of the first cut, which ran the schematic at the crossings of the specification's ranges.
 
 .. list-table::
    :header-rows: 1
@@ -81,17 +82,17 @@ simulation and changed the tail, so it is listed in the same form.
      - A configuration of kind models alone never checks or extracts the drawn core, so the rows
        that ask for extracted transistors would pass on the schematic.
      - serious
-     - A configuration of kind analog for the drawn core, with DRC, LVS and extraction, comes with
-       the layout. Until then the carrier rows run on the schematic with estimated wire loads,
-       and say so.
-     - Not built yet: the drawn core stands in the pending list.
+     - The core is drawn by ``layout/core.tcl``. ``signoff/core.toml`` (kind analog) checks its
+       DRC and LVS and holds ``core_startup`` on the extraction, and ``signoff/liaison.toml``
+       simulates the extracted core in every bench.
+     - ``signoff run signoff/core.toml``, and every row of ``signoff/liaison.toml``.
    * - S2
      - After a wake-up with DATA low, the first one steps S down by about 0.8 V, and the open bank
        plates pull charge from their bias. Fed from VG, that would sag M1's gate for over 100 ns.
      - serious
      - The pull-ups hang on their own line VPU, with its own branch and bypass, so VG does not
        see the step.
-     - ``wake`` bench, second run: DATA low at release and the first one 600 ns later, with its
+     - ``wake`` bench, second run: DATA low at release and the first one 100 ns later, with its
        rise time held to the envelope rise limit (row ``wake_first_rise``).
    * - S3
      - After a wake-up with DATA low, S stays near VDD - VT, and the first one slews it by 0.9 V
@@ -101,3 +102,62 @@ simulation and changed the tail, so it is listed in the same form.
      - A keep-alive unit of the tail mirror sinks 24 uA from S whatever the data, so S idles near
        its working level. The same rise is 36 ns.
      - ``wake`` bench, second run, row ``wake_first_rise`` at every corner.
+   * - C1
+     - ``signoff run`` prints only what it judges, so the project's own open items (model,
+       layout, datasheet) appeared nowhere in CI's output.
+     - minor
+     - ``make test`` ends by printing ``signoff/pending`` under a heading, whatever the verdicts.
+     - Every CI run.
+   * - C2
+     - The trim bank did not cover the spread. The best code was an end code at fast_hot and at
+       three crossings (1111b gave 408.0 MHz at ff, -40 C, 1.95 V, low passives), and 0000b left
+       only 5 MHz above 405 MHz at ss, 105 C, 1.6 V. Extraction was expected to move the carrier
+       down by several steps more.
+     - serious
+     - Units of 0.40 pF, C1 raised to 5.1 pF so that the bank still acts at its top codes, fixed
+       C2 cut to 1.96 pF, and the tail raised to 1.34 mA to keep the loop gain of the top codes.
+       The extracted core then ran 4% low at code 0000b, so the coil went from 47 to 44 nH.
+     - ``trim`` bench prints ``code_margin``. Rows ``trim_window`` (signed corners),
+       ``trim_window_ff_cold`` and ``trim_window_ss_hot`` fail when the best code is an end code,
+       and the crossings run prints both end codes.
+   * - C3
+     - The start-up margin was thinnest at the crossings: loop gain 1.15 at ff, 105 C, 1.95 V, res
+       low, cap high, and 1.17 at ss, 105 C, 1.6 V, high passives.
+     - minor
+     - The resizing of C2 keeps the worst crossing at 1.21 on the extracted core. C1 and C2 were
+       chosen so that codes 0000b and 1111b limit the loop gain about equally.
+     - Row ``startup_hot`` (ss, 105 C, 1.6 V through ``at`` at slow_cold). The ff, high-cap
+       crossing is reached only by the crossings run, because a row cannot set the passives'
+       corner.
+   * - C4
+     - The closed bit-3 switch sees slightly more than 1.95 V from gate to drain at 1.95 V supply,
+       because its plate carries the carrier's ripple around 0 V while its gate sits at VDD.
+     - minor
+     - Not fixed. Every case above 1.95 V is listed in ``signoff/pending``
+       (``bank_switch_stress``). A thick-oxide switch or a plate held above ground would remove it.
+     - ``ook`` and ``powerdown`` benches (``bank_vgd_max_bit*``), and the crossings run.
+   * - C5
+     - At ff, -40 C, 1.95 V the wake bench's ``bias_settle_ns`` read the end of its window. VG
+       settles within 5 mV by 500 ns, but carries 42 mV peak to peak of carrier ripple, which is
+       wider than the 2% band.
+     - minor
+     - The settle measure judges each bias node on its mean over one carrier period, which nulls
+       the ripple. VPU is judged with VG and NB.
+     - Unit tests of the period mean and of a rippled node, ``wake`` bench at every corner, and
+       ``bias_block`` in the crossings run.
+   * - C6
+     - Every wake run released PD about 300 ns after the supply ramp, so a macro that had slept
+       for a long time was never the starting state.
+     - minor
+     - A third wake run starts from the power-down operating point, which the deck checks (VG and
+       VPU at VDD, NB and KEY at 0 V) before it releases PD with DATA low.
+     - Rows ``wake_up_settled`` and ``wake_first_rise_settled`` at every corner.
+   * - C7
+     - A rising DATA edge soon after PD release rose slower than 60 ns at the hot corners.
+     - minor
+     - DATA may rise from 100 ns after PD release. At the trimmed code, on the schematic, a
+       first edge 50 ns after release rose in 52 to 61 ns at the hot corners and crossings,
+       and one 100 ns after in at most 29 ns.
+     - Rows ``wake_first_rise`` and ``wake_first_rise_settled`` hold the first one 100 ns after
+       release, and the README's port table states the rule.
+

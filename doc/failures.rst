@@ -98,3 +98,45 @@ Kick windows that overran the next kick
    Placing each kick at its phase after a zero crossing can bring two kicks within 38 ns of each
    other, so with 40 ns between placements one window ended after the next kick. Placements are
    now 44 ns apart, and the post refuses any window that reaches the next kick.
+
+Trim bank too narrow for the crossings
+   With 0.35 pF units and 3.3 pF of fixed C2 the best code was 1111b at fast_hot and at three
+   crossings, and 0000b sat only 5 MHz above 405 MHz at ss, 105 C, 1.6 V. Bigger units alone
+   moved the top codes too little, because with C2 well above C1 a step of C2 hardly moves the
+   series capacitance. C1 went up to 5.1 pF, the units to 0.40 pF and the fixed C2 down to
+   1.96 pF. A fixed C2 of 1.48 pF widened the range further but cut the loop gain at 0000b to
+   1.08 at ff, 105 C, 1.95 V, high cap.
+
+Loop gain lost to the wider bank
+   The first widened bank (0.55 pF units, C1 4.2 pF, the tail already at 1.34 mA) cut the loop
+   gain at code 1111b to 1.09 at ff, 105 C, 1.95 V, high cap. With C1 at 5.1 pF and 0.40 pF
+   units the worst code and crossing came back to 1.21.
+
+Extracted core 4% low
+   The first extraction put code 0000b at 442 MHz against 460 MHz on the schematic at tt, and
+   the best code at slow_cold and at ss, 105 C fell to 0001b. The drawn core carries about
+   0.3 pF from LX to S in C1's plate edges and M1's fingers, and some 20 fF from S to each unit's
+   plate. The coil went from 47 to 44 nH, which moves every code up by 3.4%, and the best codes
+   came back to 0011b at those corners.
+
+Bias settle read the end of the window
+   At ff, -40 C, 1.95 V ``bias_settle_ns`` was 1199 ns, the end of the run. VG had settled, but
+   its 42 mV of carrier ripple never fitted the 2% band. Bias nodes are now judged on their mean
+   over one carrier period.
+
+Core script lost the tail's unit count
+   The first core script sourced the block scripts inside a procedure, so ``output_units`` of
+   the tail script became a local variable and the tail was drawn with none. The block scripts
+   are now sourced at the top level.
+
+Bank probes missing in the extracted core
+   The ``ook`` and ``powerdown`` benches probed ``xdut.xcore.xbank.plate0``, which exists only
+   in the schematic. The extraction is flat and names the net ``xbank_plate0``, so both benches
+   gave no value. They now probe the extracted names, which means that they no longer run on
+   the core's schematic.
+
+Trim block bench stopped at its last point at 1.95 V
+   At ff with 1.95 V the trim bank's block bench stopped every transient at its final time with
+   a timestep too small on a TRIM source, for the codes with bit 0 set. Neither a longer run nor
+   a PWL source in place of the pulse helped. A step bound of 0.1 ns in place of 0.05 ns did,
+   and the bench's figures are all taken well before the end.

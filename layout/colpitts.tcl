@@ -194,25 +194,19 @@ proc draw_colpitts {} {
     box [expr {$width - 4}] 55 $width 71
     paint metal3
 
-    # ports in the order of the schematic
-    box [expr {$mx - 2}] 79.1 [expr {$mx + 2}] 79.5
-    label LX FreeSans 0.5 0 0 0 c metal3
-    port make
-    box [expr {$width - 3.5}] 56 [expr {$width - 0.5}] 70
-    label S FreeSans 0.5 0 0 0 c metal3
-    port make
-    box 0.2 51 2.8 53.2
-    label VG FreeSans 0.5 0 0 0 c metal2
-    port make
-    box 0.3 0.3 1.8 4.2
-    label VSS FreeSans 0.5 0 0 0 c metal2
-    port make
-    box [expr {$mx - 2}] 0.4 [expr {$mx + 2}] 2
-    label S FreeSans 0.5 0 0 0 c metal3
-    port make
-    box 22.5 0.4 26.5 2
-    label VSS FreeSans 0.5 0 0 0 c metal2
-    port make
+    # ports in the order of the schematic, S and VSS each on two pads
+    set pads [list \
+        LX metal3 [expr {$mx - 2}] 79.1 [expr {$mx + 2}] 79.5 \
+        S metal3 [expr {$width - 3.5}] 56 [expr {$width - 0.5}] 70 \
+        VG metal2 0.2 51 2.8 53.2 \
+        VSS metal2 0.3 0.3 1.8 4.2 \
+        S metal3 [expr {$mx - 2}] 0.4 [expr {$mx + 2}] 2 \
+        VSS metal2 22.5 0.4 26.5 2]
+    foreach {name layer x0 y0 x1 y1} $pads {
+        box $x0 $y0 $x1 $y1
+        label $name FreeSans 0.5 0 0 0 c $layer
+        port make
+    }
 
     units $units_saved
 }

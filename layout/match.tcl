@@ -38,15 +38,12 @@ proc draw_match {} {
     paint via2
 
     # ports in the order of the schematic
-    box 9 0.1 13 0.55
-    label LX FreeSans 0.5 0 0 0 c metal3
-    port make
-    box 9 25.3 13 25.8
-    label ANT FreeSans 0.5 0 0 0 c metal3
-    port make
-    box 29 0.1 35 0.55
-    label VSS FreeSans 0.5 0 0 0 c metal2
-    port make
+    foreach {name layer x0 y0 x1 y1} {LX metal3 9 0.1 13 0.55 ANT metal3 9 25.3 13 25.8
+                                      VSS metal2 29 0.1 35 0.55} {
+        box $x0 $y0 $x1 $y1
+        label $name FreeSans 0.5 0 0 0 c $layer
+        port make
+    }
 
     units $units_saved
 }

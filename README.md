@@ -10,7 +10,7 @@ macro down to leakage.
 ```
              VDD                                      IREF (10 uA sunk by the chip)
               |                                          |
-        coil 47 nH, Q 5                               bias: PMOS mirror, M1 replica for VG,
+        coil 44 nH, Q 5                               bias: PMOS mirror, M1 replica for VG,
               |                                          trim pull-up line VPU, power-down clamps
               LX ---- match: Cc series, Cp shunt ---> ANT ---> 50 ohm antenna
               |
@@ -18,7 +18,7 @@ macro down to leakage.
               |
               S ---- trim_bank: 1, 2, 4, 8 MIM units with NMOS switches, across C2 <- TRIM[3:0]
               |
-    tail: 1:50 mirror, keep-alive unit, data switch <- KEY <- driver <- DATA, PD
+    tail: 1:56 mirror, keep-alive unit, data switch <- KEY <- driver <- DATA, PD
 ```
 
 The design follows the Colpitts design flow of *Analysis and Design of Colpitts Oscillator for
@@ -26,67 +26,56 @@ Short-range WSN* (Sections II and III, and the Appendix for the series-parallel 
 start-up sized from the exact admittance of the core rather than from Gm R n(1-n) alone, because
 the device's Gm here is comparable to w (C1 + C2).
 
+The core (`colpitts`, `tail`, `trim_bank` and `match`) is drawn by a Magic script from the kit's
+device generators and is simulated as its extracted layout in every bench. The bias, the driver
+and the coil stay schematic.
+
 ## Results
 
-Every figure below comes from `signoff run signoff/liaison.toml` on this commit, in the CI run
-of a clean clone (the same figures as `build/signoff/liaison/spec/values.csv` after `make test`).
-All of them are from the schematic with estimated wire loads. No layout is drawn yet, so no
-figure comes from an extracted netlist, and none from the envelope model.
+RESULTS_TABLE
 
-| Row | Limit | tt | slow_cold | fast_hot | Status |
-|---|---|---|---|---|---|
-| Start-up loop gain, worst of 16 codes | at least 1 | 1.42 | 1.47 | 1.35 | met, schematic |
-| Carrier at the best code (MHz) | 395 to 415 | 405.6 (0110b) | 406.5 (0001b) | 407.2 (1111b) | met, schematic |
-| Carrier at the best code over 10 mismatch samples at tt (MHz) | 395 to 415 | 405.3 to 406.4 | | | met, schematic |
-| Output power, untrimmed code (dBm) | at least -20 | -15.3 | -15.6 | -15.2 | met, schematic |
-| Output power over 10 mismatch samples at tt (dBm) | at least -20 | -15.8 to -14.3 | | | met, schematic |
-| Envelope rise, 5 Mb/s (ns) | at most 60 | 15.2 | 12.8 | 19.5 | met, schematic |
-| Envelope fall, 5 Mb/s (ns) | at most 60 | 9.6 | 9.7 | 10.0 | met, schematic |
-| Bit errors, 16-bit pattern at 5 Mb/s, typical alone | 0 | 0 | | | met, schematic |
-| Bit errors, 16-bit pattern at 5 Mb/s | 0 | 0 | 0 | 0 | met, schematic |
-| Wake-up, PD release to 90% envelope in band (ns) | at most 1000 | 98 | 105 | 127 | met, schematic |
-| Power-down current, codes 0000b and 1111b (uA) | at most 5 at fast_hot | | | 0.27 | met, schematic |
-| Active current, data at one (mA) | at most 1.5 at tt | 1.21 | | | met, schematic |
-| First one after a wake-up with data low, rise (ns) | at most 60 | 12.8 | 6.4 | 35.8 | met, schematic |
-| Model against transistors, output power (dB) | at most 1.5 | | | | pending: no model yet |
-| 10 Mb/s bit errors (stretch) | 0 at tt | 0 | | | met, schematic |
-| Phase noise at 1 MHz, estimate (stretch, dBc/Hz) | at most -100 | -115.6 | -115.2 | -115.9 | met, schematic |
+The extracted core is the layout that `layout/core.tcl` draws, extracted with capacitance by
+signoff. signoff's own table calls every row "met on the schematic", because the bias, the
+driver and the coil are schematics in the same simulation. The phase-noise figure is an estimate:
+ngspice has no periodic noise analysis and its devices are silent in transient, so the noise
+current at LX comes from `.noise` at the data-on operating point and the impulse sensitivity from
+charge kicks in transient. The cyclostationary noise of M1 and flicker noise are not modelled.
 
-The last row of our own (first one after a wake-up) holds the case where S starts far from its
-working level. The phase-noise figure is an estimate: ngspice has no periodic noise analysis and
-its devices are silent in transient, so the noise current at LX comes from `.noise` at the
-data-on operating point and the impulse sensitivity from charge kicks in transient. The
-cyclostationary noise of M1 and flicker noise are not modelled.
+The rows of our own hold the trim window (the best code is never an end code, also at ff, -40 C,
+1.95 V and at ss, 105 C, 1.6 V through a row's `at`), the loop gain at ss, 105 C, 1.6 V, and the
+first one after a wake-up with DATA low, both after a supply ramp and from a settled power-down.
+The worst crossing for the loop gain, ff, 105 C, 1.95 V with low res and high cap, is reached
+only by the crossings run (1.21 on the extracted core), because a row cannot set the corner of the
+passives.
 
 The ook and powerdown benches also print the largest voltages across M1 and the bank switches.
-M1 sees at most 1.77 V from drain to source and 1.91 V from drain to gate (at fast_hot, during
-the supply ramp). The closed switch of bit 3 sees 1.955 V from gate to drain at fast_hot, 5 mV
-above the 1.95 V that a 1.8 V device may take, because its plate sits at 0 V under the carrier's
-ripple. That excursion is open and listed in `signoff/pending`.
+At 1.95 V a closed bank switch sees a fraction of a millivolt to a few millivolts more than 1.95 V
+from gate to drain, because its plate carries the carrier's ripple around 0 V. Every such case is
+listed in `signoff/pending` as `bank_switch_stress`.
 
-The planted circuit fault `tests/faults/tail_mirror_ratio.patch` (a tail mirror drawn with 5
-output fingers in place of 50) drops the start-up loop gain to 0.23 to 0.30, and the faults check
-catches it at every corner.
-
-What is not built yet stands in `signoff/pending`, which `signoff run` prints: the envelope model
-and its row, the drawn and extracted core with its configuration of kind analog, the crossings
-run, the model and layout faults, and the datasheet, with the bank switch excursion above. Until
-then the verdict is SIGNOFF OPEN.
+The crossings of the specification's ranges are in `doc/crossings.rst`, with every block's
+shortest bench at five crossings, on the schematic and on the extracted core. What is not built
+yet stands in `signoff/pending`, which `make test` prints at its end: the envelope model and its
+row `model_agreement`, the planted fault that moves a figure of the model, the datasheet, the
+bank switch excursion and the slow recovery of the trim pull-up line. Until those are closed the
+verdict of `signoff/liaison.toml` is SIGNOFF OPEN.
 
 ## Ports
 
 | Port | Direction | Description |
 |---|---|---|
 | VDD, VSS | supply | 1.6 to 1.95 V |
-| DATA | input | OOK data, 1.8 V CMOS; one turns the carrier on |
+| DATA | input | OOK data, 1.8 V CMOS; one turns the carrier on. After PD falls, DATA may rise from 100 ns on |
 | PD | input | power-down, active high |
 | TRIM3 to TRIM0 | input | static trim code, binary; 1000b is the untrimmed code |
 | IREF | input | 10 uA reference current sunk by the chip's bias generator |
 | ANT | output | to the 50 ohm antenna |
 | LX | analog | tank drain, where the coil meets the core |
 
-TRIM must be static while the carrier is on. The best code differs by corner (about 0110b at tt,
-0001b at slow_cold and 1111b at fast_hot), so it is found once per part against a frequency
+A first rising edge of DATA earlier than 100 ns after the release still starts the carrier, but
+at the hot corners it can take more than 60 ns to reach 90% while the bias settles (52 to 61 ns
+for an edge 50 ns after the release, on the schematic). TRIM must be static while the carrier is
+on. The best code differs by corner (CODE_NOTE), so it is found once per part against a frequency
 reference.
 
 ## Blocks
@@ -96,30 +85,70 @@ for each size beside it.
 
 | Block | File | Contents |
 |---|---|---|
-| colpitts | `cells/colpitts.spice` | M1 350/0.15 in 70 fingers, C1 4.2 pF, C2 3.3 pF, 4 pF gate bypass |
-| tail | `cells/tail.spice` | 1:50 mirror (4/0.5 diode, 200/0.5 output), keep-alive unit, 30/0.15 data switch |
-| trim_bank | `cells/trim_bank.spice` | 1, 2, 4 and 8 units of 0.35 pF, binary NMOS switches, PMOS pull-ups to VPU |
+| colpitts | `cells/colpitts.spice` | M1 350/0.15 in 70 fingers, C1 5.1 pF, C2 1.96 pF, 4 pF gate bypass |
+| tail | `cells/tail.spice` | 1:56 mirror (4/0.5 diode, 224/0.5 output), keep-alive unit, 30/0.15 data switch |
+| trim_bank | `cells/trim_bank.spice` | 1, 2, 4 and 8 units of 0.40 pF, binary NMOS switches, PMOS pull-ups to VPU |
 | match | `cells/match.spice` | Cc 0.9 pF series, Cp 0.4 pF shunt |
-| core | `cells/core.spice` | the four blocks above with estimated wire loads; the part to be drawn |
+| core | `cells/core.spice` | the four blocks above; the drawn part |
 | bias | `cells/bias.spice` | PMOS reference mirror, M1 replica with a poly resistor for VG, wake boost, VPU line, clamps |
 | driver | `cells/driver.spice` | KEY = DATA and not PD, SLEEP and SLEEP_B buffers |
-| coil | `cells/coil.spice` | 47 nH with 23.9 ohm in series (Q 5 at 405 MHz), a lumped model off the core |
+| coil | `cells/coil.spice` | 44 nH with 22.4 ohm in series (Q 5 at 405 MHz), a lumped model off the core |
 | liaison | `cells/liaison.spice` | the macro: core, bias, driver and coil |
+
+The estimated wire loads between the blocks of `liaison` stay as named capacitors. Inside the
+core the extraction gives the real ones.
+
+## Layout
+
+![Drawn core](doc/core_layout.png)
+
+The core measures 228.9 x 127.4 um (29,148 um², `core.area_um2`). `layout/core.tcl` draws it in
+Magic from one script per block (`layout/colpitts.tcl`, `tail.tcl`, `trim_bank.tcl`,
+`match.tcl`), each placing the kit's generated devices by its own coordinates. Colpitts sits in
+the middle with C1 along its top, the gate bypass to the left and C2 to the right of M1. The
+tail's row lies below it, the trim bank to its right and the match on top, each joined to its
+neighbour by a short, wide metal3 bridge on S or LX. A metal1 VSS bus runs under the tail and
+the bank, and the pins cross it on metal2 to the bottom edge.
+
+The matching is done as follows. M1's 70 fingers are one device, symmetric about its middle drain
+strip, with wide straps to LX and S and its gate fed from both ends inside a substrate ring. The
+tail's row holds 60 single-finger 4/0.5 units in one orientation: a dummy, 28 output units, the
+diode, the keep-alive unit, 28 output units and a dummy, inside its own ring. The bank's 15 units
+and a dummy form a 4 x 4 array with bits 1 to 3 in common centroid and bit 0 and the dummy on the
+inner diagonal, every unit strapped alike, and each switch below its bit's plate line.
+
+`make layout` writes `build/layout/core.gds`, and `make picture` renders `doc/core_layout.png`
+from it with KLayout's Python module. `signoff/core.toml` holds the core to zero DRC errors in
+the kit's KLayout deck and in Magic's full rules, to an LVS match, and to the start-up row on its
+extraction.
+
+## Planted faults
+
+Each fault is a patch that signoff applies to a copy of the project. The macro has no
+synthesised logic, so there is no OpenROAD flow.
+
+| Patch | What it plants | Caught by |
+|---|---|---|
+| `tests/faults/tail_mirror_ratio.patch` | the tail's output row drawn with 5 units in place of 56 (rebuilt by `make layout`) | `startup_condition` in `signoff/liaison.toml`, at every corner (FAULT_FIGURE) |
+| `tests/faults/bank_plate_via.patch` | the via3 cut between each bank switch's drain stack and its plate line left out | `lvs` in `signoff/core.toml` |
 
 ## Using the project
 
-The project needs the `signoff` command of this machine image, ngspice 45 and the sky130A kit
-under `PDK_ROOT`. Python packages are listed in `requirements.txt`.
+The project needs the `signoff` command of this machine image, which is the project's sign-off,
+with ngspice 45, Magic, Netgen and KLayout, and the sky130A kit under `PDK_ROOT`. Python packages
+are listed in `requirements.txt`.
 
 | Command | What it does |
 |---|---|
-| `make` | runs the whole transmitter at the typical corner (carrier and 5 Mb/s OOK benches) and prints its figures |
-| `make test` | runs the Python tests, then `signoff run` on each configuration in `signoff/` |
+| `make` | draws the core, then runs the whole transmitter at the typical corner (carrier and 5 Mb/s OOK benches) and prints its figures |
+| `make test` | draws the core, runs the Python tests, then `signoff run` on each configuration in `signoff/`, and prints `signoff/pending` |
 
-`make sim BENCH=trim CORNER=slow_cold` runs one bench at one corner while designing (the block
-benches `bias_block` and `trim_block` too, which no row uses), and
-`make spiceinit` writes `benches/.spiceinit` so that a deck can be run by hand from `benches/`.
 The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off.
+`make sim BENCH=trim CORNER=slow_cold` runs one bench at one corner while designing (the block
+benches `bias_block` and `trim_block` too, which no row uses). `make crossings` runs the shortest
+bench of each block at the five crossings and writes `doc/crossings/extracted.rst`, and
+`make crossings NETLIST=--schematic CROSSING_BENCHES="..."` does the same on the core's schematic.
+`make spiceinit` writes `benches/.spiceinit` so that a deck can be run by hand from `benches/`.
 
 ## Benches
 
@@ -129,24 +158,22 @@ ramp or a PD edge with a bounded time step (40 ps, trapezoidal), drives DATA, PD
 Python package `liaison/` reads each run's waveforms and prints the figures (see
 `liaison/README.md`).
 
-| Bench | What it does | Runs a corner | Time at tt, slow_cold, fast_hot (s) |
-|---|---|---|---|
-| startup | AC of the whole macro at the data-on operating point, loop gain at each of the 16 codes | 16 AC | 2.6, 2.8, 2.2 |
-| trim | binary search of the code, the neighbours, and codes 0000b and 1111b | 6 to 8 of 500 ns | 38.3, 27.5, 23.2; 36.0 a mismatch sample |
-| carrier | data at one, code 1000b, power and supply current | 1 of 600 ns | 6.0, 5.8, 6.0; 7.1 a mismatch sample |
-| ook | 16-bit pattern at 5 Mb/s after a supply ramp | 1 of 3.6 us | 40.0, 34.9, 38.4 |
-| ook10 | the same pattern at 10 Mb/s, at tt | 1 of 2 us | 16.9 |
-| wake | code search, then PD release with data at one, and with a late first one | 6 to 8 of 500 ns, then 1.5 and 1.1 us | 53.4, 48.6, 54.6 |
-| powerdown | PD high with DATA toggling, codes 0000b and 1111b, at fast_hot | 2 of 2 us | 2.0 at fast_hot |
-| pnoise | `.noise` at LX, then a placement run, a reference run and a kicked run | 3 of 1.1 us | 66.5, 69.4, 75.0 |
+| Bench | What it does | Runs a corner |
+|---|---|---|
+| startup | AC of the whole macro at the data-on operating point, loop gain at each of the 16 codes | 16 AC |
+| trim | binary search of the code, the neighbours, and codes 0000b and 1111b | 6 to 8 of 500 ns |
+| carrier | data at one, code 1000b, power and supply current | 1 of 600 ns |
+| ook | 16-bit pattern at 5 Mb/s after a supply ramp | 1 of 3.6 us |
+| ook10 | the same pattern at 10 Mb/s, at tt | 1 of 2 us |
+| wake | code search, then PD release with data at one, with the first one 100 ns later, and from a settled power-down | 6 to 8 of 500 ns, then 1.5, 1.1 and 0.85 us |
+| powerdown | PD high with DATA toggling, codes 0000b and 1111b, at fast_hot | 2 of 2 us |
+| pnoise | `.noise` at LX, then a placement run, a reference run and a kicked run | 3 of 1.1 us |
 
-The times are those of the clean-clone CI run of this commit: for each run folder, from the
-deck's writing to the post's last file, with one ngspice thread a run and eight runs side by side
-on an 8-core machine. That run took 3 min 10 s of wall time and 17 min 33 s of CPU time in all,
-Python tests, mismatch samples and the planted fault included, so about 9 minutes on two cores.
+CI_TIME
 
 ## Documents
 
-- `doc/design_review.rst`: the cases that broke the plan, with their fixes and the runs that cover them.
+- `doc/design_review.rst`: the cases that broke the plan or the first cut, with their fixes and the runs that cover them.
 - `doc/failures.rst`: design failures met on the way, with cause and fix.
+- `doc/crossings.rst`: every block's shortest bench at the crossings of the specification's ranges.
 - `liaison/README.md`: the waveform measures and their definitions.
