@@ -32,7 +32,38 @@ and the coil stay schematic.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the clean-clone run of `.ci/run` on commit 54306b4, read from
+`build/signoff/liaison/spec/values.csv` and `build/signoff/core/spec/values.csv`. Every row is
+simulated with the extracted core, and the bias, the driver and the coil as schematics. No figure
+comes from the envelope model yet.
+
+| Row | Limit | tt | slow_cold | fast_hot | Status |
+|---|---|---|---|---|---|
+| Start-up loop gain, worst of 16 codes | at least 1 | 1.458 | 1.496 | 1.405 | met |
+| Start-up loop gain of the drawn core (`signoff/core.toml`) | at least 1 | 1.458 | 1.496 | 1.405 | met |
+| Carrier at the best code (MHz) | 395 to 415 | 403.5 (0110b) | 403.4 (0011b) | 404.6 (1011b) | met |
+| Carrier at the best code over 10 mismatch samples at tt (MHz) | 395 to 415 | 402.7 to 404.0 | | | met |
+| Output power, untrimmed code (dBm) | at least -20 | -16.33 | -16.70 | -16.14 | met |
+| Output power over 10 mismatch samples at tt (dBm) | at least -20 | -17.27 to -15.75 | | | met |
+| Envelope rise, 5 Mb/s (ns) | at most 60 | 10.0 | 8.1 | 13.3 | met |
+| Envelope fall, 5 Mb/s (ns) | at most 60 | 9.9 | 9.8 | 9.9 | met |
+| Bit errors, 16-bit pattern at 5 Mb/s, typical alone | 0 | 0 | | | met |
+| Bit errors, 16-bit pattern at 5 Mb/s | 0 | 0 | 0 | 0 | met |
+| Wake-up, PD release to 90% envelope in band (ns) | at most 1000 | 99.7 | 100.5 | 110.7 | met |
+| Power-down current, codes 0000b and 1111b (uA) | at most 5 at fast_hot | | | 0.28 | met |
+| Active current, data at one (mA) | at most 1.5 at tt | 1.371 | | | met |
+| First one 100 ns after a wake-up with data low, rise (ns) | at most 60 | 12.2 | 15.0 | 30.3 | met |
+| Wake-up from a settled power-down, first one 100 ns after release (ns) | at most 1000 | 123.2 | 113.7 | 134.2 | met |
+| Rise of that first one (ns) | at most 60 | 23.2 | 13.7 | 34.2 | met |
+| Codes to spare beyond the best code | at least 1 | 6 | 3 | 4 | met |
+| Codes to spare at ff, -40 C, 1.95 V and at ss, 105 C, 1.6 V | at least 1 | | 3 (ss, 105 C) | 4 (ff, -40 C) | met |
+| Loop gain at ss, 105 C, 1.6 V, high passives | at least 1 | | 1.212 | | met |
+| Model against transistors, output power (dB) | at most 1.5 | | | | pending: no model yet |
+| 10 Mb/s bit errors (stretch) | 0 at tt | 0 | | | met |
+| Phase noise at 1 MHz, estimate (stretch, dBc/Hz) | at most -100 | -115.0 | -114.7 | -115.2 | met |
+
+`signoff/core.toml` ends in SIGNOFF PASS (zero DRC errors, an LVS match, the start-up row and
+its planted fault), and `signoff/liaison.toml` in SIGNOFF OPEN with `model_agreement` alone open.
 
 The extracted core is the layout that `layout/core.tcl` draws, extracted with capacitance by
 signoff. signoff's own table calls every row "met on the schematic", because the bias, the
@@ -74,8 +105,8 @@ verdict of `signoff/liaison.toml` is SIGNOFF OPEN.
 
 A first rising edge of DATA earlier than 100 ns after the release still starts the carrier, but
 at the hot corners it can take more than 60 ns to reach 90% while the bias settles (52 to 61 ns
-for an edge 50 ns after the release, on the schematic). TRIM must be static while the carrier is
-on. The best code differs by corner (CODE_NOTE), so it is found once per part against a frequency
+for an edge 50 ns after the release, on the schematic with the earlier 47 nH coil). TRIM must be static while the carrier is
+on. The best code differs by corner (0110b at tt, 0011b at slow_cold and 1011b at fast_hot on the extracted core), so it is found once per part against a frequency
 reference.
 
 ## Blocks
@@ -129,7 +160,7 @@ synthesised logic, so there is no OpenROAD flow.
 
 | Patch | What it plants | Caught by |
 |---|---|---|
-| `tests/faults/tail_mirror_ratio.patch` | the tail's output row drawn with 5 units in place of 56 (rebuilt by `make layout`) | `startup_condition` in `signoff/liaison.toml`, at every corner (FAULT_FIGURE) |
+| `tests/faults/tail_mirror_ratio.patch` | the tail's output row drawn with 5 units in place of 56 (rebuilt by `make layout`) | `startup_condition` in `signoff/liaison.toml`, at every corner (loop gain -0.018 to -0.014 in the CI run) |
 | `tests/faults/bank_plate_via.patch` | the via3 cut between each bank switch's drain stack and its plate line left out | `lvs` in `signoff/core.toml` |
 
 ## Using the project
@@ -169,7 +200,11 @@ Python package `liaison/` reads each run's waveforms and prints the figures (see
 | powerdown | PD high with DATA toggling, codes 0000b and 1111b, at fast_hot | 2 of 2 us |
 | pnoise | `.noise` at LX, then a placement run, a reference run and a kicked run | 3 of 1.1 us |
 
-CI_TIME
+The clean-clone run of `.ci/run` on commit 54306b4 took 10 min 33 s of wall time and
+66 min 16 s of CPU time on this 8-core machine, with one ngspice thread a run: the core's layout
+build, the Python tests, both configurations with their mismatch samples and planted faults. On
+a 2-core machine that is about 35 minutes. The extracted core makes a transient run about 2.5
+times slower than the schematic did.
 
 ## Documents
 

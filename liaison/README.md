@@ -58,8 +58,9 @@ The default table is `BENCH.txt`; a bench that writes another name needs `--file
   envelope is at 90 % of its final level while the carrier, averaged over the
   20 nominal periods centred on that instant (at least 5 whole periods found),
   lies within 395-415 MHz. `start_ns` is the envelope's growth from 10 % to
-  90 %. `bias_settle_ns` is the latest time at which a node enters and then
-  stays within 2 % of its final value or 5 mV, whichever is larger.
+  90 %. `bias_settle_ns` is the latest time at which a node, taken as its
+  mean over one carrier period so that the carrier's ripple drops out, enters
+  and then stays within 2 % of its final value or 5 mV, whichever is larger.
   `rise_ns` runs from the first rising data edge after the release.
 
 Time stamps must increase strictly. The default wrdata precision is nine
