@@ -27,7 +27,7 @@ XMVPU VPU MIRROR VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * M1 replica
-* one 5 um finger of M1 at 20 uA, 1.17 times M1's current density; the resistor absorbs the offset
+* one 5 um finger of M1 at 20 uA, 1.04 times M1's current density at 1.34 mA; the resistor absorbs the offset
 XREP VG VG REP_SOURCE VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1
 + ad=1.45 as=1.45 pd=10.58 ps=10.58
 * Source drop by a poly resistor, so that S does not follow the NMOS threshold over corners.

@@ -3,7 +3,7 @@
 .subckt colpitts LX S VG VSS
 
 * oscillator device
-* 350/0.15 in 70 fingers of 5 um: gm + gmb above 20 mS at 1.2 mA at every corner,
+* 350/0.15 in 70 fingers of 5 um: gm + gmb above 20 mS at 1.34 mA at every corner,
 * and the critical Gm of about 12 mS reached with margin at slow_cold
 * Junctions as drawn, with LX on the 35 inner strips and S on the other 34 and both ends
 * (0.33 um between gates, 0.31 um at the ends). Perimeters include the gate edges,
