@@ -13,12 +13,13 @@ CROSSING_BENCHES := startup trim carrier ook wake powerdown bias_block trim_bloc
 # NETLIST=--schematic runs the crossings on the core's schematic in place of its layout
 NETLIST ?=
 
-.PHONY: all transmitter layout picture sim crossings test pytest signoff pending spiceinit clean
+.PHONY: all transmitter layout model picture sim crossings long sweeps plots test pytest signoff pending \
+	spiceinit clean
 
 all: transmitter
 
 # whole transmitter at the typical corner
-transmitter: layout
+transmitter: layout model
 	signoff sim signoff/liaison.toml carrier ook --corner tt
 
 # drawn core
@@ -30,23 +31,42 @@ build/layout/core.gds: layout/core.tcl layout/colpitts.tcl layout/tail.tcl \
 	$(MAGIC) layout/core.tcl < /dev/null
 	test -s $@
 
+# envelope model for ngspice
+model: build/model/liaison.osdi
+
+build/model/liaison.osdi: model/liaison.va
+	mkdir -p build/model
+	openvaf $< -o $@
+
 # layout picture for the documents
 picture: layout
 	$(KLAYOUT_PYTHON) layout/render.py build/layout/core.gds doc/core_layout.png
 
 # one bench at one corner, while designing
-sim: layout
+sim: layout model
 	signoff sim signoff/liaison.toml $(BENCH) --corner $(CORNER)
 
 # shortest bench of each block at the crossings of the specification's ranges
-crossings: layout
+crossings: layout model
 	@status=0; signoff sim crossings/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) \
 	  --samples 0 --out build/crossings $(NETLIST) || status=1; \
 	$(PYTHON) crossings/table.py build/crossings $(if $(NETLIST),schematic,extracted) \
 	  "make crossings$(if $(NETLIST), NETLIST=$(NETLIST))" || status=1; \
 	exit $$status
 
-test: layout pytest signoff
+# records too long for CI, on the envelope model: pseudo-random patterns and the spectrum
+long: layout model
+	$(PYTHON) -m liaison.long
+
+# transistor sweeps for the datasheet: every trim code, and power against supply and temperature
+sweeps: layout model
+	$(PYTHON) -m liaison.sweeps
+
+# datasheet curves and tables from the named runs
+plots:
+	$(PYTHON) -m liaison.plots
+
+test: layout model pytest signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests

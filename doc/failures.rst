@@ -140,3 +140,19 @@ Trim block bench stopped at its last point at 1.95 V
    a timestep too small on a TRIM source, for the codes with bit 0 set. Neither a longer run nor
    a PWL source in place of the pulse helped. A step bound of 0.1 ns in place of 0.05 ns did,
    and the bench's figures are all taken well before the end.
+
+Envelope model 1.7 dB low with the small-signal tank
+   The first model took C1, C2, the tank loss and the match from the AC response with the data
+   at one and held them fixed. At tt it settled to 0.32 V at LX against 0.42 V on the
+   transistors (-18.0 against -16.4 dBm). The data-one response carries M1's own capacitance and
+   loss at its full small-signal Gm, but while oscillating M1 works at about half of that Gm.
+   The model now scales M1's part of the admittance with its large-signal Gm, takes the passive
+   tank from the data-zero response, and reads the loss and the match at the frequency where
+   the susceptance is zero at that Gm. It is 0.37 to 0.62 dB low at the three signed corners
+   (``signoff sim signoff/liaison.toml model``, one run at each corner).
+
+Bias wake-up of 0.4 ns at fast_hot
+   The model bench read the bias wake-up time constant as 0.37 ns at fast_hot, against 71 ns at
+   tt. The PD edge couples a spike of 0.84 mA into the core current, which passed 63 % of the
+   data-on current at once. The time constant now runs to the last crossing of that level
+   (65 ns at fast_hot).

@@ -54,20 +54,20 @@ def _is_number(token: str) -> bool:
     return True
 
 
-def _check_header(path: Path, names: list[str]) -> None:
+def _check_header(path: Path, names: list[str], scale: str) -> None:
     if _is_number(names[0]):
         raise WaveformError(f"{path}: first line holds numbers, not vector names "
                             "(write the table with 'set wr_vecnames')")
-    if names[0].lower() != "time":
-        raise WaveformError(f"{path}: first column is {names[0]!r}, expected 'time'")
+    if names[0].lower() != scale:
+        raise WaveformError(f"{path}: first column is {names[0]!r}, expected {scale!r}")
     if len(names) < 2:
-        raise WaveformError(f"{path}: header names no vector besides time")
+        raise WaveformError(f"{path}: header names no vector besides {scale}")
 
     seen = {}
     for name in names[1:]:
         key = vector_key(name)
-        if key == "time":
-            raise WaveformError(f"{path}: 'time' appears more than once "
+        if key == scale:
+            raise WaveformError(f"{path}: {scale!r} appears more than once "
                                 "(write the table with 'set wr_singlescale')")
         if key in seen:
             raise WaveformError(f"{path}: vector {name!r} appears twice (also as {seen[key]!r})")
@@ -92,11 +92,14 @@ def table_lines(path: Path) -> tuple[list[str], list[tuple[int, list[str]]]]:
     return lines[0][1], lines[1:]
 
 
-def read_wrdata(path: str | Path) -> Waveform:
-    """Read a single-scale wrdata table with a header of vector names."""
+def read_wrdata(path: str | Path, scale: str = "time") -> Waveform:
+    """Read a single-scale wrdata table with a header of vector names.
+
+    The scale is the first column, time for a transient and v-sweep for a DC sweep.
+    """
     path = Path(path)
     names, rows = table_lines(path)
-    _check_header(path, names)
+    _check_header(path, names, scale)
     if len(rows) < 2:
         raise WaveformError(f"{path}: {len(rows)} data row(s), need at least 2")
 

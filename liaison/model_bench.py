@@ -1,0 +1,287 @@
+"""Command of the bench "model": model parameters from block runs, then model against transistors."""
+
+from __future__ import annotations
+
+import math
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from liaison import describing, envelope, measure
+from liaison.describing import DescribingError
+from liaison.measure import MeasureError
+from liaison.waveform import WaveformError, read_wrdata
+
+ROOT = Path(__file__).resolve().parent.parent
+DECKS = ROOT / "benches" / "model"
+DECK_TIMEOUT = 1800
+DRIVES = np.linspace(0.01, 0.3, 30)
+
+
+class BenchError(Exception):
+    """A block run that failed or left no usable result."""
+
+
+def prepare(folder: Path) -> None:
+    """Macro netlist on the signoff cells, the fixture, and the model decks."""
+    for name in ("cells.spice", "header.spice"):
+        if not (folder / name).is_file():
+            raise BenchError(f"{folder / name} is missing; the bench runs under signoff")
+
+    # the macro's top level, with its blocks taken from the signoff netlist
+    top = [line for line in (ROOT / "cells" / "liaison.spice").read_text().splitlines()
+           if not line.lower().startswith(".include")]
+    (folder / "liaison.spice").write_text(".include cells.spice\n" + "\n".join(top) + "\n")
+    fixture = (ROOT / "benches" / "fixture.spice").read_text()
+    if ".include ../cells/liaison.spice" not in fixture:
+        raise BenchError("the fixture no longer includes the macro as ../cells/liaison.spice")
+    (folder / "fixture.spice").write_text(
+        fixture.replace(".include ../cells/liaison.spice", ".include liaison.spice"))
+    for deck in DECKS.iterdir():
+        shutil.copy(deck, folder / deck.name)
+
+
+def ngspice(folder: Path, deck: str) -> str:
+    """Run one deck in batch mode and return its log."""
+    log = folder / (Path(deck).stem + ".log")
+    try:
+        with log.open("w") as out:
+            done = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=out,
+                                  stderr=subprocess.STDOUT, timeout=DECK_TIMEOUT)
+    except subprocess.TimeoutExpired:
+        raise BenchError(f"{deck} ran past {DECK_TIMEOUT} s") from None
+    text = log.read_text(errors="replace")
+    if done.returncode:
+        raise BenchError(f"{deck} exited with {done.returncode}; see {log}")
+    if re.search(r"^\s*error", text, re.IGNORECASE | re.MULTILINE):
+        raise BenchError(f"{deck} reported an error; see {log}")
+    return text
+
+
+def echoed(text: str, names: list[str]) -> dict[str, float]:
+    values = {}
+    for name in names:
+        found = re.findall(rf"^{name} = (\S+)\s*$", text, re.MULTILINE)
+        if len(found) != 1:
+            raise BenchError(f"the log gives {name} {len(found)} times, expected once")
+        values[name] = float(found[0])
+        if not math.isfinite(values[name]):
+            raise BenchError(f"{name} is not finite")
+    return values
+
+
+def transfer_curve(path: Path) -> tuple[describing.TransferCurve, np.ndarray, np.ndarray]:
+    """M1's drain current against its source, and the tail current against its mirror gate."""
+    table = read_wrdata(path, scale="v-sweep")
+    source, current, gate = table["xcore.s"], table["drain"], table["nb"]
+
+    # keep the part where the current rises strictly with the mirror gate
+    kept = [0]
+    for index in range(1, current.size):
+        if current[index] > current[kept[-1]] and source[index] < source[kept[-1]]:
+            kept.append(index)
+    kept = np.array(kept)
+    kept = kept[current[kept] > 1e-9]
+    curve = describing.TransferCurve.from_table(source[kept], current[kept])
+    return curve, gate[kept], current[kept]
+
+
+def pattern() -> dict[str, float]:
+    text = (DECKS / "pattern.spice").read_text()
+    values = dict(re.findall(r"(\w+)=([0-9.]+)n", text))
+    try:
+        return {name: float(values[name]) * 1e-9 for name in ("key_on", "key_off", "key_stop")}
+    except KeyError as missing:
+        raise BenchError(f"pattern.spice does not set {missing}") from None
+
+
+def edge_times(table) -> tuple[float, float]:
+    level = 0.5 * float(np.max(table["data"]))
+    rises = measure.crossings(table.time, table["data"], level, "rising")
+    falls = measure.crossings(table.time, table["data"], level, "falling")
+    if rises.size != 1 or falls.size != 1:
+        raise BenchError(f"{table.path}: the data has {rises.size} rising and {falls.size} "
+                         "falling edges, expected one each")
+    return float(rises[0]), float(falls[0])
+
+
+def timing(env_time, env, steady: float, rise: float, fall: float,
+           stop: float) -> tuple[float, float]:
+    """Data edge to 90 % of the steady envelope, and data edge to below 10 % of it."""
+    reached = measure.first_reach(env_time, env, 0.9 * steady, rise, fall)
+    left = measure.last_leave(env_time, env, 0.1 * steady, fall, stop)
+    return reached - rise, left - fall
+
+
+def parameters(folder: Path, corner_vdd: float) -> tuple[dict[str, float], dict[str, float]]:
+    """Block runs at this corner, and the model's parameters from them."""
+    operating = echoed(ngspice(folder, "admittance.sp"),
+                       ["vg_operating", "vpu_operating", "nb_operating", "source_operating",
+                        "supply_current", "nb_high"])
+    (folder / "operating.spice").write_text(
+        ".param " + " ".join(f"{name}={operating[name]:.6g}" for name in
+                             ("vg_operating", "vpu_operating", "nb_operating")) + "\n")
+    ngspice(folder, "device.sp")
+    ngspice(folder, "edges.sp")
+
+    # tail: current, edges and wake-up, with LX held
+    held = read_wrdata(folder / "edges.txt")
+    current, pd, data = held["i(vhold)"], held["pd"], held["data"]
+    tail = envelope.edges_from_current(held.time, current, pd, data, envelope.CENTRE)
+
+    # M1: transfer curve, Gm and describing function at the data-one current
+    curve, gate, tail_current = transfer_curve(folder / "device.txt")
+    gm_on = curve.transconductance(tail.i_on)
+    gm_keep = curve.transconductance(tail.i_keep)
+    gm_exponent = math.log(gm_on / curve.transconductance(tail.i_on / 4)) / math.log(4)
+    drives, fundamentals = [], []
+    for drive in DRIVES:
+        try:
+            fundamentals.append(describing.fundamental(curve, drive, tail.i_on).current)
+        except DescribingError:
+            break
+        drives.append(drive)
+    shape, shape_error = describing.fit_shape(drives, fundamentals, gm_on, tail.i_on)
+
+    # tail against supply, through its mirror gate
+    base, high = np.interp([operating["nb_operating"], operating["nb_high"]], gate, tail_current)
+    supply_slope = (high / base - 1) / 0.05
+
+    # core and tank at small signal, then where the loss is just met
+    frequency, on = envelope.read_ac(folder / "admittance.txt")
+    off_frequency, off = envelope.read_ac(folder / "admittance_off.txt")
+    if not np.array_equal(frequency, off_frequency):
+        raise BenchError("the data-one and data-zero sweeps differ in frequency")
+    small = envelope.tank_from_admittance(frequency, on["v(lx)"], on["v(xdut.xcore.s)"],
+                                          on["v(ant)"], gm_on)
+    large = envelope.LargeSignal(frequency, 1 / on["v(lx)"], 1 / off["v(lx)"], small.c1,
+                                 small.c2, gm_on, gm_keep)
+    running = large.running(on["v(ant)"], on["v(lx)"])
+    tail = envelope.edges_from_current(held.time, current, pd, data, running.frequency)
+    omega = 2 * math.pi * running.frequency
+
+    # steady amplitude that the model should settle to
+    ratio = (gm_on / running.gm) ** shape - 1
+    source = 2 * tail.i_on * ratio ** (1 / shape) / gm_on
+    lx = source * abs(running.gm + 1j * omega * (small.c1 + small.c2)) / (omega * small.c1)
+
+    model = {
+        "vdd_nominal": corner_vdd,
+        "i_on": tail.i_on,
+        "i_keep": tail.i_keep,
+        "supply_slope": supply_slope,
+        "tau_bias": tail.tau_bias,
+        "tau_on": tail.tau_on,
+        "tau_off": tail.tau_off,
+        "gm_on": gm_on,
+        "gm_exponent": min(max(gm_exponent, 0.0), 1.0),
+        "shape": shape,
+        "gm_steady": running.gm,
+        "frequency": running.steady.frequency,
+        "frequency_start": running.start.frequency,
+        "c1": small.c1,
+        "c2": small.c2,
+        "c_tank": running.c_tank,
+        "g_passive": running.steady.g_passive,
+        "g_passive_start": running.start.g_passive,
+        "g_device": running.steady.g_device,
+        "g_device_start": running.start.g_device,
+        "match_gain": running.match_gain,
+        "a_kick": tail.kick / (omega * running.c_tank),
+    }
+    shown = {
+        "loop_gain": small.loop_gain,
+        "gm_ms": gm_on * 1e3,
+        "gm_large_ms": running.gm * 1e3,
+        "shape": shape,
+        "shape_error_pct": shape_error * 100,
+        "tail_ma": tail.i_on * 1e3,
+        "keep_alive_ua": tail.i_keep * 1e6,
+        "bias_wake_ns": tail.tau_bias * 1e9,
+        "tail_on_ns": tail.tau_on * 1e9,
+        "tail_off_ns": tail.tau_off * 1e9,
+        "frequency_mhz": running.frequency / 1e6,
+        "lx_predicted_v": lx,
+        "frequency_start_mhz": running.start.frequency / 1e6,
+        "g_passive_ms": running.steady.g_passive * 1e3,
+        "g_device_ms": running.steady.g_device * 1e3,
+        "match_gain": running.match_gain,
+    }
+    return model, shown
+
+
+def write_parameters(folder: Path, corner_vdd: float, model: dict[str, float]) -> None:
+    lines = [f".param vdd={corner_vdd:.6g}", ".model liaison liaison_envelope"]
+    lines += [f"+ {name}={value:.6g}" for name, value in model.items()]
+    (folder / "parameters.spice").write_text("\n".join(lines) + "\n")
+
+
+def compare(folder: Path) -> dict[str, float]:
+    """Model and transistors on the same keyed pattern."""
+    times = pattern()
+    ngspice(folder, "envelope.sp")
+    ngspice(folder, "keyed.sp")
+    model = read_wrdata(folder / "envelope.txt")
+    transistor = read_wrdata(folder / "keyed.txt")
+    window = (times["key_off"] - 100e-9, times["key_off"])
+
+    # transistors: carrier, steady amplitude and envelope
+    rise, fall = edge_times(transistor)
+    carrier = measure.carrier_frequency(transistor.time, transistor["ant"], rise + 100e-9, fall)
+    amplitude = measure.fundamental_amplitude(transistor.time, transistor["ant"], carrier,
+                                              *window)
+    env_time, env = measure.envelope(transistor.time, transistor["ant"], carrier)
+    transistor_rise, transistor_fall = timing(env_time, env, amplitude, rise, fall,
+                                              times["key_stop"])
+
+    # model: its output is the envelope
+    model_rise_edge, model_fall_edge = edge_times(model)
+    mask = (model.time >= window[0]) & (model.time <= window[1])
+    model_amplitude = float(np.mean(model["amp"][mask]))
+    model_rise, model_fall = timing(model.time, model["amp"], model_amplitude,
+                                    model_rise_edge, model_fall_edge, times["key_stop"])
+
+    pout = measure.power_dbm(model_amplitude)
+    pout_transistor = measure.power_dbm(amplitude)
+    return {
+        "pout_error_db": abs(pout - pout_transistor),
+        "pout_offset_db": pout - pout_transistor,
+        "pout_dbm": pout,
+        "pout_transistor_dbm": pout_transistor,
+        "carrier_transistor_mhz": carrier / 1e6,
+        "rise_ns": model_rise * 1e9,
+        "rise_transistor_ns": transistor_rise * 1e9,
+        "fall_ns": model_fall * 1e9,
+        "fall_transistor_ns": transistor_fall * 1e9,
+    }
+
+
+def main() -> int:
+    directory = os.environ.get("SIGNOFF_DIR")
+    corner_vdd = float(os.environ.get("SIGNOFF_VDD", "nan"))
+    try:
+        if not directory or not Path(directory).is_dir():
+            raise BenchError("SIGNOFF_DIR is not set to a folder; the bench runs under signoff")
+        if not math.isfinite(corner_vdd):
+            raise BenchError("SIGNOFF_VDD is not set")
+        folder = Path(directory)
+        prepare(folder)
+        model, shown = parameters(folder, corner_vdd)
+        write_parameters(folder, corner_vdd, model)
+        figures = {**shown, **compare(folder)}
+    except (BenchError, MeasureError, DescribingError, WaveformError, OSError,
+            ValueError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -32,6 +32,7 @@ and the coil stay schematic.
 
 ## Results
 
+<!-- results: begin -->
 Every figure below comes from the clean-clone run of `.ci/run` on commit 54306b4, read from
 `build/signoff/liaison/spec/values.csv` and `build/signoff/core/spec/values.csv`. Every row is
 simulated with the extracted core, and the bias, the driver and the coil as schematics. No figure
@@ -61,6 +62,7 @@ comes from the envelope model yet.
 | Model against transistors, output power (dB) | at most 1.5 | | | | pending: no model yet |
 | 10 Mb/s bit errors (stretch) | 0 at tt | 0 | | | met |
 | Phase noise at 1 MHz, estimate (stretch, dBc/Hz) | at most -100 | -115.0 | -114.7 | -115.2 | met |
+<!-- results: end -->
 
 `signoff/core.toml` ends in SIGNOFF PASS (zero DRC errors, an LVS match, the start-up row and
 its planted fault), and `signoff/liaison.toml` in SIGNOFF OPEN with `model_agreement` alone open.
@@ -155,18 +157,26 @@ extraction.
 
 ## Planted faults
 
-Each fault is a patch that signoff applies to a copy of the project. The macro has no
-synthesised logic, so there is no OpenROAD flow.
+Each fault is a patch that signoff applies to a copy of the project. The driver's few gates are
+the macro's only logic, and they are hand-written transistors rather than synthesised logic, so
+there is no OpenROAD flow.
 
 | Patch | What it plants | Caught by |
 |---|---|---|
 | `tests/faults/tail_mirror_ratio.patch` | the tail's output row drawn with 5 units in place of 56 (rebuilt by `make layout`) | `startup_condition` in `signoff/liaison.toml`, at every corner (loop gain -0.018 to -0.014 in the CI run) |
 | `tests/faults/bank_plate_via.patch` | the via3 cut between each bank switch's drain stack and its plate line left out | `lvs` in `signoff/core.toml` |
+| `tests/faults/tail_feed_fingers.patch` | the tail diode's feed in the bias schematic given 8 fingers (16 uA) in place of 12 (24 uA), so the tail runs at 0.87 mA | `model_power` in `signoff/liaison.toml`: the model's `model.pout_dbm` falls from -16.8 to -22.5 dBm at tt and from -16.8 to -23.2 dBm at fast_hot |
+| `tests/faults/driver_gate_polarity.patch` | the driver's NAND takes PD where it should take PD_B, so KEY is DATA and PD and the tail never opens while the macro is active | `startup_condition` in `signoff/liaison.toml` (loop gain -0.023 at tt) |
+
+The figures of the last two come from `signoff sim signoff/liaison.toml model --corner tt,fast_hot`
+and `signoff sim signoff/liaison.toml startup --corner tt`, each on a copy of the project with the
+patch applied. With the tail fault the model still agrees with the transistors within 1.42 dB at
+tt and 1.79 dB at fast_hot, where the loop gain has fallen to 1.14.
 
 ## Using the project
 
 The project needs the `signoff` command of this machine image, which is the project's sign-off,
-with ngspice 45, Magic, Netgen and KLayout, and the sky130A kit under `PDK_ROOT`. Python packages
+with ngspice 45, OpenVAF, Magic, Netgen and KLayout, and the sky130A kit under `PDK_ROOT`. Python packages
 are listed in `requirements.txt`.
 
 | Command | What it does |
@@ -180,6 +190,11 @@ benches `bias_block` and `trim_block` too, which no row uses). `make crossings` 
 bench of each block at the five crossings and writes `doc/crossings/extracted.rst`, and
 `make crossings NETLIST=--schematic CROSSING_BENCHES="..."` does the same on the core's schematic.
 `make spiceinit` writes `benches/.spiceinit` so that a deck can be run by hand from `benches/`.
+`make model` compiles the envelope model with OpenVAF to `build/model/liaison.osdi`, which every
+bench loads. `make long` runs the records that are too long for CI on the model (`doc/long.rst`),
+`make sweeps` the transistor sweeps behind the datasheet (every trim code at each corner, and
+power against supply and temperature), and `make plots` draws the datasheet's curves and fills its
+tables from the last `signoff run` and those sweeps.
 
 ## Benches
 
@@ -199,6 +214,7 @@ Python package `liaison/` reads each run's waveforms and prints the figures (see
 | wake | code search, then PD release with data at one, with the first one 100 ns later, and from a settled power-down | 6 to 8 of 500 ns, then 1.5, 1.1 and 0.85 us |
 | powerdown | PD high with DATA toggling, codes 0000b and 1111b, at fast_hot | 2 of 2 us |
 | pnoise | `.noise` at LX, then a placement run, a reference run and a kicked run | 3 of 1.1 us |
+| model | block runs for the envelope model's parameters (operating point, AC at LX with the data at one and zero, M1's transfer curve, the tail's edges with LX held), then the model and the transistors on one keyed pattern | 2 AC, 1 DC sweep, 1 of 1.3 us and 1 of 650 ns |
 
 The clean-clone run of `.ci/run` on commit 54306b4 took 10 min 33 s of wall time and
 66 min 16 s of CPU time on this 8-core machine, with one ngspice thread a run: the core's layout
@@ -206,8 +222,33 @@ build, the Python tests, both configurations with their mismatch samples and pla
 a 2-core machine that is about 35 minutes. The extracted core makes a transient run about 2.5
 times slower than the schematic did.
 
+## Envelope model
+
+`model/liaison.va` is a Verilog-A model of the whole macro for OpenVAF, from DATA, PD and the
+supply to the carrier amplitude at ANT. It has no events. The bias wake-up from PD release and
+the tail's on and off edges are first-order states of their own, and DATA and PD are gated by
+smooth steps. The tank amplitude A follows
+
+    2 C_T dA/dt = (G_neg(Gm) - G_loss(Gm)) A + seed
+
+where G_neg is -Re Y of the core's exact admittance Y = s^2 C1 C2 / (s (C1 + C2) + Gm) at the
+running frequency, and Gm is the large-signal transconductance of M1, I1 / Vs. The fundamental
+I1 comes from a describing function of M1's own transfer curve at the tail current, fitted as
+I1 = gm Vs / (1 + u^p)^(1/p) with u = gm Vs / (2 Ibias), so that it runs from gm Vs for a small
+swing to 2 Ibias for narrow pulses. Vs = A w C1 / |Gm + j w (C1 + C2)|. The seed is the ringing
+that the tail's on edge leaves in the tank. The loss is the passive tank plus M1's own part,
+which grows with its Gm, and the antenna sees A through the match's gain.
+
+The bench `model` takes every parameter from block runs on the extracted core at the corner it
+runs (see `liaison/README.md`), runs the model and the transistors on the same keyed pattern, and
+prints `model.pout_error_db` for the row `model_agreement`. Our own row `model_power` holds the
+model's output power to the specification's -20 dBm, so that a circuit fault that weakens the
+carrier also shows in the model.
+
 ## Documents
 
+- `doc/datasheet.md`: the macro's datasheet, with its curves and tables from the named runs.
+- `doc/long.rst`: the records too long for CI, on the envelope model.
 - `doc/design_review.rst`: the cases that broke the plan or the first cut, with their fixes and the runs that cover them.
 - `doc/failures.rst`: design failures met on the way, with cause and fix.
 - `doc/crossings.rst`: every block's shortest bench at the crossings of the specification's ranges.

@@ -114,3 +114,45 @@ times to `pnoise_kicks.txt` (a title line, then one time a line), which
 - `L(df) = 10 log10(s_rms^2 i_n^2 / (2 (2 pi df)^2))` in dBc/Hz at `--offset`.
   The figure is named by the offset: `pn_1mhz_dbc`, `pn_100khz_dbc`,
   `pn_2p5mhz_dbc`.
+
+## Envelope model
+
+`python3 -m liaison.model_bench` is the command of the bench `model`. signoff runs it in
+`$SIGNOFF_DIR` beside `header.spice` (the corner's models, temperature and `vdd`) and
+`cells.spice` (the extracted core with the bias, driver and coil schematics). It runs five decks
+from `benches/model/` there, one after the other, and prints one `name = number` per figure.
+
+| Deck | What it gives the model |
+| --- | --- |
+| `admittance.sp` | bias points with the data at one, the mirror gate at a supply 50 mV higher, and the AC response at LX to 1 A with the data at one and at zero |
+| `device.sp` | M1's drain current against its source, from the core alone with its pins held at the operating points and the tail's gate swept |
+| `edges.sp` | the core current with LX held at the supply: PD release, a falling and a rising data edge |
+| `envelope.sp` | the model on the keyed pattern of `pattern.spice` |
+| `keyed.sp` | the transistors on the same pattern |
+
+The parameters come out as follows.
+
+- Tail: `i_on` and `i_keep` are the mean core currents over the 100 ns before each data edge.
+  `tau_bias`, `tau_on` and `tau_off` run from the PD release and the data edges to the last
+  time the current passes 63 % of its step, so that the spike that the PD edge couples into the
+  core does not count. `a_kick` is the ringing that the rising edge leaves in the tank,
+  `|sum dI exp(-j w t)| / (w C_T)`.
+- M1: `gm_on` is the slope of the transfer curve at `i_on`, and `gm_exponent` follows it down to
+  a quarter of the current. The describing function holds the mean current at `i_on`, finds the
+  offset by bisection and takes the in-phase fundamental by a 4096-point Fourier sum. The model
+  uses `I1 = gm a / (1 + u^p)^(1/p)` with `u = gm a / (2 Ibias)`, and `shape` is the `p` fitted
+  to the describing function from 10 to 300 mV of drive.
+- Core and tank: `H = v(s) / v(lx)` with the data at one gives C1 and C1 + C2 through
+  `H = s C1 / (s (C1 + C2) + Gm)`. The data-zero response less the core's own term is the
+  passive tank. The rest of the change from data zero to data one, beyond the exact core
+  admittance `Y = s^2 C1 C2 / (s (C1 + C2) + Gm)`, is M1's own capacitance and loss, which the
+  model scales with its large-signal Gm. The running point is the Gm at which the net
+  conductance at LX is zero, at the frequency where the susceptance is zero. `g_passive`,
+  `g_device`, `c_tank` and `match_gain` are taken there.
+
+Figures: `pout_dbm` (model) and `pout_transistor_dbm` over the last 100 ns before the data falls,
+`pout_error_db` (their difference, as a magnitude) and `pout_offset_db` (with its sign),
+`rise_ns`, `fall_ns` and the same for the transistors (data edge to 90 % and to below 10 % of
+the steady envelope), `carrier_transistor_mhz`, and the parameters in readable units
+(`frequency_mhz` is the model's running frequency, `lx_predicted_v` the amplitude at LX that
+the running point gives).
