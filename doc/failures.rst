@@ -156,3 +156,12 @@ Bias wake-up of 0.4 ns at fast_hot
    tt. The PD edge couples a spike of 0.84 mA into the core current, which passed 63 % of the
    data-on current at once. The time constant now runs to the last crossing of that level
    (65 ns at fast_hot).
+
+Envelope model slow to start
+   With the loss and the frequency of the steady state, the model took 24.5 ns from the data
+   edge to 90 % at tt, against 13.6 ns on the transistors. The carrier starts near the
+   small-signal resonance (426 MHz at tt), where the core's negative conductance is higher than
+   at the steady 388 MHz, so the model grew too slowly. The model now moves its frequency and
+   loss from the start values at the small-signal Gm to the steady ones as Gm falls. It rises in
+   19.1 ns at tt and 18.8 ns at slow_cold (29.4 ns on the transistors there), in the same runs
+   of the model bench.
