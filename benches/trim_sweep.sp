@@ -19,6 +19,13 @@ let idd_ma = 0
 while code <= 15
   alterparam code = $&code
   reset
+  * A failed measure must not leave the previous code's figures behind, so each code
+  * starts from values that the sweep's reader refuses.
+  let rise_first = 0
+  let rise_last = 0
+  let isup = 0
+  let f_mhz = -1
+  let idd_ma = -1
   tran 40p 500n 0 40p
   meas tran rise_first when v(ant)=0 rise=1 from=350n
   meas tran rise_last when v(ant)=0 rise=51 from=350n

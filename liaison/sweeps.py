@@ -61,6 +61,9 @@ def trim_rows(out: Path) -> list[dict]:
             current = figures.get(f"idd_ma_code{code}")
             if frequency is None or current is None:
                 raise SweepError(f"{log}: no carrier or current printed for code {code}")
+            if not (0 < frequency < float("inf") and 0 < current < float("inf")):
+                raise SweepError(f"{log}: code {code} gives {frequency} MHz and {current} mA, "
+                                 "so its measure failed")
             rows.append({"corner": corner, "code": code, "f_mhz": frequency,
                          "idd_ma": current})
     return rows

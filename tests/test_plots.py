@@ -196,3 +196,20 @@ def test_verdict_of_the_report(tmp_path):
     path.write_text('{"figures": {}}')
     with pytest.raises(PlotError, match="no verdict"):
         plots.read_verdict(path)
+
+
+def test_sweep_refuses_a_code_whose_measure_failed(tmp_path):
+    from liaison import sweeps
+
+    for corner in sweeps.TRIM_CORNERS:
+        folder = sweeps.run_folder(tmp_path, "trim_sweep", corner)
+        folder.mkdir(parents=True)
+        lines = [f"f_mhz_code{code} = {450 - 5 * code}\nidd_ma_code{code} = 1.3\n"
+                 for code in sweeps.CODES]
+        (folder / "run.log").write_text("".join(lines))
+    assert len(sweeps.trim_rows(tmp_path)) == 48
+
+    log = sweeps.run_folder(tmp_path, "trim_sweep", "fast_hot") / "run.log"
+    log.write_text(log.read_text().replace("f_mhz_code7 = 415", "f_mhz_code7 = -1"))
+    with pytest.raises(sweeps.SweepError, match="code 7"):
+        sweeps.trim_rows(tmp_path)
