@@ -218,7 +218,8 @@ Python package `liaison/` reads each run's waveforms and prints the figures (see
 The clean-clone run of `.ci/run` on commit d9eb292 took 17 min 14 s of wall time on this 8-core
 machine, with one ngspice thread a run: the core's layout build, the model's compilation, the
 Python tests, and both configurations with their mismatch samples and planted faults. The spec
-check of `signoff/liaison.toml` took 705 s of it and its faults 291 s. The extracted core makes a
+check of `signoff/liaison.toml` took 705 s of it and its faults 291 s. The run on commit 3b95577, which
+changed the trim sweep and its reader only, took 15 min 51 s and gave the same figures. The extracted core makes a
 transient run about 2.5 times slower than the schematic did.
 
 ## Envelope model
