@@ -1,7 +1,7 @@
 * Bench fixture around the macro: supply ramp, reference sink, antenna and trim pins
 .include ../cells/liaison.spice
 
-.param tramp=20n powered=0
+.param tramp=20n powered=0 iref=10u
 .param bit3={floor(code/8)} bit2={floor(code/4)-2*floor(code/8)}
 .param bit1={floor(code/2)-2*floor(code/4)} bit0={code-2*floor(code/2)}
 
@@ -14,7 +14,7 @@ VSUP VDD 0 dc {vdd} pwl(0 {vdd*powered} {tramp} {vdd})
 * A kit NMOS mirror, so the pin has a real compliance in power-down. L of 4 um holds the
 * copy within 1% with the pin near 0.36 V at slow_cold.
 VBENCH BENCH 0 1.8
-IREFIN BENCH SINK 10u
+IREFIN BENCH SINK {iref}
 XSINK0 SINK SINK 0 0 sky130_fd_pr__nfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XSINK1 IREF SINK 0 0 sky130_fd_pr__nfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
