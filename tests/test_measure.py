@@ -131,7 +131,9 @@ PATTERN = [1, 1, 0, 0, 1, 0, 1, 1, 1, 0, 0, 0]
     (5e6, [2, 3, 4], [6, 9, 12]),
     (5e6, [4, 3, 2], [12, 9, 6]),
     (10e6, [3, 5, 4], [1.5, 2.5, 2]),
-], ids=["rise-slow-last", "rise-slow-first", "fall-slow-last", "fall-slow-first", "10Mbps"])
+    (20e6, [4.5, 3, 4], [3, 2.5, 3]),
+], ids=["rise-slow-last", "rise-slow-first", "fall-slow-last", "fall-slow-first", "10Mbps",
+        "20Mbps"])
 def test_ook_timing_known_constants(synth, rate, rise_taus, fall_taus):
     rise_taus = [tau * NS for tau in rise_taus]
     fall_taus = [tau * NS for tau in fall_taus]
@@ -236,6 +238,58 @@ def test_inverted_keying_is_not_measured(synth):
     with pytest.raises(MeasureError):
         measure.ook_timing(record.time, record.ant, synth.VDD - record.data, record.start,
                            record.period, len(PATTERN))
+
+
+def test_fall_longer_than_an_isolated_zero_at_20mbps_is_refused(synth):
+    # The zero at bit 5 lasts 50 ns, and a fall of 3 ns plus 25 ns times ln 10 outlasts it.
+    record = synth.ook_record(PATTERN, 20e6, [4 * NS] * 3, [3 * NS, 25 * NS, 3 * NS])
+    with pytest.raises(MeasureError, match="does not stay below"):
+        measure.ook_timing(record.time, record.ant, record.data, record.start,
+                           record.period, len(PATTERN))
+
+
+def test_late_one_at_20mbps_is_a_bit_error(synth):
+    # The second one starts 38 ns into its 50 ns bit and is still low at the decision.
+    record = synth.ook_record(PATTERN, 20e6, [4 * NS] * 3, [3 * NS] * 3,
+                              delays={("rise", 1): 38 * NS})
+    result = measure.ook_timing(record.time, record.ant, record.data, record.start,
+                                record.period, len(PATTERN))
+    assert result.bit_errors == 1
+    assert result.received[4] == 0
+
+
+# Supply energy
+
+def test_time_mean_interpolates_the_ends(synth):
+    time = synth.ragged_time(300 * NS, 0.7 * NS, seed=5)
+    ramp = time / NS
+    assert measure.time_mean(time, ramp, 100.35 * NS, 200.35 * NS) == pytest.approx(150.35)
+
+
+def test_energy_per_bit_known_answer(synth):
+    # 1.8 V, 1 mA for the first four bits and 0.5 mA for the last four, 10 mA outside
+    start, period = 100 * NS, 50 * NS
+    time = synth.ragged_time(600 * NS, 0.3 * NS, seed=6,
+                             breakpoints=[start, start + 4 * period, start + 8 * period])
+    current = np.select([time < start, time <= start + 4 * period, time <= start + 8 * period],
+                        [-10e-3, -1e-3, -0.5e-3], -10e-3)
+    supply = np.full_like(time, 1.8)
+
+    energy = measure.energy_per_bit(time, supply, current, start, period, 8)
+
+    assert energy == pytest.approx(1.8 * 0.75e-3 * 50e-9, rel=2e-3)
+    assert energy * 1e12 == pytest.approx(67.5, rel=2e-3)
+
+
+def test_energy_per_bit_refuses_a_wrong_sign_or_span(synth):
+    time = synth.ragged_time(600 * NS, 0.3 * NS, seed=7)
+    supply = np.full_like(time, 1.8)
+    with pytest.raises(MeasureError, match="negative branch current"):
+        measure.energy_per_bit(time, supply, np.full_like(time, 1e-3), 100 * NS, 50 * NS, 8)
+    with pytest.raises(MeasureError, match="not a positive voltage"):
+        measure.energy_per_bit(time, -supply, np.full_like(time, -1e-3), 100 * NS, 50 * NS, 8)
+    with pytest.raises(MeasureError, match="not inside the record"):
+        measure.energy_per_bit(time, supply, np.full_like(time, -1e-3), 100 * NS, 50 * NS, 16)
 
 
 # Wake-up
