@@ -10,7 +10,7 @@ RPD PDS PD 1k
 .control
 set wr_singlescale
 set wr_vecnames
-save v(ant) v(data) v(lx) v(xdut.vg) v(xdut.xcore.s) v(trim0) v(trim1) v(trim2) v(trim3)
+save v(ant) v(data) v(vdd) i(vsup) v(lx) v(xdut.vg) v(xdut.xcore.s) v(trim0) v(trim1) v(trim2) v(trim3)
 save v(xdut.xcore.xbank_plate0) v(xdut.xcore.xbank_plate1) v(xdut.xcore.xbank_plate2) v(xdut.xcore.xbank_plate3)
 run
 
@@ -32,5 +32,5 @@ while bit < 4
   let bit = bit + 1
 end
 
-wrdata keying.txt v(ant) v(data)
+wrdata keying.txt v(ant) v(data) v(vdd) i(vsup)
 .endc

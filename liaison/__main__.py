@@ -59,8 +59,11 @@ def ook(args, table: Waveform) -> dict:
     result = labelled(f"{args.ant} keyed by {args.data}", measure.ook_timing, table.time,
                       table[args.ant], table[args.data], args.start, 1.0 / args.rate,
                       args.bits, args.floor)
+    energy = labelled(f"{args.supply} and {args.current}", measure.energy_per_bit, table.time,
+                      table[args.supply], table[args.current], args.start, 1.0 / args.rate,
+                      result.sent.size)
     return {"rise_ns": result.rise * 1e9, "fall_ns": result.fall * 1e9,
-            "bit_errors": result.bit_errors}
+            "bit_errors": result.bit_errors, "energy_pj": energy * 1e12}
 
 
 def wake(args, table: Waveform) -> dict:
@@ -144,13 +147,17 @@ def parser() -> argparse.ArgumentParser:
     sub.add_argument("--resistance", type=positive_number, default=50.0,
                      help="antenna load in ohm (default 50)")
 
-    sub = bench("ook", ook, "Print rise_ns, fall_ns and bit_errors of the keyed carrier.")
+    sub = bench("ook", ook, "Print rise_ns, fall_ns, bit_errors and energy_pj of the keyed "
+                            "carrier.")
     sub.add_argument("--rate", type=positive_number, required=True, help="bit rate in b/s")
     sub.add_argument("--start", type=float, default=0.0,
                      help="start of the first bit in seconds (default 0)")
     sub.add_argument("--bits", type=positive_count,
                      help="number of bits (default: all whole bits in the record)")
     sub.add_argument("--data", default="v(data)", help="data vector (default v(data))")
+    sub.add_argument("--supply", default="v(vdd)", help="supply voltage vector (default v(vdd))")
+    sub.add_argument("--current", default="i(vsup)",
+                     help="branch current of the supply source (default i(vsup))")
     sub.add_argument("--floor", type=positive_number, default=measure.CARRIER_FLOOR,
                      help="smallest envelope in volts that counts as carrier (default 1e-3)")
 

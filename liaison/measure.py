@@ -334,6 +334,38 @@ def ook_timing(time, ant, data, start: float, period: float, count: int | None =
                      rise_edges, fall_edges, sent, received)
 
 
+def time_mean(time, values, start: float, stop: float) -> float:
+    """Trapezoid mean of values from start to stop, with both ends interpolated."""
+    time = np.asarray(time, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if not stop > start:
+        raise MeasureError(f"empty span from {_ns(start)} to {_ns(stop)}")
+    if start < time[0] or stop > time[-1]:
+        raise MeasureError(f"span {_ns(start)} to {_ns(stop)} is not inside the record "
+                           f"({_ns(time[0])} to {_ns(time[-1])})")
+    inside = (time > start) & (time < stop)
+    points = np.concatenate(([start], time[inside], [stop]))
+    samples = np.interp(points, time, values)
+    return float(np.sum(0.5 * (samples[1:] + samples[:-1]) * np.diff(points)) / (stop - start))
+
+
+def energy_per_bit(time, supply, current, start: float, period: float, count: int) -> float:
+    """Supply energy per bit in joule over the bits from start: VDD times mean current times period.
+
+    current is the branch current of the supply source as ngspice gives it,
+    negative while the source delivers power.
+    """
+    stop = start + count * period
+    volts = time_mean(time, supply, start, stop)
+    amperes = -time_mean(time, current, start, stop)
+    if not volts > 0:
+        raise MeasureError(f"supply averages {volts:.4g} V over the bits, not a positive voltage")
+    if not amperes > 0:
+        raise MeasureError(f"supply current averages {amperes * 1e3:.4g} mA out of the source; "
+                           "a source that delivers power has a negative branch current")
+    return volts * amperes * period
+
+
 # Wake-up
 
 def settle_time(time, values, since: float, tail_start: float,

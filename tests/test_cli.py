@@ -21,9 +21,17 @@ def carrier_table(synth, path, stop=300 * NS):
                                           "v(vg)": np.full_like(time, 0.6)})
 
 
+def supply_current(record, bits):
+    """Branch current of the supply: 0.75 mA delivered over the bits, 5 mA outside them."""
+    inside = (record.time >= record.start) & (record.time <= record.start + len(bits) * record.period)
+    return np.where(inside, -0.75e-3, -5e-3)
+
+
 def ook_table(synth, path, bits, **options):
     record = synth.ook_record(bits, 5e6, [6 * NS] * 4, [3 * NS] * 4, **options)
-    synth.write_table(path, record.time, {"v(ant)": record.ant, "v(data_in)": record.data})
+    synth.write_table(path, record.time, {"v(ant)": record.ant, "v(data_in)": record.data,
+                                          "v(vdd)": np.full_like(record.time, 1.8),
+                                          "i(vsup)": supply_current(record, bits)})
     return record
 
 
@@ -48,7 +56,7 @@ def test_ook_with_a_planted_error(run_dir, synth, capsys):
 
     assert code == 0, err
     values = figures(out)
-    assert list(values) == ["rise_ns", "fall_ns", "bit_errors"]
+    assert list(values) == ["rise_ns", "fall_ns", "bit_errors", "energy_pj"]
     assert values["rise_ns"] == pytest.approx(170 + 6 * LN10, abs=0.5)
     assert values["fall_ns"] == pytest.approx(3 + 3 * LN10, abs=0.5)
     assert re.search(r"^bit_errors = 1$", out, re.M)
@@ -67,6 +75,25 @@ def test_ook_clean_pattern_from_explicit_file(tmp_path, synth, capsys, monkeypat
     values = figures(out)
     assert values["rise_ns"] == pytest.approx(3 + 6 * LN10, abs=0.5)
     assert values["bit_errors"] == 0
+
+    # Without --bits the 200 ns tail is an eleventh bit, at 5 mA.
+    assert values["energy_pj"] == pytest.approx(1.8 * (10 * 0.75 + 5) / 11 * 200, rel=1e-3)
+
+
+@pytest.mark.parametrize("rate, energy_pj", [(5e6, 270.0), (20e6, 67.5)])
+def test_ook_energy_per_bit_follows_the_bit_time(run_dir, synth, capsys, rate, energy_pj):
+    bits = [1, 1, 0, 1, 0, 0, 1, 1, 0, 0, 1, 0, 1, 1, 0, 0]
+    record = synth.ook_record(bits, rate, [3 * NS] * 5, [2 * NS] * 5)
+    synth.write_table(run_dir / "keying.txt", record.time, {
+        "v(ant)": record.ant, "v(data)": record.data, "v(vdd)": np.full_like(record.time, 1.8),
+        "i(vsup)": supply_current(record, bits)})
+
+    code, out, err = run(["ook", "--file", "keying.txt", "--rate", str(rate),
+                          "--start", "100e-9", "--bits", "16"], capsys)
+
+    assert code == 0, err
+    assert figures(out)["bit_errors"] == 0
+    assert figures(out)["energy_pj"] == pytest.approx(energy_pj, rel=1e-3)
 
 
 def test_wake_with_data_edge(run_dir, synth, capsys):
@@ -111,6 +138,21 @@ def test_wake_with_data_edge(run_dir, synth, capsys):
 OOK = ["ook", "--rate", "5e6", "--start", "100e-9", "--data", "v(data_in)"]
 
 
+def garble_current(record, path):
+    lines = path.read_text().splitlines()
+    middle = len(lines) // 2
+    fields = lines[middle].split()
+    fields[-1] = "nan-"
+    lines[middle] = " ".join(fields)
+    path.write_text("\n".join(lines) + "\n")
+
+
+def reverse_current(record, path, synth):
+    synth.write_table(path, record.time, {"v(ant)": record.ant, "v(data_in)": record.data,
+                                          "v(vdd)": np.full_like(record.time, 1.8),
+                                          "i(vsup)": 0.75e-3 * np.ones_like(record.time)})
+
+
 def write_good_ook(directory, synth):
     return ook_table(synth, directory / "ook.txt", [1, 1, 0, 0, 1, 0, 1, 0])
 
@@ -138,8 +180,15 @@ def write_good_ook(directory, synth):
      "shorter than the 100.000 ns window"),
     (lambda d, s: carrier_table(s, d / "carrier.txt"), ["wake", "--nodes", "v(vg)", "--file", "carrier.txt"],
      r"no vector 'v\(pd\)'"),
+    (write_good_ook, OOK + ["--current", "i(vbat)"], r"no vector 'i\(vbat\)'"),
+    (write_good_ook, OOK + ["--supply", "v(vdd_core)"], r"no vector 'v\(vdd_core\)'"),
+    (lambda d, s: garble_current(write_good_ook(d, s), d / "ook.txt"), OOK,
+     "non-numeric value 'nan-'"),
+    (lambda d, s: reverse_current(write_good_ook(d, s), d / "ook.txt", s), OOK,
+     "negative branch current"),
 ], ids=["missing", "empty", "garbled", "ragged", "unordered", "no-data-column", "no-ant-column",
-        "no-edge", "no-carrier", "short-window", "no-pd"])
+        "no-edge", "no-carrier", "short-window", "no-pd", "no-current-column",
+        "no-supply-column", "garbled-current", "current-sign"])
 def test_errors_exit_nonzero_with_a_reason(run_dir, synth, capsys, prepare, argv, message):
     if prepare:
         prepare(run_dir, synth)

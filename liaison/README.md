@@ -17,7 +17,7 @@ Vector names match with or without `v(...)` and in any case.
 | bench | options | figures |
 | --- | --- | --- |
 | `carrier` | `--window 100e-9`, `--resistance 50`, `--ant v(ant)` | `pout_dbm`, `f_mhz` |
-| `ook` | `--rate` (required), `--start 0`, `--bits` (all whole bits), `--data v(data)`, `--ant v(ant)`, `--floor 1e-3` | `rise_ns`, `fall_ns`, `bit_errors` |
+| `ook` | `--rate` (required), `--start 0`, `--bits` (all whole bits), `--data v(data)`, `--ant v(ant)`, `--supply v(vdd)`, `--current i(vsup)`, `--floor 1e-3` | `rise_ns`, `fall_ns`, `bit_errors`, `energy_pj` |
 | `wake` | `--nodes v(vg),v(nb)` (required), `--pd v(pd)`, `--data v(data)`, `--data-edge`, `--prefix`, `--ant v(ant)`, `--floor 1e-3` | `wake_ns`, `bias_settle_ns`, `start_ns`, and `rise_ns` with `--data-edge`, each after `--prefix` |
 | `pnoise` | `--reference`, `--kicked`, `--density`, `--ant v(ant)`, `--kick-file` with `--settle 30e-9` and `--span 8e-9`, or `--tkick 400e-9`, `--tspace 30.15e-9` and `--kicks 16`; `--charge 20e-15`, `--offset 1e6` | `pn_1mhz_dbc`, `sensitivity_rms`, `noise_current_pa`, `kick_count`, `f_mhz` |
 
@@ -52,6 +52,16 @@ The default table is `BENCH.txt`; a bench that writes another name needs `--file
 - Bits received: envelope at 80 % of each bit against half the one level.
   `bit_errors` counts bits received wrong, and also each sent one whose
   envelope never exceeds `--floor` within the bit.
+- Energy per bit: VDD times the mean supply current over the bits, times the
+  bit time, in pJ. The span runs from `start` to `start + bits / rate`, and
+  both means are trapezoid integrals over it divided by its length. The
+  current is the supply source's branch current with its sign reversed, since
+  ngspice gives a source that delivers power a negative branch current. A
+  mean current that is not positive is refused rather than printed.
+- The definitions above hold down to 50 ns bits (20 Mb/s). With edges of about
+  10 ns the decision at 80 % of a bit still falls on a settled envelope, and
+  a fall that outlasts an isolated zero ends the measure with an error rather
+  than a count.
 - Wake-up: the release is the first falling edge of `v(pd)`. Final values are
   taken over the last 10 % of the time from the release to the end, so the run
   must end with the carrier steadily on. `wake_ns` is the first instant the
