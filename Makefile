@@ -58,7 +58,8 @@ crossings: layout model
 long: layout model
 	$(PYTHON) -m liaison.long
 
-# transistor sweeps for the datasheet: every trim code, and power against supply and temperature
+# transistor sweeps for the datasheet: every trim code, power against supply and temperature,
+# and the load pull of the antenna
 sweeps: layout model
 	$(PYTHON) -m liaison.sweeps
 

@@ -28,7 +28,20 @@ RT2 T2S TRIM2 1k
 RT1 T1S TRIM1 1k
 RT0 T0S TRIM0 1k
 
-* antenna
-RANT ANT 0 50
+* antenna: resistance rant behind a series reactance xant, set at fant
+* One of the two reactive parts is a nominal 1 fH or 1 milliohm when xant holds the other sign,
+* which leaves the default a plain 50 ohm. The macro holds no DC path to ANT, so a damped 1 uH
+* branch across CANT gives it one. It drains the charge that the supply ramp couples through
+* the match within about 10 ns, and CANT is sized together with it to give exactly xant at fant.
+.param rant=50 xant=0 fant=405meg
+.subckt antenna ANT ANTR
+LANT ANT AX {max(xant, 0)/(6.28318530718*fant) + 1f}
+CANT AX ANTR {(1/max(-xant, 1m) + 6.28318530718*fant*1u/(40000 + (6.28318530718*fant*1u)*(6.28318530718*fant*1u)))/(6.28318530718*fant)}
+LKEEP AX KEEP 1u
+RKEEP KEEP ANTR 200
+RANT ANTR 0 {rant}
+.ends
+
+XANTENNA ANT ANTR antenna
 
 XDUT DATA PD TRIM3 TRIM2 TRIM1 TRIM0 IREF ANT LX VDD 0 liaison

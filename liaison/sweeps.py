@@ -1,4 +1,4 @@
-"""Transistor sweeps for the datasheet, gathered into trim.csv and power.csv."""
+"""Transistor sweeps for the datasheet, gathered into trim.csv, power.csv and load_pull.csv."""
 
 from __future__ import annotations
 
@@ -7,7 +7,12 @@ import csv
 import re
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
+
+from liaison import measure
+from liaison.measure import MeasureError
+from liaison.waveform import WaveformError, read_wrdata
 
 CONFIG = "sweeps/sweeps.toml"
 TRIM_CORNERS = ["tt", "slow_cold", "fast_hot"]
@@ -16,6 +21,13 @@ CODES = range(16)
 # supply and temperature of each corner of the power grid, tt in the middle
 SUPPLIES = [1.6, 1.8, 1.95]
 TEMPERATURES = [-40, 27, 105]
+
+# antenna loads: the signed corners hold the 50 ohm reference, the configuration adds the rest
+LOAD_BASES = ["tt", "fast_hot"]
+LOAD_DEFAULTS = {"rant": 50.0, "xant": 0.0}
+LOAD_WINDOW = 100e-9
+LOAD_COLUMNS = ["corner", "rant", "xant", "code", "f_mhz", "pout_dbm", "loop_gain", "idd_ma"]
+SWEEPS = ["trim", "power", "load_pull"]
 
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
 
@@ -86,6 +98,64 @@ def power_rows(out: Path) -> list[dict]:
     return rows
 
 
+def load_corners(config: Path = Path(CONFIG)) -> dict[str, dict[str, float]]:
+    """Antenna of each load-pull corner, the signed corners first with the default 50 ohm."""
+    try:
+        corners = tomllib.loads(config.read_text()).get("corner", [])
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise SweepError(f"{config}: {error}") from None
+    loads = {}
+    for base in LOAD_BASES:
+        loads[base] = dict(LOAD_DEFAULTS)
+        for corner in corners:
+            params = corner.get("params", {})
+            if corner["name"].startswith(f"{base}_ant_"):
+                unknown = set(params) - set(LOAD_DEFAULTS)
+                if unknown or not params:
+                    raise SweepError(f"{config}: corner {corner['name']} sets "
+                                     f"{', '.join(sorted(unknown)) or 'no antenna parameter'}")
+                loads[corner["name"]] = {**LOAD_DEFAULTS,
+                                         **{key: float(value) for key, value in params.items()}}
+    if len(loads) == len(LOAD_BASES):
+        raise SweepError(f"{config}: no corner named BASE_ant_... for the load pull")
+    return loads
+
+
+def load_row(folder: Path, corner: str, antenna: dict[str, float]) -> dict:
+    """Best code, carrier, power into the antenna's resistance and loop gain of one load."""
+    figures = printed_figures(folder / "run.log")
+    names = ["code_best", "f_best_mhz", "idd_ma", "loop_gain", "antenna_ohm", "antenna_x_ohm"]
+    missing = [name for name in names if name not in figures]
+    if missing:
+        raise SweepError(f"{folder}: {', '.join(missing)} not printed")
+
+    # the load must be the one the corner asks for
+    if abs(figures["antenna_ohm"] - antenna["rant"]) > 1e-3 * antenna["rant"] \
+            or abs(figures["antenna_x_ohm"] - antenna["xant"]) > 0.02 * antenna["rant"]:
+        raise SweepError(f"{folder}: the deck simulated {figures['antenna_ohm']:g} ohm and "
+                         f"{figures['antenna_x_ohm']:+g} ohm, the corner asks for "
+                         f"{antenna['rant']:g} ohm and {antenna['xant']:+g} ohm")
+
+    try:
+        table = read_wrdata(folder / "load_pull.txt")
+        time = table.time
+        stop = float(time[-1])
+        start = stop - LOAD_WINDOW
+        frequency = measure.carrier_frequency(time, table["ant"], start, stop)
+        amplitude = measure.fundamental_amplitude(time, table["antr"], frequency, start, stop)
+        power = measure.power_dbm(amplitude, figures["antenna_ohm"])
+    except (WaveformError, MeasureError) as error:
+        raise SweepError(f"{folder}: {error}") from None
+    return {"corner": corner, "rant": antenna["rant"], "xant": antenna["xant"],
+            "code": int(figures["code_best"]), "f_mhz": frequency / 1e6, "pout_dbm": power,
+            "loop_gain": figures["loop_gain"], "idd_ma": figures["idd_ma"]}
+
+
+def load_rows(out: Path, loads: dict[str, dict[str, float]]) -> list[dict]:
+    return [load_row(run_folder(out, "load_pull", corner), corner, antenna)
+            for corner, antenna in loads.items()]
+
+
 def write_table(path: Path, rows: list[dict], title: str) -> None:
     with path.open("w", newline="") as handle:
         handle.write(f"# {title}\n")
@@ -109,31 +179,52 @@ def main(argv=None) -> int:
     parser.add_argument("-j", "--jobs", type=int, default=2)
     parser.add_argument("--tables-only", action="store_true",
                         help="gather the tables from earlier runs without simulating")
+    parser.add_argument("--only", default=",".join(SWEEPS),
+                        help=f"comma-separated sweeps to run (default {','.join(SWEEPS)})")
     args = parser.parse_args(argv)
     out = Path(args.out)
+    chosen = [name.strip() for name in args.only.split(",") if name.strip()]
+    unknown = sorted(set(chosen) - set(SWEEPS))
+    if unknown or not chosen:
+        parser.error(f"--only takes {', '.join(SWEEPS)}")
 
     # signoff empties its output folder, so each sweep has its own
-    trim_out, power_out = out / "trim", out / "power"
+    trim_out, power_out, load_out = out / "trim", out / "power", out / "load_pull"
     grid = [grid_corner(supply, temperature)
             for supply in SUPPLIES for temperature in TEMPERATURES]
+    command = f"signoff sim {CONFIG} --samples 0"
+    written = []
     try:
+        loads = load_corners()
         if not args.tables_only:
             out.mkdir(parents=True, exist_ok=True)
-            simulate("trim_sweep", TRIM_CORNERS, trim_out, args.jobs)
-            simulate("carrier", grid, power_out, args.jobs)
+            if "trim" in chosen:
+                simulate("trim_sweep", TRIM_CORNERS, trim_out, args.jobs)
+            if "power" in chosen:
+                simulate("carrier", grid, power_out, args.jobs)
+            if "load_pull" in chosen:
+                simulate("load_pull", list(loads), load_out, args.jobs)
 
-        command = f"signoff sim {CONFIG} --samples 0"
-        write_table(out / "trim.csv", trim_rows(trim_out),
-                    f"generated by python3 -m liaison.sweeps from {command} trim_sweep, "
-                    "extracted core, data at one")
-        write_table(out / "power.csv", power_rows(power_out),
-                    f"generated by python3 -m liaison.sweeps from {command} carrier, "
-                    "extracted core, data at one, code 1000b")
+        if "trim" in chosen:
+            write_table(out / "trim.csv", trim_rows(trim_out),
+                        f"generated by python3 -m liaison.sweeps from {command} trim_sweep, "
+                        "extracted core, data at one")
+            written.append(out / "trim.csv")
+        if "power" in chosen:
+            write_table(out / "power.csv", power_rows(power_out),
+                        f"generated by python3 -m liaison.sweeps from {command} carrier, "
+                        "extracted core, data at one, code 1000b")
+            written.append(out / "power.csv")
+        if "load_pull" in chosen:
+            write_table(out / "load_pull.csv", load_rows(load_out, loads),
+                        f"generated by python3 -m liaison.sweeps from {command} load_pull, "
+                        "extracted core, data at one, best code for each load")
+            written.append(out / "load_pull.csv")
     except SweepError as error:
         print(f"liaison.sweeps: {error}", file=sys.stderr)
         return 1
 
-    print(f"wrote {out / 'trim.csv'} and {out / 'power.csv'}")
+    print("wrote " + ", ".join(str(path) for path in written))
     return 0
 
 

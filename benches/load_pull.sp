@@ -1,0 +1,57 @@
+Liaison load pull: best code, carrier, power into the antenna's resistance and loop gain
+.lib sky130.lib.spice tt
+.param vdd=1.8 code=8
+.include fixture.spice
+
+* data at one, powered up; the DC value holds data at one for the AC run
+VDATA DATAS 0 dc {vdd} pwl(0 0 {tramp} {vdd})
+RDATA DATAS DATA 1k
+VPD PDS 0 0
+RPD PDS PD 1k
+
+* current probe into the tank
+IPROBE 0 LX dc 0 ac 1
+
+* passive tank alone, with the same antenna
+XCOILREF VDD LXREF coil
+XMATCHREF LXREF ANTREF 0 match
+XANTENNAREF ANTREF ANTRREF antenna
+IPROBEREF 0 LXREF dc 0 ac 1
+
+.include search.spice
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(ant) v(antr) v(lx) v(lxref) i(vsup)
+let code_best = chosen
+print code_best
+print f_best_mhz
+
+* carrier at the best code, as the carrier bench runs it
+alterparam code = $&code_best
+reset
+tran 40p 600n 0 40p
+meas tran isup avg i(vsup) from=500n to=600n
+let idd_ma = -isup*1e3
+print idd_ma
+wrdata load_pull.txt v(ant) v(antr)
+
+* loop gain at the best code, at the zero crossing of the total susceptance
+ac lin 901 200meg 800meg
+let ytotal = 1/v(lx)
+let yloss = 1/v(lxref)
+let susceptance = imag(ytotal)
+let gain = (real(yloss) - real(ytotal))/real(yloss)
+meas ac fzero when susceptance=0 cross=1
+meas ac loop_gain find gain at=fzero
+
+* the antenna as simulated: its resistance, and its reactance at fant of the fixture
+let antenna_ohm = @r.xantenna.rant[resistance]
+let reactance_ratio = imag(v(antref)/v(antrref))
+meas ac ratio_at_fant find reactance_ratio at=405e6
+let antenna_x_ohm = ratio_at_fant*antenna_ohm
+print antenna_ohm
+print antenna_x_ohm
+.endc
+.end

@@ -166,3 +166,30 @@ Figures: `pout_dbm` (model) and `pout_transistor_dbm` over the last 100 ns befor
 the steady envelope), `carrier_transistor_mhz`, and the parameters in readable units
 (`frequency_mhz` is the model's running frequency, `lx_predicted_v` the amplitude at LX that
 the running point gives).
+
+## Sweeps
+
+`python3 -m liaison.sweeps` runs the transistor sweeps of `sweeps/sweeps.toml` with
+`signoff sim --samples 0` and gathers them into `trim.csv`, `power.csv` and `load_pull.csv` under
+`build/sweeps` (`--only trim,power,load_pull` picks some, `--tables-only` reads earlier runs).
+The datasheet's tables are drawn from these files by `python3 -m liaison.plots`.
+
+The antenna of every bench is the fixture's `antenna`: a resistance `rant` behind a series
+reactance `xant` that holds its value at `fant` (405 MHz). The defaults, 50 ohm and 0 ohm, give
+the plain 50 ohm load of the specification. The load pull runs `benches/load_pull.sp` at the
+signed corners tt and fast_hot, which hold the 50 ohm reference, and at each corner named
+`tt_ant_...` or `fast_hot_ant_...`, which sets `rant` or `xant` through its `params`. For each
+load the deck searches the best code as the trim bench does, runs 600 ns at that code and takes
+the loop gain at that code from an AC run against the passive tank with the same antenna.
+
+| Column | Definition |
+| --- | --- |
+| `code` | best code of the search, carrier nearest 405 MHz |
+| `f_mhz` | carrier of `v(ant)` over the last 100 ns of the run at the best code |
+| `pout_dbm` | fundamental of `v(antr)`, the voltage across the antenna's resistance, as `A^2 / (2 rant)` over the same window |
+| `loop_gain` | loop gain at the best code, as the startup bench defines it |
+| `idd_ma` | mean supply current over the same window |
+
+The power is never taken at ANT, because with a reactive antenna part of the voltage there
+falls across the reactance. The deck prints the resistance and the reactance at 405 MHz that it
+simulated, and a row whose antenna differs from its corner's is refused.
