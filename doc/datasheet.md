@@ -161,6 +161,25 @@ and of every falling edge to below 10 %.
 
 ![Keyed envelope at tt](envelope.png)
 
+The macro keys at 5, 10 and 20 Mb/s with the same pattern and no bit error at every signed
+corner. The energy per bit is the supply voltage times the mean supply current over the
+16-bit pattern (half ones) times the bit time, so it halves as the rate doubles while the
+carrier's own edges stay near 10 ns.
+
+<!-- energy: begin -->
+<!-- energy: end -->
+
+## Antenna load
+
+The carrier and the loop gain depend on the antenna, because the match turns its impedance into
+part of the tank. The table gives each load on the 2:1 VSWR circle at its own best code. Trim
+the part with its antenna in place, because a 100 ohm antenna moves the carrier by about 7.5 MHz
+at the 50 ohm code. ANT has no DC path of its own inside the macro (the match is a series and a
+shunt capacitor), so the antenna or the board must give it one if a DC level matters.
+
+<!-- load_pull: begin -->
+<!-- load_pull: end -->
+
 ## Power-down and wake-up
 
 With PD high, the driver holds KEY low, the bias clamps VG and the trim pull-up line VPU to VDD
@@ -232,7 +251,7 @@ are in [Long records](long.rst).
 - The power grid over supply and temperature is at the tt process only, without mismatch.
 - Phase noise is the white-noise estimate above. Flicker noise, the cyclostationary noise of M1
   and supply noise are not simulated.
-- The 10 Mb/s pattern is run at tt only.
-- The antenna is a 50 ohm resistor. A detuned or reactive antenna, bond wires and the package
-  are not simulated.
+- The antenna is a 50 ohm resistor in every signed bench. The load-pull sweep covers 100, 25,
+  50 + j35 and 50 - j35 ohm at tt and fast_hot only. Bond wires and the package are not
+  simulated.
 - The coil is a lumped model, and the bias, the driver and the coil are not drawn.
