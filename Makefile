@@ -5,6 +5,7 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNED := $(filter-out %.limits.toml,$(CONFIGS))
 CORNER ?= tt
+LONE_MIM_SIZES ?= 25 14 22.2 22 21.06 18.6 13.1
 BENCH ?= carrier
 KIT_MODELS := $(PDK_ROOT)/sky130A/libs.tech/combined
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -13,8 +14,8 @@ CROSSING_BENCHES := startup trim carrier ook wake powerdown bias_block trim_bloc
 # NETLIST=--schematic runs the crossings on the core's schematic in place of its layout
 NETLIST ?=
 
-.PHONY: all transmitter layout model picture sim crossings long sweeps plots test pytest signoff pending \
-	spiceinit clean
+.PHONY: all transmitter layout model picture lone-mim sim crossings long sweeps plots test pytest signoff \
+	pending spiceinit clean
 
 all: transmitter
 
@@ -41,6 +42,14 @@ build/model/liaison.osdi: model/liaison.va
 # layout picture for the documents
 picture: layout
 	$(KLAYOUT_PYTHON) layout/render.py build/layout/core.gds doc/core_layout.png
+
+# MIM overlap of lone units as Magic extracts it, and its area and edge coefficients
+lone-mim:
+	mkdir -p build/lone_mim
+	LONE_MIM_DIR=build/lone_mim LONE_MIM_SIZES="$(LONE_MIM_SIZES)" $(MAGIC) layout/lone_mim.tcl \
+	  < /dev/null > build/lone_mim/magic.log 2>&1
+	grep '^lone_mim' build/lone_mim/magic.log
+	grep -q '^lone_mim area_ff_per_um2' build/lone_mim/magic.log
 
 # one bench at one corner, while designing
 sim: layout model

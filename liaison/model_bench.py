@@ -27,21 +27,26 @@ class BenchError(Exception):
     """A block run that failed or left no usable result."""
 
 
-def prepare(folder: Path) -> None:
-    """Macro netlist on the signoff cells, the fixture, and the model decks."""
-    for name in ("cells.spice", "header.spice"):
+def write_fixture(folder: Path, cells: str = "cells.spice") -> None:
+    """The macro's top level on the given cells, and the bench fixture around it."""
+    for name in (cells, "header.spice"):
         if not (folder / name).is_file():
             raise BenchError(f"{folder / name} is missing; the bench runs under signoff")
 
     # the macro's top level, with its blocks taken from the signoff netlist
     top = [line for line in (ROOT / "cells" / "liaison.spice").read_text().splitlines()
            if not line.lower().startswith(".include")]
-    (folder / "liaison.spice").write_text(".include cells.spice\n" + "\n".join(top) + "\n")
+    (folder / "liaison.spice").write_text(f".include {cells}\n" + "\n".join(top) + "\n")
     fixture = (ROOT / "benches" / "fixture.spice").read_text()
     if ".include ../cells/liaison.spice" not in fixture:
         raise BenchError("the fixture no longer includes the macro as ../cells/liaison.spice")
     (folder / "fixture.spice").write_text(
         fixture.replace(".include ../cells/liaison.spice", ".include liaison.spice"))
+
+
+def prepare(folder: Path) -> None:
+    """Macro netlist on the signoff cells, the fixture, and the model decks."""
+    write_fixture(folder)
     for deck in DECKS.iterdir():
         shutil.copy(deck, folder / deck.name)
 

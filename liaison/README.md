@@ -156,3 +156,26 @@ Figures: `pout_dbm` (model) and `pout_transistor_dbm` over the last 100 ns befor
 the steady envelope), `carrier_transistor_mhz`, and the parameters in readable units
 (`frequency_mhz` is the model's running frequency, `lx_predicted_v` the amplitude at LX that
 the running point gives).
+
+## Trim window without the MIM overlap
+
+Magic's sky130 rules keep the MIM layer out of plane order, so an extracted MIM carries a
+capacitor between its plates beside the kit's device, for the metal4 over metal3 overlap across
+its own area. In silicon the capm plate lies between the two metals and shields that area. The
+signed rows keep the overlap, as signoff extracts it, and `python3 -m liaison.overlap`, the
+command of the bench `trim_no_overlap`, checks the trim window without it.
+
+It runs `layout/lone_mim.tcl` in its run folder first. The script draws lone 25 x 25 and
+14 x 14 um units with the kit's generator, extracts each alone and fits
+`C = a w l + e 2 (w + l)` to the capacitance between their plates (`make lone-mim` prints the
+same for every MIM size of the core). Each MIM of the extracted core then gives up its share of
+the parasitic capacitors between its two plate nets, in proportion to their values. A pair that
+carries less than its units' share is an error, since it cannot be an extraction of those units.
+The bank's dummy, with both plates on S, has nothing to give and is counted in
+`shorted_mim_units`. The search deck `benches/trim.sp` then runs on `header.spice` and the
+stripped netlist.
+
+Figures: those of the trim deck (`code_best`, `f_best_mhz`, `code_margin`, `f_code0_mhz`,
+`f_code15_mhz`), the carrier of every code the search probed (`f_codeN_probe_mhz`), the
+capacitance taken off (`overlap_ff` in all and `overlap_NET_NET_ff` for each plate pair) and the
+coefficients (`area_af_per_um2`, `edge_af_per_um`).
