@@ -1,9 +1,7 @@
 # Lone cap_mim_m3_1 units from the kit's generator, each extracted alone
-#
-# Magic's sky130 rules keep the MIM layer out of plane order, so the metal4 over metal3 overlap
-# across the unit's own area comes out as a capacitor between the plates, beside the device.
-# We print that capacitor for each square size, then fit an area and an edge coefficient to
-# the first two sizes. The folder and the sizes come from LONE_MIM_DIR and LONE_MIM_SIZES.
+# Magic extracts the metal4 over metal3 overlap across a MIM's own area as a capacitor between
+# its plates, beside the device. We print it for each size in LONE_MIM_SIZES and fit an area and
+# an edge coefficient to the first two.
 
 crashbackups stop
 drc off

@@ -1,10 +1,4 @@
-"""Command of the bench "trim_no_overlap": the trim search on the extracted core without the MIM overlap.
-
-Magic extracts the metal4 over metal3 overlap across each MIM's own area as a capacitor between
-its plates, beside the kit's MIM model, where in silicon the capm plate shields that area. We
-take each MIM's share off the parasitic capacitance between its plate nets, with coefficients
-from lone units extracted by layout/lone_mim.tcl in the same run, and rerun the trim search.
-"""
+"""Command of the bench "trim_no_overlap": the trim search on the extracted core without the MIM overlap."""
 
 from __future__ import annotations
 
@@ -88,10 +82,7 @@ def mim_size(tokens: list[str], line: str) -> tuple[float, float, int]:
 
 def strip_overlap(text: str, coefficients: Coefficients,
                   cell: str = "core") -> tuple[str, dict[tuple[str, str], Pair], int]:
-    """The netlist with each MIM's overlap taken off its plate pair, the pairs, and shorted units.
-
-    A unit with both plates on one net (the bank's dummy) has no capacitor to take from.
-    """
+    """The netlist with each MIM's overlap taken off its plate pair, the pairs, and shorted units."""
     lines = logical_lines(text)
     starts = [index for index, line in enumerate(lines)
               if [token.lower() for token in line.split()[:2]] == [".subckt", cell.lower()]]
@@ -116,6 +107,8 @@ def strip_overlap(text: str, coefficients: Coefficients,
         kind = tokens[0][0].lower()
         if kind == "x" and len(tokens) >= 4 and tokens[3].lower() == MIM:
             width, length, count = mim_size(tokens, line)
+
+            # The bank's dummy has both plates on S, so no capacitor lies across it.
             if tokens[1] == tokens[2]:
                 shorted += count
                 continue
@@ -206,6 +199,19 @@ def trim_deck(title_note: str) -> str:
     return "\n".join([f"{lines[0]} ({title_note})", ".include header.spice", *body]) + "\n"
 
 
+def set_parameters(text: str, environment: dict[str, str]) -> str:
+    """A row's deck parameters (SIGNOFF_<NAME>) written into the .param lines they belong to."""
+    lines = []
+    for line in text.splitlines():
+        if line.split()[:1] and line.split()[0].lower() == ".param":
+            line = re.sub(r"(\w+)=(\S+)",
+                          lambda match: f"{match.group(1)}="
+                          f"{environment.get('SIGNOFF_' + match.group(1).upper(), match.group(2))}",
+                          line)
+        lines.append(line)
+    return "\n".join(lines) + "\n"
+
+
 def probes(text: str) -> dict[str, float]:
     values = {}
     for kind, code, value in re.findall(r"^f_(probe|neighbour)_code(\d+) = (\S+)\s*$", text,
@@ -219,8 +225,11 @@ def run(folder: Path, netlist: Path) -> dict[str, float]:
     stripped, pairs, shorted = strip_overlap(netlist.read_text(), coefficients)
     (folder / "cells_no_overlap.spice").write_text(stripped)
     write_fixture(folder, "cells_no_overlap.spice")
+    fixture = folder / "fixture.spice"
+    fixture.write_text(set_parameters(fixture.read_text(), dict(os.environ)))
     (folder / "search.spice").write_text((ROOT / "benches" / "search.spice").read_text())
-    (folder / "trim_no_overlap.sp").write_text(trim_deck("MIM overlap taken off"))
+    (folder / "trim_no_overlap.sp").write_text(
+        set_parameters(trim_deck("MIM overlap taken off"), dict(os.environ)))
 
     log = ngspice(folder, "trim_no_overlap.sp")
     figures = echoed(log, FIGURES)

@@ -83,6 +83,13 @@ def test_the_deck_takes_the_signoff_header():
     assert ".include search.spice" in deck
 
 
+def test_a_row_sets_the_deck_parameters():
+    text = ".param tramp=20n powered=0 iref=10u\nIREFIN BENCH SINK {iref}\n"
+    written = overlap.set_parameters(text, {"SIGNOFF_IREF": "9e-6", "SIGNOFF_CORNER": "tt"})
+    assert written.splitlines()[0] == ".param tramp=20n powered=0 iref=9e-6"
+    assert written.splitlines()[1] == "IREFIN BENCH SINK {iref}"
+
+
 def test_lone_units_give_the_known_overlap(tmp_path):
     coefficients = overlap.lone_unit_coefficients(tmp_path)
     assert coefficients.unit(25, 25) == pytest.approx(55.3e-15, abs=0.1e-15)
