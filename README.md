@@ -10,7 +10,7 @@ macro down to leakage.
 ```
              VDD                                      IREF (10 uA sunk by the chip)
               |                                          |
-        coil 44 nH, Q 5                               bias: PMOS mirror, M1 replica for VG,
+        coil 45.6 nH, Q 5                             bias: PMOS mirror, M1 replica for VG,
               |                                          trim pull-up line VPU, power-down clamps
               LX ---- match: Cc series, Cp shunt ---> ANT ---> 50 ohm antenna
               |
@@ -124,7 +124,7 @@ for each size beside it.
 | core | `cells/core.spice` | the four blocks above; the drawn part |
 | bias | `cells/bias.spice` | PMOS reference mirror, M1 replica with a poly resistor for VG, wake boost, VPU line, clamps |
 | driver | `cells/driver.spice` | KEY = DATA and not PD, SLEEP and SLEEP_B buffers |
-| coil | `cells/coil.spice` | 44 nH with 22.4 ohm in series (Q 5 at 405 MHz), a lumped model off the core |
+| coil | `cells/coil.spice` | 45.6 nH with 23.2 ohm in series (Q 5 at 405 MHz), a lumped model off the core |
 | liaison | `cells/liaison.spice` | the macro: core, bias, driver and coil |
 
 The estimated wire loads between the blocks of `liaison` stay as named capacitors. Inside the

@@ -17,7 +17,7 @@ it comes from. The prose around them is kept by hand.
 ```
    VDD                                            IREF (10 uA, sunk by the chip)
     |                                               |
-  coil: 44 nH, Q of 5                             bias: PMOS reference mirror, M1 replica
+  coil: 45.6 nH, Q of 5                           bias: PMOS reference mirror, M1 replica
     |                                               for VG, wake boost, VPU line, clamps
     LX ---- match: Cc in series, Cp to VSS ----> ANT ----> 50 ohm antenna
     |
@@ -30,7 +30,7 @@ it comes from. The prose around them is kept by hand.
 
 The core (colpitts, tail, trim_bank and match) is drawn and is simulated as its extracted
 layout in every bench. The bias, the driver and the coil are schematics. The coil is a lumped
-44 nH inductor with 22.4 ohm in series, off the core.
+45.6 nH inductor with 23.2 ohm in series, off the core.
 
 ## Pins
 
