@@ -22,8 +22,8 @@ XMNB NB MIRROR VDD VDD sky130_fd_pr__pfet_01v8 w=48 l=1 nf=12
 * replica feed, 10 fingers for 20 uA
 XMVG VG MIRROR VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=1 nf=10
 + ad=5.8 as=6.96 pd=2.9 ps=11.48
-* pull-up line feed, 1 finger for 2 uA
-XMVPU VPU MIRROR VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1
+* pull-up line replica feed, 1 finger for 2 uA
+XMVPU VPU_GATE MIRROR VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * M1 replica
@@ -103,15 +103,29 @@ XWKP WAKE WAKE_B VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 nf=1
 + ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * trim pull-up line
-* PMOS diode at 2 uA, 12/0.5: its VSG of 1.0 to 1.2 V follows VG over the corners, and its
-* square law pulls VPU down from VDD within 300 ns of PD release
-XDVPU VPU VPU_FOOT VPU_FOOT VDD sky130_fd_pr__pfet_01v8 w=12 l=0.5 nf=2
+* VPU is a follower over a PMOS diode, biased by a replica of the same stack, so it sources
+* whatever the bank draws and comes up alike from a supply ramp and from power-down. The diode
+* sets the level and is the ceiling that pulls VPU back down. At ss, 1.6 V the stack wants more
+* than the supply, so the replica's feed runs out of headroom and VPU sits lower (0.89 V at
+* -40 C, 0.92 V at 105 C, against 1.08 V at tt).
+* replica stack, one mirror finger
+* low-VT NMOS at minimum length: less headroom and less gate charge than the standard device
+XNVPR VPU_GATE VPU_GATE VPU_REF VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1
++ ad=1.16 as=1.16 pd=8.58 ps=8.58
+* 12/0.5 with its well on VDD: VSG of 1.0 to 1.2 V, so that the bank pull-ups conduct well
+XDVPR VPU_REF VSS VSS VDD sky130_fd_pr__pfet_01v8 w=12 l=0.5 nf=2
 + ad=1.74 as=3.48 pd=0.58 ps=13.16
-* 1/0.5: a few mV at 2 uA
-XSVPU VPU_FOOT SLEEP_B VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1
+* follower and ceiling diode, the same sizes as the replica
+XFVPU VDD VPU_GATE VPU VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1
++ ad=1.16 as=1.16 pd=8.58 ps=8.58
+XDVPU VPU VSS VSS VDD sky130_fd_pr__pfet_01v8 w=12 l=0.5 nf=2
++ ad=1.74 as=3.48 pd=0.58 ps=13.16
+* About 1 uA from the tail's mirror keeps the follower conducting where the replica is short
+* of headroom, where the replica alone leaves it a fraction of a uA and VPU settles slowly.
+XSKVPU VPU NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=3 nf=1
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
 * bypass, 2 x 1.8 pF
-* A 2.5 pC draw of the bank dips VPU by 0.7 V; the 2 uA feed restores it in about 1.3 us.
+* It carries the bank's first charge while the follower turns on.
 XCVPA VPU VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCVPB VPU VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
@@ -124,7 +138,10 @@ XCLNB NB SLEEP VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
 XCLVG VG SLEEP_B VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.25 nf=1
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
-XCLVPU VPU SLEEP_B VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.25 nf=1
+* VPU and its follower's gate go to VSS, so that a wake-up starts VPU as a supply ramp does
+XCLVPU VPU SLEEP VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+XCLVPG VPU_GATE SLEEP VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 .ends bias
