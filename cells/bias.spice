@@ -38,26 +38,29 @@ XSREP REP_FOOT SLEEP_B VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * wake boost
-* A copy of the replica branch drives VG through a gate for about 220 ns after PD release.
-* Through the resistor alone VG settles with a 110 ns time constant on its 4.6 pF; the copy
-* halves it. The copy has settled to VG's own voltage when its gate opens, so VG sees no step.
-* 10 fingers of the mirror, 20 uA as in the replica branch
-XMBST BOOST BOOST_GATE VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=1 nf=10
-+ ad=5.8 as=6.96 pd=2.9 ps=11.48
-* same as the replica
-XREPB BOOST BOOST BOOST_SOURCE VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1
+* Two copies of the replica branch drive VG through a gate for about 220 ns after PD release
+* or a supply ramp. Through the resistor alone VG settles with a 140 ns time constant on its
+* 4.6 pF at ss, 105 C; the copies cut it to a third and triple the slew, so VG is within a few
+* mV when the gate closes. Their VG is the replica's, so the gate opens and closes on no step.
+* 20 fingers of the mirror, twice the replica branch's 20 uA
+XMBST BOOST BOOST_GATE VDD VDD sky130_fd_pr__pfet_01v8 w=80 l=1 nf=20
++ ad=11.6 as=12.76 pd=5.8 ps=17.28
+* two replica units and two replica resistors, at the replica's current density
+XREPB1 BOOST BOOST BOOST_SOURCE VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1
 + ad=1.45 as=1.45 pd=10.58 ps=10.58
-* same as the replica resistor
-XRBST BOOST_SOURCE BOOST_FOOT VSS sky130_fd_pr__res_high_po_0p35 l=19
-* same as the replica switch
-XSBST BOOST_FOOT SLEEP_B VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1
-+ ad=1.16 as=1.16 pd=8.58 ps=8.58
-* gate to VG, 1/0.15: about 1 fF of channel charge when it opens
-XGBN VG WAKE BOOST VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58
-* PMOS half, 1/0.25: L of 0.25 um for low leakage into VG once open
-XGBP VG WAKE_B BOOST VDD sky130_fd_pr__pfet_01v8 w=1 l=0.25 nf=1
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58
+XREPB2 BOOST BOOST BOOST_SOURCE VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1
++ ad=1.45 as=1.45 pd=10.58 ps=10.58
+XRBST1 BOOST_SOURCE BOOST_FOOT VSS sky130_fd_pr__res_high_po_0p35 l=19
+XRBST2 BOOST_SOURCE BOOST_FOOT VSS sky130_fd_pr__res_high_po_0p35 l=19
+* twice the replica switch
+XSBST BOOST_FOOT SLEEP_B VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2
++ ad=1.16 as=2.32 pd=4.29 ps=8.58
+* gate to VG, 2/0.15: its on-resistance stays small against the copies' 10 kohm
+XGBN VG WAKE BOOST VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
+* PMOS half, 2/0.25: L of 0.25 um for low leakage into VG once open
+XGBP VG WAKE_B BOOST VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 nf=1
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
 * mirror gate of the copy: taken from MIRROR in the window, else held at VDD
 * minimum devices: they only move the copy's gate, and leave little charge on MIRROR
 XBGN BOOST_GATE WAKE MIRROR VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1

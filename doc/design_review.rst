@@ -7,6 +7,8 @@ below is a case that broke the first plan, with what was changed and the bench o
 covers it. Cases R1 to R9 come from the first review, and S1 and S2 from a second one. S3 was found in
 simulation and changed the tail, so it is listed in the same form. Cases C1 to C7 come from the
 review of the first cut, which ran the schematic at the crossings of the specification's ranges.
+Cases T1 to T6 come from a review of the signed design, run on the extracted core the way an
+integrator would use it.
 
 .. list-table::
    :header-rows: 1
@@ -160,4 +162,58 @@ review of the first cut, which ran the schematic at the crossings of the specifi
        and one 100 ns after in at most 29 ns.
      - Rows ``wake_first_rise`` and ``wake_first_rise_settled`` hold the first one 100 ns after
        release, and the README's port table states the rule.
-
+   * - T1
+     - With PD low from the supply ramp, VPU rose from 0 V on its 2 uA feed and settled about
+       3 us later. The open plates went down to -0.30 V meanwhile, and the carrier drifted by
+       +0.9 MHz at fast_hot after the trim and carrier benches had timed it. A first one's draw
+       on the plates took VPU down the same way.
+     - serious
+     - VPU is driven by a low-threshold NMOS follower over the old PMOS diode, whose gate comes
+       from a replica of the same stack, so it sources what the bank draws and starts alike from
+       a ramp and from power-down (VPU is clamped to VSS in power-down now). At ss, 105 C the
+       carrier still drifted by 0.16 MHz, from VG's own settling after the wake boost. The boost
+       now has two replica copies in place of one, which takes VG closer before its window closes.
+     - ``settle`` bench and its rows ``settle_drift``, ``settle_plate_min`` and ``settle_trim``
+       at fast_hot and at ss, 105 C, 1.6 V (carrier at 400 ns against 3 us, lowest open plate,
+       a trim change from 1000b to 0111b with the carrier on).
+   * - T2
+     - Magic's sky130 rules extract each MIM's metal4-over-metal3 overlap as a capacitor beside
+       the kit's MIM device (55.3 fF on a lone 25 x 25 um unit, 858 fF in the core), which the
+       capm plate shields in silicon. The core ran about 2% low in frequency, and the tank was
+       centred on that.
+     - serious
+     - Listed in ``signoff/pending`` as a tool row, because signoff refuses the corrected
+       netlist as the core's extraction. The bench ``trim_no_overlap`` takes the overlap off
+       signoff's extraction and runs the trim search. The coil went from 44 to 45.6 nH, which
+       leaves two codes to spare at both ends with and without the overlap at the signed
+       corners and the five crossings.
+     - ``make lone-mim``, rows ``carrier_no_overlap`` and ``trim_window_no_overlap`` at every
+       corner, at ff, -40 C, 1.95 V and at ss, 105 C, 1.6 V, and the crossings run.
+   * - T3
+     - The currents and the power follow IREF. At 12 uA the active current at tt was 1.60 mA,
+       and at 8 uA the power at ss, 105 C, 1.6 V was -21.5 dBm.
+     - serious
+     - IREF is specified at 10 uA plus or minus 10%, which the existing margins hold once the
+       VPU repair is in. The thinnest end is the power at 9 uA at ss, 105 C, 1.6 V.
+     - Rows ``iref_high_active_current`` (11 uA, tt), ``iref_low_output_power``,
+       ``iref_low_startup`` and ``iref_low_envelope_rise`` (9 uA, every corner), and the power
+       and loop gain at 9 uA at ss, 105 C, 1.6 V.
+   * - T4
+     - A 100 ohm antenna moved the carrier by +7.5 MHz at tt, and a 25 ohm one cost 2.4 dB.
+     - minor
+     - The load pull on the 2:1 VSWR circle is in the datasheet, with the advice to trim with
+       the antenna in place.
+     - ``make sweeps`` (bench ``load_pull`` at tt and fast_hot).
+   * - T5
+     - The README quoted 52 to 61 ns for a first edge 50 ns after release from the schematic
+       with the 47 nH coil.
+     - minor
+     - The sentence now quotes a run on the extracted core.
+     - ``signoff sim crossings/crossings.toml wake --at first_one=50e-9`` (outside CI).
+   * - T6
+     - A closed bank switch sees 1.9557 to 1.9563 V from gate to drain at fast_hot. M1's drain
+       reaches 2.35 V above its bulk there.
+     - minor
+     - The switch stays listed as ``bank_switch_stress``. M1's drain-source voltage stays near
+       1.70 V and its body bias inside the model's range, so M1 is no stress case.
+     - ``ook`` and ``powerdown`` benches (``m1_vds_max``, ``bank_vgd_max_bit*``).

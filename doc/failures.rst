@@ -165,3 +165,41 @@ Envelope model slow to start
    loss from the start values at the small-signal Gm to the steady ones as Gm falls. It rises in
    19.1 ns at tt and 18.8 ns at slow_cold (29.4 ns on the transistors there), in the same runs
    of the model bench.
+
+Trim pull-up line on a 2 uA feed
+   After a supply ramp VPU took about 3 us to rise on its one mirror finger, and the open plates
+   went down to -0.30 V while the carrier drifted by 0.9 MHz. An NMOS follower now drives VPU
+   from a replica stack. Our first follower, 8/0.5, reached only 0.5 V by 60 ns, and the tail's
+   first step took the plates to -0.20 V, so it is now minimum length with less gate charge.
+
+Follower too low at ss, -40 C
+   A standard-threshold follower held VPU at 0.80 V at ss, -40 C, 1.6 V, where the replica stack
+   runs short of headroom. The follower is a low-threshold device, which holds 0.89 V there.
+
+Follower nearly off
+   With the replica short of headroom the follower carried a fraction of a microampere, and VPU
+   crept up by 25 mV over a microsecond. A 1 uA sink from NB keeps it conducting.
+
+Carrier drift from VG at ss, 105 C
+   Once VPU settled, the carrier at ss, 105 C, 1.6 V still moved by 0.16 MHz between 400 ns and
+   3 us after a supply ramp, because VG was still 80 mV from its final value. A wake window
+   twice as long moved the 400 ns carrier by 4.3 MHz, and one 1.5 times as long with a doubled
+   boost by 1.6 MHz, because the boost was still on at 400 ns. A doubled boost in the original
+   window brought the drift to 0.08 MHz.
+
+Tank centred on the overlapped extraction only
+   With the 44 nH coil the best codes at ff, -40 C, at ff, 105 C, 1.6 V and at fast_hot rose to
+   1110b once the MIM overlap was taken off the extraction, with one code to spare. The coil is
+   now 45.6 nH with Q of 5, which leaves two codes to spare at both ends with and without the
+   overlap.
+
+Antenna offset through a series capacitor
+   The first reactive antenna had a 1 Mohm resistor across its series capacitor as ANT's only DC
+   path. The supply ramp left 0.13 V on ANT through the match, decaying over 12 us, and the
+   search's zero crossings failed. A damped 1 uH and 200 ohm branch across the capacitor now
+   clears it within about 10 ns, and the capacitor is sized with it to give the reactance at
+   405 MHz.
+
+Settle window too short
+   The settle bench's final carrier window of 130 ns held fewer than 50 periods at 377 MHz, so
+   its measure failed. The window is now 160 ns.
