@@ -21,6 +21,7 @@ let m1_vdg = v(lx) - v(xdut.vg)
 meas tran m1_vds_max max m1_vds
 meas tran m1_vgd_max max m1_vgd
 meas tran m1_vdg_max max m1_vdg
+meas tran m1_drain_max max v(lx)
 
 * device stress on the bank switches, plate to gate and plate to VSS
 let bit = 0

@@ -43,7 +43,7 @@ alterparam trelease = 50n
 reset
 op
 let sleep_vg_error = abs(v(xdut.vg) - v(vdd))
-let sleep_vpu_error = abs(v(xdut.vpu))
+let sleep_vpu_error = abs(v(xdut.vpu) - v(vdd))
 let sleep_nb = abs(v(xdut.nb))
 let sleep_key = abs(v(xdut.key))
 print sleep_vg_error sleep_vpu_error sleep_nb sleep_key

@@ -107,8 +107,8 @@ XWKP WAKE WAKE_B VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 nf=1
 
 * trim pull-up line
 * VPU is a follower over a PMOS diode, biased by a replica of the same stack, so it sources
-* whatever the bank draws and comes up alike from a supply ramp and from power-down. The diode
-* sets the level and is the ceiling that pulls VPU back down. At ss, 1.6 V the stack wants more
+* whatever the bank draws and comes up quickly from a supply ramp. The diode sets the level and
+* is the ceiling that pulls VPU back down, from VDD after power-down too. At ss, 1.6 V the stack wants more
 * than the supply, so the replica's feed runs out of headroom and VPU sits lower (0.89 V at
 * -40 C, 0.92 V at 105 C, against 1.08 V at tt).
 * replica stack, one mirror finger
@@ -121,8 +121,11 @@ XDVPR VPU_REF VSS VSS VDD sky130_fd_pr__pfet_01v8 w=12 l=0.5 nf=2
 * follower and ceiling diode, the same sizes as the replica
 XFVPU VDD VPU_GATE VPU VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
-XDVPU VPU VSS VSS VDD sky130_fd_pr__pfet_01v8 w=12 l=0.5 nf=2
+XDVPU VPU VPU_FOOT VPU_FOOT VDD sky130_fd_pr__pfet_01v8 w=12 l=0.5 nf=2
 + ad=1.74 as=3.48 pd=0.58 ps=13.16
+* 1/0.5 foot switch: a few mV at the diode's current, and no path while VPU is clamped to VDD
+XSVPU VPU_FOOT SLEEP_B VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
 * About 1 uA from the tail's mirror keeps the follower conducting where the replica is short
 * of headroom, where the replica alone leaves it a fraction of a uA and VPU settles slowly.
 XSKVPU VPU NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=3 nf=1
@@ -141,9 +144,12 @@ XCLNB NB SLEEP VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
 XCLVG VG SLEEP_B VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.25 nf=1
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
-* VPU and its follower's gate go to VSS, so that a wake-up starts VPU as a supply ramp does
-XCLVPU VPU SLEEP VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1
+* VPU goes to VDD, so that the open plates are held while S sits high in power-down; a plate
+* left to float there was stepped down at the release, and the first one from a settled
+* power-down rose in up to 82 ns at ff, 105 C, 1.95 V with high capacitance.
+XCLVPU VPU SLEEP_B VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.25 nf=1
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
+* the follower's gate goes to VSS, so the follower is off
 XCLVPG VPU_GATE SLEEP VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
 

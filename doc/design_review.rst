@@ -169,8 +169,8 @@ integrator would use it.
        on the plates took VPU down the same way.
      - serious
      - VPU is driven by a low-threshold NMOS follower over the old PMOS diode, whose gate comes
-       from a replica of the same stack, so it sources what the bank draws and starts alike from
-       a ramp and from power-down (VPU is clamped to VSS in power-down now). At ss, 105 C the
+       from a replica of the same stack, so it sources what the bank draws after a ramp or a first
+       one. In power-down VPU is still clamped to VDD, and its diode pulls it down at release. At ss, 105 C the
        carrier still drifted by 0.16 MHz, from VG's own settling after the wake boost. The boost
        now has two replica copies in place of one, which takes VG closer before its window closes.
      - ``settle`` bench and its rows ``settle_drift``, ``settle_plate_min`` and ``settle_trim``
@@ -208,7 +208,8 @@ integrator would use it.
      - The README quoted 52 to 61 ns for a first edge 50 ns after release from the schematic
        with the 47 nH coil.
      - minor
-     - The sentence now quotes a run on the extracted core.
+     - The sentence now quotes a run on the extracted core: 64.6 to 105.2 ns at tt, slow_cold,
+       fast_hot and ss, 105 C, 1.6 V. The 100 ns rule stands.
      - ``signoff sim crossings/crossings.toml wake --at first_one=50e-9`` (outside CI).
    * - T6
      - A closed bank switch sees 1.9557 to 1.9563 V from gate to drain at fast_hot. M1's drain

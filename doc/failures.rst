@@ -203,3 +203,11 @@ Antenna offset through a series capacitor
 Settle window too short
    The settle bench's final carrier window of 130 ns held fewer than 50 periods at 377 MHz, so
    its measure failed. The window is now 160 ns.
+
+Open plates left to float in power-down
+   With VPU clamped to VSS in power-down, the pull-ups were off and the open plates floated
+   while S sat near VDD - VT. A release from a settled power-down stepped them down, and the
+   first one 100 ns later rose in 81.5 ns at ff, 105 C, 1.95 V with high capacitance and 65 ns
+   at ss, 105 C, 1.6 V. With the single wake boost of the first follower it was still 54.9 ns.
+   VPU is clamped to VDD again in power-down, with a foot switch under its diode, and the
+   follower's gate to VSS. The first one then rose in 30.4 and 39.8 ns there.

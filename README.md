@@ -8,10 +8,10 @@ part of a bit. A 4-bit MIM bank trims the tank from static pins, and a power-dow
 macro down to leakage.
 
 ```
-             VDD                                      IREF (10 uA sunk by the chip)
+             VDD                                      IREF (10 uA +-10% sunk by the chip)
               |                                          |
         coil 45.6 nH, Q 5                             bias: PMOS mirror, M1 replica for VG,
-              |                                          trim pull-up line VPU, power-down clamps
+              |                                          VPU follower for the bank, clamps
               LX ---- match: Cc series, Cp shunt ---> ANT ---> 50 ohm antenna
               |
     colpitts: M1 common gate (VG bypassed), C1 from LX to S, C2 from S to VSS
@@ -85,7 +85,9 @@ passives.
 The ook and powerdown benches also print the largest voltages across M1 and the bank switches.
 At 1.95 V a closed bank switch sees a fraction of a millivolt to a few millivolts more than 1.95 V
 from gate to drain, because its plate carries the carrier's ripple around 0 V. Every such case is
-listed in `signoff/pending` as `bank_switch_stress`.
+listed in `signoff/pending` as `bank_switch_stress`. M1's drain swings to about 2.35 V above its
+bulk (VSS) at fast_hot, but its drain-source voltage stays near 1.7 V (`m1_vds_max` of the ook
+bench) and its body bias inside the model's range, so M1 is not a stress case.
 
 The crossings of the specification's ranges are in `doc/crossings.rst`, with every block's
 shortest bench at five crossings, on the schematic and on the extracted core. `signoff/pending`,
@@ -100,13 +102,15 @@ excursion and the slow recovery of the trim pull-up line.
 | DATA | input | OOK data, 1.8 V CMOS; one turns the carrier on. After PD falls, DATA may rise from 100 ns on |
 | PD | input | power-down, active high |
 | TRIM3 to TRIM0 | input | static trim code, binary; 1000b is the untrimmed code |
-| IREF | input | 10 uA reference current sunk by the chip's bias generator |
+| IREF | input | reference current sunk by the chip's bias generator, 10 uA plus or minus 10% (9 to 11 uA) |
 | ANT | output | to the 50 ohm antenna |
 | LX | analog | tank drain, where the coil meets the core |
 
 A first rising edge of DATA earlier than 100 ns after the release still starts the carrier, but
-at the hot corners it can take more than 60 ns to reach 90% while the bias settles (52 to 61 ns
-for an edge 50 ns after the release, on the schematic with the earlier 47 nH coil). TRIM must be static while the carrier is
+it takes longer than 60 ns to reach 90% while the bias settles: 64.6 ns at tt, 66.7 ns at
+slow_cold, 71.3 ns at fast_hot and 105.2 ns at ss, 105 C, 1.6 V for an edge 50 ns after the
+release, on the extracted core at the best code
+(`signoff sim crossings/crossings.toml wake --corner tt,slow_cold,fast_hot,ss_hot --at first_one=50e-9 --samples 0`). TRIM must be static while the carrier is
 on. The best code differs by corner (0110b at tt, 0011b at slow_cold and 1011b at fast_hot on the extracted core), so it is found once per part against a frequency
 reference.
 
@@ -122,7 +126,7 @@ for each size beside it.
 | trim_bank | `cells/trim_bank.spice` | 1, 2, 4 and 8 units of 0.40 pF, binary NMOS switches, PMOS pull-ups to VPU |
 | match | `cells/match.spice` | Cc 0.9 pF series, Cp 0.4 pF shunt |
 | core | `cells/core.spice` | the four blocks above; the drawn part |
-| bias | `cells/bias.spice` | PMOS reference mirror, M1 replica with a poly resistor for VG, wake boost, VPU line, clamps |
+| bias | `cells/bias.spice` | PMOS reference mirror, M1 replica with a poly resistor for VG, wake boost of two replica copies, VPU follower over a replica stack, clamps |
 | driver | `cells/driver.spice` | KEY = DATA and not PD, SLEEP and SLEEP_B buffers |
 | coil | `cells/coil.spice` | 45.6 nH with 23.2 ohm in series (Q 5 at 405 MHz), a lumped model off the core |
 | liaison | `cells/liaison.spice` | the macro: core, bias, driver and coil |
