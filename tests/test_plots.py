@@ -292,3 +292,18 @@ def test_energy_needs_every_bench_and_corner(tmp_path):
     write_energy(tmp_path, garble=("ook10", "fast_hot"))
     with pytest.raises(PlotError, match="energy_pj is -3"):
         plots.read_energy(tmp_path)
+
+
+def test_margins_table_lists_every_value_and_fails_on_a_missing_row(tmp_path):
+    names = [row[2] for row in plots.MARGIN_ROWS]
+    values = [plots.Value(name, "tt", 1.0, "") for name in names]
+    values.append(plots.Value("settle_drift", "tt sample 1", 9.0, "MHz"))
+    specs = {name: {"min": 0.5} for name in names}
+    specs["settle_drift"] = {"max": 0.1}
+    runs = plots.Runs("run X", "run Y", "run Z")
+    table = plots.margins_table(values, specs, runs)
+    lines = [line for line in table.splitlines() if line.startswith("| Carrier drift after a supply ramp |")]
+    assert len(lines) == 1 and "1.000 (tt)" in lines[0] and lines[0].endswith("not met |")
+    assert "9.000" not in table
+    with pytest.raises(plots.PlotError):
+        plots.margins_table(values[1:], specs, runs)

@@ -94,6 +94,30 @@ shortest bench at five crossings, on the schematic and on the extracted core. `s
 which `make test` prints at its end, holds two items of our own that stay open: the bank switch
 excursion and the slow recovery of the trim pull-up line.
 
+## Margins for integration
+
+IREF is specified at 10 uA plus or minus 10%. The macro has no reference of its own, so its
+currents and power follow IREF, and rows of our own hold the active current at 11 uA and the
+power, the loop gain and the envelope rise at 9 uA at every corner. The trim pull-up line VPU is
+driven by a follower, so the carrier does not drift after a supply ramp and a trim change with
+the carrier on settles well within 1 us, which the settle bench holds at fast_hot and at ss,
+105 C, 1.6 V.
+
+signoff's extraction of the core carries each MIM's metal4-over-metal3 overlap beside the kit's
+MIM device (55.3 fF on a lone 25 x 25 um unit, from `make lone-mim`), which the capm plate
+shields in silicon. The signed rows stay on that extraction, and the item stays in
+`signoff/pending` as a tool row. The bench `trim_no_overlap` takes the overlap off signoff's
+netlist and runs the trim search again, and its rows hold the carrier and the codes to spare
+at every corner, at ff, -40 C, 1.95 V and at ss, 105 C, 1.6 V. The 45.6 nH coil centres the
+bank so that two codes are left at both ends with and without the overlap.
+
+<!-- margins: begin -->
+<!-- margins: end -->
+
+The antenna pulls the carrier: 100 ohm moves it by about +7.5 MHz at the 50 ohm code, so a
+part should be trimmed with its antenna in place. The datasheet gives the load pull on the 2:1
+VSWR circle at tt and fast_hot.
+
 ## Ports
 
 | Port | Direction | Description |

@@ -15,10 +15,10 @@ it comes from. The prose around them is kept by hand.
 ## Block diagram
 
 ```
-   VDD                                            IREF (10 uA, sunk by the chip)
+   VDD                                            IREF (10 uA +-10%, sunk by the chip)
     |                                               |
   coil: 45.6 nH, Q of 5                           bias: PMOS reference mirror, M1 replica
-    |                                               for VG, wake boost, VPU line, clamps
+    |                                               for VG, wake boost, VPU follower, clamps
     LX ---- match: Cc in series, Cp to VSS ----> ANT ----> 50 ohm antenna
     |
   colpitts: M1 in common gate, VG bypassed, C1 from LX to S, C2 from S to VSS
@@ -40,7 +40,7 @@ layout in every bench. The bias, the driver and the coil are schematics. The coi
 | DATA | input | OOK data at 1.8 V CMOS levels, a one turns the carrier on |
 | PD | input | power-down, active high |
 | TRIM3..TRIM0 | input | static trim code, binary, 1000b is the untrimmed code |
-| IREF | input | 10 uA reference current sunk by the chip's bias generator |
+| IREF | input | reference current sunk by the chip's bias generator, 10 uA plus or minus 10% |
 | ANT | output | to the 50 ohm antenna |
 | LX | analog | tank drain, where the coil meets the core |
 
@@ -204,6 +204,23 @@ the case of step 3, with DATA low at the release and the first one 100 ns later,
 supply ramp and from a power-down that has settled.
 
 ![Wake-up from the PD release](wake.png)
+
+## Reference current and settling
+
+IREF may lie anywhere from 9 to 11 uA. Every current of the macro is a copy of IREF, so the
+active current and the power move with it: at 11 uA the active current stays within 1.5 mA at
+tt, and at 9 uA the power, the loop gain and the envelope rise keep their limits at every
+corner and at ss, 105 C, 1.6 V.
+
+The trim pull-up line VPU holds the open bank plates. It is driven by a low-threshold NMOS
+follower whose gate comes from a replica of the line's own diode stack, so it sources whatever
+the bank draws after a supply ramp, a first one or a trim change. In power-down VPU is held at
+VDD, and its diode pulls it down at the release. A trim change from 1000b to 0111b with the
+carrier on settles to within 0.1 MHz in a few hundred nanoseconds, and the carrier 400 ns after
+a supply ramp is within 0.1 MHz of its value 3 us later.
+
+<!-- margins: begin -->
+<!-- margins: end -->
 
 ## Layout
 
