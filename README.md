@@ -216,11 +216,12 @@ The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed o
 benches `bias_block` and `trim_block` too, which no row uses). `make crossings` runs the shortest
 bench of each block at the five crossings and writes `doc/crossings/extracted.rst`, and
 `make crossings NETLIST=--schematic CROSSING_BENCHES="..."` does the same on the core's schematic.
-`make spiceinit` writes `benches/.spiceinit` so that a deck can be run by hand from `benches/`.
+`make lone-mim` extracts lone MIM units of every size in the core and prints the capacitance
+between their plates beside the kit's device. `make spiceinit` writes `benches/.spiceinit` so that a deck can be run by hand from `benches/`.
 `make model` compiles the envelope model with OpenVAF to `build/model/liaison.osdi`, which every
 bench loads. `make long` runs the records that are too long for CI on the model (`doc/long.rst`),
-`make sweeps` the transistor sweeps behind the datasheet (every trim code at each corner, and
-power against supply and temperature), and `make plots` draws the datasheet's curves and fills its
+`make sweeps` the transistor sweeps behind the datasheet (every trim code at each corner, power
+against supply and temperature, and the load pull of four antennas at tt and fast_hot), and `make plots` draws the datasheet's curves and fills its
 tables from the last `signoff run` and those sweeps.
 
 ## Benches
@@ -237,7 +238,10 @@ Python package `liaison/` reads each run's waveforms and prints the figures (see
 | trim | binary search of the code, the neighbours, and codes 0000b and 1111b | 6 to 8 of 500 ns |
 | carrier | data at one, code 1000b, power and supply current | 1 of 600 ns |
 | ook | 16-bit pattern at 5 Mb/s after a supply ramp | 1 of 3.6 us |
-| ook10 | the same pattern at 10 Mb/s, at tt | 1 of 2 us |
+| ook10 | the same pattern at 10 Mb/s | 1 of 2 us |
+| ook20 | the same pattern at 20 Mb/s | 1 of 1.2 us |
+| settle | from a supply ramp with data at one, the carrier at 400 ns and near 3 us, then a trim change from 1000b to 0111b | 1 of 4.4 us |
+| trim_no_overlap | the trim search on signoff's extraction less each MIM's own overlap, after a lone-unit extraction in Magic | 6 to 8 of 500 ns |
 | wake | code search, then PD release with data at one, with the first one 100 ns later, and from a settled power-down | 6 to 8 of 500 ns, then 1.5, 1.1 and 0.85 us |
 | powerdown | PD high with DATA toggling, codes 0000b and 1111b, at fast_hot | 2 of 2 us |
 | pnoise | `.noise` at LX, then a placement run, a reference run and a kicked run | 3 of 1.1 us |
