@@ -26,6 +26,8 @@ FIGURES = {
     "bias_block": ["vg_mean", "nb_mean", "vpu_mean", "settle_vg", "settle_nb", "settle_vpu",
                    "idd_pd"],
     "trim_block": ["c_pf_code0", "c_pf_code15", "q_code15", "recovery_ns_plate3", "vmax_code15"],
+    "trim_no_overlap": ["code_best", "f_best_mhz", "code_margin", "f_code0_mhz", "f_code15_mhz"],
+    "settle": ["drift_mhz", "plate_min_v", "trim_settle_ns"],
 }
 CORNER_ORDER = ["tt", "slow_cold", "fast_hot", "ss_hot", "ff_hot_low_supply", "ff_cold",
                 "ss_cold_low_cap", "ff_hot_high_cap"]
