@@ -211,3 +211,9 @@ Open plates left to float in power-down
    at ss, 105 C, 1.6 V. With the single wake boost of the first follower it was still 54.9 ns.
    VPU is clamped to VDD again in power-down, with a foot switch under its diode, and the
    follower's gate to VSS. The first one then rose in 30.4 and 39.8 ns there.
+
+Phase-noise windows too short at the lower carrier
+   With the 45.6 nH coil the carrier at code 1000b and slow_cold fell to 368 MHz, and an 8 ns
+   window after a kick held two rising crossings where the measure needs three, so the estimate
+   was not made. The window is now 10 ns, which still ends before the next kick 44 ns later and
+   gives the same -114.7 dBc/Hz at tt.
