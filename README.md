@@ -85,14 +85,16 @@ passives.
 The ook and powerdown benches also print the largest voltages across M1 and the bank switches.
 At 1.95 V a closed bank switch sees a fraction of a millivolt to a few millivolts more than 1.95 V
 from gate to drain, because its plate carries the carrier's ripple around 0 V. Every such case is
-listed in `signoff/pending` as `bank_switch_stress`. M1's drain swings to about 2.35 V above its
-bulk (VSS) at fast_hot, but its drain-source voltage stays near 1.7 V (`m1_vds_max` of the ook
-bench) and its body bias inside the model's range, so M1 is not a stress case.
+listed in `signoff/pending` as `bank_switch_stress`. M1's drain swings to 2.34 V above its bulk
+(VSS) at fast_hot (`m1_drain_max` of the ook bench), but its drain-source voltage stays at 1.70 V
+(`m1_vds_max`) and its body bias inside the model's range, so M1 is not a stress case. Both
+figures come from the clean-clone run of .ci/run on commit 69910fa.
 
 The crossings of the specification's ranges are in `doc/crossings.rst`, with every block's
 shortest bench at five crossings, on the schematic and on the extracted core. `signoff/pending`,
-which `make test` prints at its end, holds two items of our own that stay open: the bank switch
-excursion and the slow recovery of the trim pull-up line.
+which `make test` prints at its end, holds the bank switch excursion, the MIM overlap of the
+extraction (a tool row), and the rows and blocks of the frequency calibration and the whole
+drawn macro, which are not built yet.
 
 ## Margins for integration
 
@@ -135,7 +137,7 @@ it takes longer than 60 ns to reach 90% while the bias settles: 64.6 ns at tt, 6
 slow_cold, 71.3 ns at fast_hot and 105.2 ns at ss, 105 C, 1.6 V for an edge 50 ns after the
 release, on the extracted core at the best code
 (`signoff sim crossings/crossings.toml wake --corner tt,slow_cold,fast_hot,ss_hot --at first_one=50e-9 --samples 0`). TRIM must be static while the carrier is
-on. The best code differs by corner (0110b at tt, 0011b at slow_cold and 1011b at fast_hot on the extracted core), so it is found once per part against a frequency
+on. The best code differs by corner (0101b at tt, 0010b at slow_cold and 1001b at fast_hot on the extracted core, in the clean-clone run of .ci/run on commit 69910fa), so it is found once per part against a frequency
 reference.
 
 ## Blocks
