@@ -193,8 +193,9 @@ integrator would use it.
      - The currents and the power follow IREF. At 12 uA the active current at tt was 1.60 mA,
        and at 8 uA the power at ss, 105 C, 1.6 V was -21.5 dBm.
      - serious
-     - IREF is specified at 10 uA plus or minus 10%, which the existing margins hold once the
-       VPU repair is in. The thinnest end is the power at 9 uA at ss, 105 C, 1.6 V.
+     - IREF is specified at 10 uA plus or minus 10%, which the existing margins hold. The
+       thinnest ends are the active current at 11 uA at tt (1.495 mA) and the power at 9 uA at
+       ss, 105 C, 1.6 V (-19.70 dBm), in the clean-clone run of .ci/run on commit 69910fa.
      - Rows ``iref_high_active_current`` (11 uA, tt), ``iref_low_output_power``,
        ``iref_low_startup`` and ``iref_low_envelope_rise`` (9 uA, every corner), and the power
        and loop gain at 9 uA at ss, 105 C, 1.6 V.
