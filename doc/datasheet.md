@@ -272,3 +272,7 @@ are in [Long records](long.rst).
   50 + j35 and 50 - j35 ohm at tt and fast_hot only. Bond wires and the package are not
   simulated.
 - The coil is a lumped model, and the bias, the driver and the coil are not drawn.
+- The IREF ends (9 and 11 uA) are run without mismatch, and the settling after a supply ramp
+  at fast_hot and at ss, 105 C, 1.6 V only.
+- The trim window without the MIM overlap comes from our own bench on signoff's extraction,
+  not from a signed extraction, because signoff refuses the corrected netlist.
