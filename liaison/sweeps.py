@@ -164,12 +164,23 @@ def write_table(path: Path, rows: list[dict], title: str) -> None:
         writer.writerows(rows)
 
 
-def simulate(bench: str, corners: list[str], out: Path, jobs: int) -> None:
+def simulate(bench: str, corners: list[str], out: Path, jobs: int,
+             rows_may_miss: bool = False) -> None:
+    """Run a bench at the sweep's corners.
+
+    The power grid leaves the signed corners, where a row of the specification (the active
+    current at 11 uA, say) may rightly be missed and signoff sim then exits 1. With
+    rows_may_miss that status is printed and the tables that follow read every figure of
+    every run, so a run that failed still stops the sweep there.
+    """
     command = ["signoff", "sim", CONFIG, bench, "--corner", ",".join(corners),
                "--samples", "0", "-j", str(jobs), "--out", str(out)]
     print("$ " + " ".join(command), flush=True)
     status = subprocess.run(command).returncode
-    if status != 0:
+    if status == 1 and rows_may_miss:
+        print(f"note: signoff sim {bench} ended with status 1, a row missed off the signed "
+              "corners; every figure is read from the runs next", flush=True)
+    elif status != 0:
         raise SweepError(f"signoff sim {bench} ended with status {status}")
 
 
@@ -201,7 +212,7 @@ def main(argv=None) -> int:
             if "trim" in chosen:
                 simulate("trim_sweep", TRIM_CORNERS, trim_out, args.jobs)
             if "power" in chosen:
-                simulate("carrier", grid, power_out, args.jobs)
+                simulate("carrier", grid, power_out, args.jobs, rows_may_miss=True)
             if "load_pull" in chosen:
                 simulate("load_pull", list(loads), load_out, args.jobs)
 

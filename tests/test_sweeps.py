@@ -61,3 +61,16 @@ def test_load_row_needs_its_table(tmp_path, synth):
     (folder / "load_pull.txt").unlink()
     with pytest.raises(sweeps.SweepError, match="file not found"):
         sweeps.load_row(folder, "tt_ant_100r", {"rant": 100.0, "xant": -35.0})
+
+
+@pytest.mark.parametrize("status, may_miss, fails", [
+    (0, False, False), (1, False, True), (1, True, False), (2, True, True)])
+def test_simulate_status(monkeypatch, tmp_path, status, may_miss, fails):
+    class Done:
+        returncode = status
+    monkeypatch.setattr(sweeps.subprocess, "run", lambda command: Done())
+    if fails:
+        with pytest.raises(sweeps.SweepError):
+            sweeps.simulate("carrier", ["tt"], tmp_path, 1, rows_may_miss=may_miss)
+    else:
+        sweeps.simulate("carrier", ["tt"], tmp_path, 1, rows_may_miss=may_miss)
