@@ -195,7 +195,7 @@ integrator would use it.
      - serious
      - IREF is specified at 10 uA plus or minus 10%, which the existing margins hold. The
        thinnest ends are the active current at 11 uA at tt (1.495 mA) and the power at 9 uA at
-       ss, 105 C, 1.6 V (-19.70 dBm), in the clean-clone run of .ci/run on commit 69910fa.
+       ss, 105 C, 1.6 V (-19.70 dBm), in the clean-clone run of .ci/run on commit 4049a1e.
      - Rows ``iref_high_active_current`` (11 uA, tt), ``iref_low_output_power``,
        ``iref_low_startup`` and ``iref_low_envelope_rise`` (9 uA, every corner), and the power
        and loop gain at 9 uA at ss, 105 C, 1.6 V.
@@ -209,8 +209,11 @@ integrator would use it.
      - The README quoted 52 to 61 ns for a first edge 50 ns after release from the schematic
        with the 47 nH coil.
      - minor
-     - The sentence now quotes a run on the extracted core: 64.6 to 105.2 ns at tt, slow_cold,
-       fast_hot and ss, 105 C, 1.6 V. The 100 ns rule stands.
+     - The sentence now quotes a run on the extracted core: 65.1 to 109.2 ns at tt, slow_cold,
+       fast_hot and ss, 105 C, 1.6 V. The slowest case is slower than the review's 72.4 ns,
+       because the carrier at ss, 105 C now reaches 90% about 155 ns after the release (125 ns
+       before the VPU repair). The 100 ns rule stands, with the first one rising in 35.2 ns
+       there.
      - ``signoff sim crossings/crossings.toml wake --at first_one=50e-9`` (outside CI).
    * - T6
      - A closed bank switch sees 1.9557 to 1.9563 V from gate to drain at fast_hot. M1's drain
