@@ -2,8 +2,8 @@
 
 usage: python3 crossings/table.py RUN_FOLDER schematic|extracted RUN_NAME
 
-The figures come from the run logs of each bench at each corner and the row
-results from spec/table.md. The second argument says whether the core was its
+The figures come from the run logs of each bench at each corner (a command bench's
+command.log too) and the row results from spec/table.md. The second argument says whether the core was its
 schematic or its extracted layout, and names the output file. A figure that a
 run did not print is listed as not run.
 """
@@ -37,7 +37,7 @@ FIGURE_LINE = re.compile(r"^\s*([A-Za-z_][\w]*)\s*=\s*([-+0-9.eE]+)\s*$")
 def figures_of(run: Path) -> dict[str, list[float]]:
     """Every 'name = number' line of a run's ngspice and post logs."""
     found: dict[str, list[float]] = {}
-    for log in ("run.log", "post.log"):
+    for log in ("run.log", "post.log", "command.log"):
         path = run / log
         if not path.is_file():
             continue

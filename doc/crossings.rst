@@ -47,8 +47,11 @@ rows with ``at`` move each crossing's temperature as they do at the signed corne
 Results
 -------
 
-On the extracted core every row held at every crossing. The figures that come closest to their
-limits are these:
+The extracted core was run again once the bias (the VPU follower and the doubled wake boost) and
+the tank (the 45.6 nH coil) had settled, with the trim window without the MIM overlap and the
+settle bench added to the benches. Every row that the specification or our own rows set at the
+signed corners held at every crossing, also at the rows' IREF of 9 uA. The figures that come
+closest to their limits are these:
 
 .. list-table::
    :header-rows: 1
@@ -57,23 +60,26 @@ limits are these:
      - Worst at a crossing
      - Where
    * - start-up loop gain, worst of 16 codes
-     - 1.21
-     - ff_hot_high_cap and ss_hot
+     - 1.21 (1.12 at IREF 9 uA)
+     - ff_hot_high_cap and ss_hot (ss_hot)
    * - best trim code, codes to spare
-     - 0011b, 3 codes
-     - ss_hot and ff_hot_high_cap
-   * - carrier at the best code
-     - 401.3 MHz
+     - 0010b, 2 codes
      - ss_hot
    * - output power, untrimmed code
-     - -17.7 dBm
+     - -18.11 dBm (-19.75 dBm at IREF 9 uA)
      - ff_hot_high_cap
    * - envelope rise, 5 Mb/s
-     - 22.5 ns
+     - 22.5 ns (30.8 ns at IREF 9 uA)
      - ss_hot
    * - first one 100 ns after a settled power-down, rise
-     - 31.8 ns
-     - ff_hot_low_supply
+     - 39.8 ns
+     - ss_hot
+   * - carrier drift after a supply ramp
+     - 0.081 MHz
+     - ss_hot
+   * - trim change with the carrier on, settling
+     - 474 ns
+     - ss_cold_low_cap
    * - power-down current
      - 0.35 uA
      - ff_hot_high_cap
@@ -81,18 +87,19 @@ limits are these:
      - 1.957 V
      - ff_hot_high_cap
 
-Two things are worth noting. The closed bit-3 switch exceeds 1.95 V from gate to drain at both
-crossings with a 1.95 V supply (1.953 V at ff_cold and 1.957 V at ff_hot_high_cap in the ook
-bench), and by a fraction of a millivolt in power-down. These cases are listed in
-``signoff/pending``. The wake bench's ``bias_settle_ns`` reaches 780 ns at ff_hot_high_cap,
-because the trim pull-up line VPU recovers slowly once the first one has stepped the open plates
-down (also listed). It is a shown figure. The carrier is on and in band within 132 ns at every
-crossing.
+A few things are worth noting. The closed bit-3 switch still exceeds 1.95 V from gate to drain at
+both crossings with a 1.95 V supply (1.953 V at ff_cold and 1.957 V at ff_hot_high_cap), which
+stays listed in ``signoff/pending``. The row ``iref_high_active_current`` holds the
+specification's 1.5 mA at tt only; at the crossings the supply current at 11 uA reaches
+1.528 mA (ff_hot_high_cap), which no limit covers. The wake bench's ``bias_settle_ns`` is
+927 ns at ss_cold_low_cap, where the VPU replica runs short of headroom and VPU creeps to its
+final value; it is a shown figure, and the carrier is on and in band within 160 ns at every
+crossing. The trim window without the MIM overlap is in the ``trim_no_overlap`` table below.
 
-On the schematic core every row that was run held except the trim window at ff_hot_low_supply,
-ff_cold and ss_cold_low_cap, where the best code was 1111b. This is expected: the coil was reduced to 44 nH to centre the window on the
-extracted core, which carries about 0.3 pF more than the schematic, so the schematic now runs
-about 4% high. The schematic is kept for block work and is not what is signed off.
+The schematic core was not run again with the 45.6 nH coil. Its table below is from the 44 nH
+coil, where every row that was run held except the trim window at ff_hot_low_supply, ff_cold and
+ss_cold_low_cap (best code 1111b), because the schematic carries about 0.3 pF less than the
+extraction. The schematic is kept for block work and is not what is signed off.
 
 Extracted core
 --------------
