@@ -91,7 +91,8 @@ A few things are worth noting. The closed bit-3 switch still exceeds 1.95 V from
 both crossings with a 1.95 V supply (1.953 V at ff_cold and 1.957 V at ff_hot_high_cap), which
 stays listed in ``signoff/pending``. The row ``iref_high_active_current`` holds the
 specification's 1.5 mA at tt only; at the crossings the supply current at 11 uA reaches
-1.528 mA (ff_hot_high_cap), which no limit covers. The wake bench's ``bias_settle_ns`` is
+1.528 mA (ff_hot_high_cap), which no limit covers, and signoff sim reports that row as missed
+there, so ``make crossings`` ends with status 1 on it. The wake bench's ``bias_settle_ns`` is
 927 ns at ss_cold_low_cap, where the VPU replica runs short of headroom and VPU creeps to its
 final value; it is a shown figure, and the carrier is on and in band within 160 ns at every
 crossing. The trim window without the MIM overlap is in the ``trim_no_overlap`` table below.
