@@ -31,7 +31,8 @@ FIGURES = {
 }
 CORNER_ORDER = ["tt", "slow_cold", "fast_hot", "ss_hot", "ff_hot_low_supply", "ff_cold",
                 "ss_cold_low_cap", "ff_hot_high_cap"]
-FIGURE_LINE = re.compile(r"^\s*([A-Za-z_][\w]*)\s*=\s*([-+0-9.eE]+)\s*$")
+# a meas line adds "at= TIME" after its value
+FIGURE_LINE = re.compile(r"^\s*([A-Za-z_][\w]*)\s*=\s*([-+0-9.eE]+)(?:\s+at=\s*[-+0-9.eE]+)?\s*$")
 
 
 def figures_of(run: Path) -> dict[str, list[float]]:
