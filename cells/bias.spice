@@ -107,10 +107,10 @@ XWKP WAKE WAKE_B VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 nf=1
 
 * trim pull-up line
 * VPU is a follower over a PMOS diode, biased by a replica of the same stack, so it sources
-* whatever the bank draws and comes up quickly from a supply ramp. The diode sets the level and
-* is the ceiling that pulls VPU back down, from VDD after power-down too. At ss, 1.6 V the stack wants more
-* than the supply, so the replica's feed runs out of headroom and VPU sits lower (0.89 V at
-* -40 C, 0.92 V at 105 C, against 1.08 V at tt).
+* whatever the bank draws and comes up quickly from a supply ramp. The diode sets the level
+* and is the ceiling that pulls VPU back down, from VDD after power-down too. At ss, 1.6 V the
+* stack wants more than the supply, so the replica's feed runs out of headroom and VPU sits
+* lower (0.89 V at -40 C, 0.92 V at 105 C, against 1.08 V at tt).
 * replica stack, one mirror finger
 * low-VT NMOS at minimum length: less headroom and less gate charge than the standard device
 XNVPR VPU_GATE VPU_GATE VPU_REF VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1
