@@ -34,7 +34,8 @@ integrator would use it.
      - serious
      - The model takes its amplitude from a describing function of M1 and its growth from the
        exact admittance, and power is compared at the fundamental.
-     - Not built yet: the envelope model and row ``model_agreement`` stand in the pending list.
+     - ``model`` bench at every corner: row ``model_agreement`` (output power of the model
+       against the transistors) and our own row ``model_power``.
    * - R3
      - A 16-code sweep in trim and wake, ten mismatch samples and faults at every corner need
        about 41 minutes of CI on two cores.

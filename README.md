@@ -114,7 +114,11 @@ MIM device (55.3 fF on a lone 25 x 25 um unit, from `make lone-mim`), which the 
 shields in silicon. The signed rows stay on that extraction, and the item stays in
 `signoff/pending` as a tool row. The bench `trim_no_overlap` takes the overlap off signoff's
 netlist and runs the trim search again, and its rows hold the carrier and the codes to spare
-at every corner, at ff, -40 C, 1.95 V and at ss, 105 C, 1.6 V. The 45.6 nH coil centres the
+at every corner, at ff, -40 C, 1.95 V and at ss, 105 C, 1.6 V. What the bench takes off is fitted
+over lone units of every MIM size in the core (`make lone-mim`): an area term of 84.2 aF/um²,
+which is 803 fF over the core's MIMs, and an edge term of 26.9 aF/um of perimeter, which is
+another 55 fF. The edge term is fringe at the MIMs' edges rather than overlap across their area,
+so the bench removes somewhat more than the overlap itself. The 45.6 nH coil centres the
 bank so that two codes are left at both ends with and without the overlap.
 
 <!-- margins: begin -->
@@ -153,12 +157,18 @@ VSWR circle at tt and fast_hot.
 | Port | Direction | Description |
 |---|---|---|
 | VDD, VSS | supply | 1.6 to 1.95 V |
-| DATA | input | OOK data, 1.8 V CMOS; one turns the carrier on. After PD falls, DATA may rise from 100 ns on |
-| PD | input | power-down, active high |
+| DATA | input | OOK data, 1.8 V CMOS; one turns the carrier on. DATA may rise from 100 ns after PD falls, and from 600 ns after the start of a supply ramp with PD low |
+| PD | input | power-down, active high; best held high through power-up |
 | TRIM3 to TRIM0 | input | static trim code, binary; 1000b is the untrimmed code |
 | IREF | input | reference current sunk by the chip's bias generator, 10 uA plus or minus 10% (9 to 11 uA) |
 | ANT | output | to the 50 ohm antenna |
 | LX | analog | tank drain, where the coil meets the core |
+
+The bias starts from zero when the supply ramps up with PD low, so a first one shortly after
+the ramp can take longer than 60 ns to reach 90% (case U5 of `doc/design_review.rst`). The ook bench ramps the supply with PD low, starts its pattern
+at 400 ns and raises its first one at 600 ns, and that one meets the envelope rise at every
+corner. We advise holding PD high until the supply is up and releasing it afterwards, so that
+the 100 ns rule after a release applies.
 
 A first rising edge of DATA earlier than 100 ns after the release still starts the carrier, but
 it takes longer than 60 ns to reach 90% while the bias settles: 65.1 ns at tt, 68.7 ns at
