@@ -10,7 +10,7 @@ RPD PDS PD 1k
 .control
 set wr_singlescale
 set wr_vecnames
-save v(ant) v(data) v(vdd) i(vsup) v(lx) v(xdut.vg) v(xdut.xcore.s) v(trim0) v(trim1) v(trim2) v(trim3)
+save v(ant) v(data) v(vdd) i(vsup) v(lx) v(xdut.vg) v(xdut.xcore.s) v(xdut.gate0) v(xdut.gate1) v(xdut.gate2) v(xdut.gate3)
 save v(xdut.xcore.xbank_plate0) v(xdut.xcore.xbank_plate1) v(xdut.xcore.xbank_plate2) v(xdut.xcore.xbank_plate3)
 run
 
@@ -26,7 +26,7 @@ meas tran m1_drain_max max v(lx)
 * device stress on the bank switches, plate to gate and plate to VSS
 let bit = 0
 while bit < 4
-  let gate_drain = vecmax(v(trim$&bit) - v(xdut.xcore.xbank_plate$&bit))
+  let gate_drain = vecmax(v(xdut.gate$&bit) - v(xdut.xcore.xbank_plate$&bit))
   let drain_source = vecmax(v(xdut.xcore.xbank_plate$&bit))
   echo "bank_vgd_max_bit$&bit = $&gate_drain"
   echo "bank_vds_max_bit$&bit = $&drain_source"

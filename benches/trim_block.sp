@@ -4,6 +4,7 @@ Trim bank block bench
 * folder must be on ngspice's source path (make spiceinit).
 .lib sky130.lib.spice tt
 .include ../cells/trim_bank.spice
+.include ../cells/driver.spice
 
 .param vdd=1.8
 .param bit3=0 bit2=0 bit1=0 bit0=0
@@ -34,11 +35,15 @@ RTRIM2 DRIVE2 TRIM2 1k
 RTRIM1 DRIVE1 TRIM1 1k
 RTRIM0 DRIVE0 TRIM0 1k
 
+* switch gates through the macro's gate stage
+VSUPPLY VDD 0 {vdd}
+XGATES TRIM3 TRIM2 TRIM1 TRIM0 GATE3 GATE2 GATE1 GATE0 VDD 0 trim_gates
+
 * VSS return through 1 ohm
 * A 0 V source here stopped the transient at its last point with a timestep too small.
 RGROUND VSS 0 1
 
-XBANK S VPU TRIM3 TRIM2 TRIM1 TRIM0 VSS trim_bank
+XBANK S VPU GATE3 GATE2 GATE1 GATE0 VSS trim_bank
 
 .control
 let omega = 2*pi*405e6
@@ -79,7 +84,7 @@ while code < 16
   let k = 0
   while k < 4
     let plate = v(xbank.plate$&k)
-    let gate = v(trim$&k)
+    let gate = v(gate$&k)
     let pair = larger(abs(plate - gate), abs(plate - v(vpu)))
     let pair = larger(pair, abs(gate - v(vpu)))
     let pair = larger(pair, larger(abs(plate), abs(gate)))
