@@ -217,3 +217,25 @@ Phase-noise windows too short at the lower carrier
    window after a kick held two rising crossings where the measure needs three, so the estimate
    was not made. The window is now 10 ns, which still ends before the next kick 44 ns later and
    gives the same -114.7 dBc/Hz at tt.
+
+Plate below ground at a trim change with the carrier on
+   The change from 1000b to 0111b at fast_hot took bit 3's plate to -0.319 V. The TRIM pins
+   drove the bank switches directly, so a gate fell in about a nanosecond and the switch opened
+   before the pull-up on the same gate conducted. The plate was left near VSS under the
+   carrier's swing with the channel charge on it. Each switch gate is now driven by a stage in
+   ``cells/driver.spice`` that rises in 4 ns and falls from 90% to 10% in 52 to 60 ns at
+   fast_hot, and the plate stays above -0.077 V there (``signoff sim signoff/liaison.toml
+   settle --corner fast_hot --samples 0 -j 1`` on commit e04e6e1). In shortened private copies
+   of the settle deck at fast_hot, bit 3's fall made twice as slow or twice as fast gave the
+   same dip within 2 mV, because the plate then follows the bank's own switch and pull-up
+   through the release. That floor holds at the slow corners too: -0.075 V at slow_cold and
+   -0.074 V at ss, 105 C, 1.6 V (the same command with ``--corner slow_cold``, which also runs
+   the ``temp=105`` rows), where the fast edge had given -0.030 and -0.040 V.
+
+Unbypassed switch gates behind the slow pull-down
+   With the slow stage alone, bits 0 and 1 dipped to -0.091 V and -0.094 V on the change from
+   0111b to 1000b at fast_hot, against -0.077 V on bit 2, in a shortened private copy of the
+   settle deck. Their gates have no bypass in the bank, and behind a pull-down of some 100 kohm
+   they followed the plate's swing while the switch let go. MIM bypasses of 0.09 and 0.18 pF on
+   their gates in the stage bring them to -0.076 V and -0.078 V (a private copy of the settle
+   deck with the reverse change, fast_hot, commit e04e6e1).
