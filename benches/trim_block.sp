@@ -4,7 +4,7 @@ Trim bank block bench
 * folder must be on ngspice's source path (make spiceinit).
 .lib sky130.lib.spice tt
 .include ../cells/trim_bank.spice
-.include ../cells/driver.spice
+.include ../cells/trim_gates.spice
 
 .param vdd=1.8
 .param bit3=0 bit2=0 bit1=0 bit0=0

@@ -2,6 +2,7 @@
 .include core.spice
 .include bias.spice
 .include driver.spice
+.include trim_gates.spice
 .include coil.spice
 
 .subckt liaison DATA PD TRIM3 TRIM2 TRIM1 TRIM0 IREF ANT LX VDD VSS
