@@ -7,6 +7,7 @@ SIGNED := $(filter-out %.limits.toml,$(CONFIGS))
 CORNER ?= tt
 LONE_MIM_SIZES ?= 25 14 22.2 22 21.06 18.6 13.1
 BENCH ?= carrier
+RUN ?= build/signoff/liaison
 KIT_MODELS := $(PDK_ROOT)/sky130A/libs.tech/combined
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CROSSINGS := ss_hot,ff_hot_low_supply,ff_cold,ss_cold_low_cap,ff_hot_high_cap
@@ -15,7 +16,7 @@ CROSSING_BENCHES := startup trim trim_no_overlap carrier ook wake powerdown sett
 NETLIST ?=
 
 .PHONY: all transmitter layout model picture lone-mim sim crossings long sweeps plots test pytest signoff \
-	pending spiceinit clean
+	pending bench-times spiceinit clean
 
 all: transmitter
 
@@ -93,6 +94,10 @@ signoff:
 pending:
 	@printf '\n== Open items (signoff/pending)\n'
 	@cat signoff/pending
+
+# minutes of one core per bench of the last signoff run (RUN= another output folder)
+bench-times:
+	$(PYTHON) -m liaison.bench_times $(RUN)
 
 # ngspice start-up file for running a bench by hand from benches/
 spiceinit: benches/.spiceinit

@@ -3,8 +3,9 @@ Liaison load pull: best code, carrier, power into the antenna's resistance and l
 .param vdd=1.8 code=8
 .include fixture.spice
 
-* data at one, powered up; the DC value holds data at one for the AC run
-VDATA DATAS 0 dc {vdd} pwl(0 0 {tramp} {vdd})
+* data rising at 10 ns; the DC value holds data at one for the AC run only
+.param data_dc=0
+VDATA DATAS 0 dc {vdd*data_dc} pwl(0 0 10n 0 10.2n {vdd})
 RDATA DATAS DATA 1k
 VPD PDS 0 0
 RPD PDS PD 1k
@@ -31,13 +32,16 @@ print f_best_mhz
 * carrier at the best code, as the carrier bench runs it
 alterparam code = $&code_best
 reset
-tran 40p 600n 0 40p
-meas tran isup avg i(vsup) from=500n to=600n
+.include awake.spice
+tran 40p 300n 0 40p
+meas tran isup avg i(vsup) from=200n to=300n
 let idd_ma = -isup*1e3
 print idd_ma
 wrdata load_pull.txt v(ant) v(antr)
 
 * loop gain at the best code, at the zero crossing of the total susceptance
+alterparam data_dc = 1
+reset
 ac lin 901 200meg 800meg
 let ytotal = 1/v(lx)
 let yloss = 1/v(lxref)

@@ -1,12 +1,12 @@
 * Best trim code with data at one: successive approximation, then the neighbours
+* The including deck holds PD low and DATA low at time zero and raises DATA at 10 ns, and the
+* search sets powered=1, so every code starts from the settled bias with the oscillator off.
 * Leaves chosen, f_best_mhz and the carrier of every probed code (probed, in Hz) in the const plot.
-* The carrier is timed over 50 periods from 350 ns after the supply ramp.
 .control
 save v(ant)
 setplot const
 let target = 405e6
 let probed = vector(16)*0
-let frequency = 0
 let best = 0
 let weight = 8
 let trial = 0
@@ -14,16 +14,14 @@ let chosen = 0
 let error_chosen = 1e12
 let candidate = 0
 let f_best_mhz = 0
+let probe_code = 0
+alterparam powered = 1
 
 * The carrier falls as the code rises, so a bit is kept while the carrier stays above the target.
 while weight >= 1
   let trial = best + weight
-  alterparam code = $&trial
-  reset
-  tran 40p 500n 0 40p
-  meas tran rise_first when v(ant)=0 rise=1 from=350n
-  meas tran rise_last when v(ant)=0 rise=51 from=350n
-  let frequency = 50/(rise_last - rise_first)
+  let probe_code = trial
+.include probe.spice
   let probed[trial] = frequency
   echo "f_probe_code$&trial = $&frequency"
   if frequency > target
@@ -37,12 +35,8 @@ let candidate = best - 1
 while candidate <= best + 1
   if candidate >= 0 & candidate <= 15
     if probed[candidate] = 0
-      alterparam code = $&candidate
-      reset
-      tran 40p 500n 0 40p
-      meas tran rise_first when v(ant)=0 rise=1 from=350n
-      meas tran rise_last when v(ant)=0 rise=51 from=350n
-      let frequency = 50/(rise_last - rise_first)
+      let probe_code = candidate
+.include probe.spice
       let probed[candidate] = frequency
       echo "f_neighbour_code$&candidate = $&frequency"
     end

@@ -3,8 +3,8 @@ Liaison trim: carrier at the best code, found by binary search with data at one
 .param vdd=1.8 code=8
 .include fixture.spice
 
-* data at one, powered up
-VDATA DATAS 0 pwl(0 0 {tramp} {vdd})
+* data rising at 10 ns
+VDATA DATAS 0 pwl(0 0 10n 0 10.2n {vdd})
 RDATA DATAS DATA 1k
 VPD PDS 0 0
 RPD PDS PD 1k
@@ -28,20 +28,14 @@ setplot const
 let f_code0_mhz = probed[0]/1e6
 let f_code15_mhz = probed[15]/1e6
 if probed[0] = 0
-  alterparam code = 0
-  reset
-  tran 40p 500n 0 40p
-  meas tran rise_first when v(ant)=0 rise=1 from=350n
-  meas tran rise_last when v(ant)=0 rise=51 from=350n
-  let f_code0_mhz = 50/(rise_last - rise_first)/1e6
+  let probe_code = 0
+.include probe.spice
+  let f_code0_mhz = frequency/1e6
 end
 if probed[15] = 0
-  alterparam code = 15
-  reset
-  tran 40p 500n 0 40p
-  meas tran rise_first when v(ant)=0 rise=1 from=350n
-  meas tran rise_last when v(ant)=0 rise=51 from=350n
-  let f_code15_mhz = 50/(rise_last - rise_first)/1e6
+  let probe_code = 15
+.include probe.spice
+  let f_code15_mhz = frequency/1e6
 end
 print f_code0_mhz
 print f_code15_mhz

@@ -4,11 +4,11 @@ Liaison wake-up: power-down release at the best code, after a supply ramp and fr
 
 .include fixture.spice
 
-* The search runs awake with data at one, then each wake-up run sleeps until trelease.
+* The search runs awake with data rising at 10 ns, then each wake-up run sleeps until trelease.
 VPD PDS 0 pwl(0 {vdd*asleep*powered} {tramp} {vdd*asleep} {trelease} {vdd*asleep}
 + {trelease+0.2n} 0)
 RPD PDS PD 1k
-VDATA DATAS 0 pwl(0 0 {tramp} {vdd*dataearly} {trelease+first_one} {vdd*dataearly}
+VDATA DATAS 0 pwl(0 0 10n 0 10.2n {vdd*dataearly} {trelease+first_one} {vdd*dataearly}
 + {trelease+first_one+0.2n} {vdd})
 RDATA DATAS DATA 1k
 
@@ -20,6 +20,7 @@ set wr_vecnames
 save v(ant) v(pd) v(data) v(xdut.vg) v(xdut.nb) v(xdut.vpu)
 alterparam code = $&chosen
 alterparam asleep = 1
+alterparam powered = 0
 
 * data at one through the release
 alterparam dataearly = 1

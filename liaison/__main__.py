@@ -48,11 +48,10 @@ def carrier(args, table: Waveform) -> dict:
     if start < time[0]:
         raise MeasureError(f"record lasts {(stop - time[0]) * 1e9:.3f} ns, shorter than the "
                            f"{args.window * 1e9:.3f} ns window")
-    frequency = labelled(args.ant, measure.carrier_frequency, time, ant, start, stop)
-    amplitude = labelled(args.ant, measure.fundamental_amplitude, time, ant, frequency,
-                         start, stop)
+    frequency, amplitude, growth = labelled(args.ant, measure.settled_carrier, time, ant,
+                                            start, stop)
     return {"pout_dbm": labelled(args.ant, measure.power_dbm, amplitude, args.resistance),
-            "f_mhz": frequency / 1e6}
+            "f_mhz": frequency / 1e6, "growth": growth}
 
 
 def ook(args, table: Waveform) -> dict:
@@ -141,7 +140,7 @@ def parser() -> argparse.ArgumentParser:
         sub.add_argument("--ant", default="v(ant)", help="antenna vector (default v(ant))")
         return sub
 
-    sub = bench("carrier", carrier, "Print pout_dbm and f_mhz of the antenna carrier.")
+    sub = bench("carrier", carrier, "Print pout_dbm, f_mhz and growth of the antenna carrier.")
     sub.add_argument("--window", type=positive_number, default=100e-9,
                      help="seconds at the end of the record to measure over (default 100e-9)")
     sub.add_argument("--resistance", type=positive_number, default=50.0,

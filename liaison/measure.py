@@ -24,6 +24,7 @@ BAND_PERIODS = 20
 SETTLE_RELATIVE = 0.02
 SETTLE_ABSOLUTE = 5e-3
 FINAL_SHARE = 0.1
+GROWTH_LIMIT = 1.05
 
 
 class MeasureError(Exception):
@@ -146,6 +147,27 @@ def fundamental_amplitude(time, values, frequency: float, start: float | None = 
     samples = np.interp(grid, time, values)
     phase = np.exp(-2j * np.pi * np.arange(count) / points_per_period)
     return float(2 * abs(np.dot(samples, phase)) / count)
+
+
+def envelope_growth(time, values, frequency: float, start: float, stop: float) -> float:
+    """Fundamental amplitude over the second half of the window against the first half."""
+    middle = (start + stop) / 2
+    early = fundamental_amplitude(time, values, frequency, start, middle)
+    late = fundamental_amplitude(time, values, frequency, middle, stop)
+    if not early > 0:
+        raise MeasureError("no carrier in the first half of the window")
+    return late / early
+
+
+def settled_carrier(time, values, start: float, stop: float,
+                    limit: float = GROWTH_LIMIT) -> tuple[float, float, float]:
+    """Frequency, amplitude and growth of a carrier that no longer grows across the window."""
+    frequency = carrier_frequency(time, values, start, stop)
+    growth = envelope_growth(time, values, frequency, start, stop)
+    if growth > limit:
+        raise MeasureError(f"the carrier still grows by {(growth - 1) * 100:.1f} % from the first "
+                           f"half of {_ns(start)} to {_ns(stop)} to the second")
+    return frequency, fundamental_amplitude(time, values, frequency, start, stop), growth
 
 
 def power_dbm(amplitude: float, resistance: float = 50.0) -> float:

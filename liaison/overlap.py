@@ -227,7 +227,8 @@ def run(folder: Path, netlist: Path) -> dict[str, float]:
     write_fixture(folder, "cells_no_overlap.spice")
     fixture = folder / "fixture.spice"
     fixture.write_text(set_parameters(fixture.read_text(), dict(os.environ)))
-    (folder / "search.spice").write_text((ROOT / "benches" / "search.spice").read_text())
+    for name in ("search.spice", "probe.spice", "awake.spice", "timing.spice"):
+        (folder / name).write_text((ROOT / "benches" / name).read_text())
     (folder / "trim_no_overlap.sp").write_text(
         set_parameters(trim_deck("MIM overlap taken off"), dict(os.environ)))
 

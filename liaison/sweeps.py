@@ -141,7 +141,7 @@ def load_row(folder: Path, corner: str, antenna: dict[str, float]) -> dict:
         time = table.time
         stop = float(time[-1])
         start = stop - LOAD_WINDOW
-        frequency = measure.carrier_frequency(time, table["ant"], start, stop)
+        frequency, _, _ = measure.settled_carrier(time, table["ant"], start, stop)
         amplitude = measure.fundamental_amplitude(time, table["antr"], frequency, start, stop)
         power = measure.power_dbm(amplitude, figures["antenna_ohm"])
     except (WaveformError, MeasureError) as error:

@@ -42,9 +42,23 @@ def test_carrier(run_dir, synth, capsys):
 
     assert code == 0, err
     values = figures(out)
-    assert list(values) == ["pout_dbm", "f_mhz"]
+    assert list(values) == ["pout_dbm", "f_mhz", "growth"]
     assert values["pout_dbm"] == pytest.approx(-16.0206, abs=0.05)
     assert values["f_mhz"] == pytest.approx(405.0, abs=0.05)
+    assert values["growth"] == pytest.approx(1.0, abs=0.002)
+
+
+def test_growing_carrier_is_refused(run_dir, synth, capsys):
+    time = synth.ragged_time(300 * NS, 1 / synth.CARRIER / 40, seed=12)
+    amplitude = synth.AMPLITUDE * np.exp((time - 300 * NS) / (500 * NS))
+    synth.write_table(run_dir / "carrier.txt", time,
+                      {"v(ant)": synth.carrier_wave(time, amplitude)})
+
+    code, out, err = run(["carrier"], capsys)
+
+    assert code == 1
+    assert out == ""
+    assert "still grows by 10.5 %" in err
 
 
 def test_ook_with_a_planted_error(run_dir, synth, capsys):

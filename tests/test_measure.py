@@ -95,6 +95,34 @@ def test_power_dbm():
         measure.power_dbm(0.0)
 
 
+@pytest.mark.parametrize("tau, growth", [(1e-6, math.exp(0.05)), (-1e-6, math.exp(-0.05)),
+                                        (math.inf, 1.0)])
+def test_envelope_growth_between_the_halves(synth, tau, growth):
+    time = synth.ragged_time(300 * NS, 1 / synth.CARRIER / 40, seed=8)
+    values = synth.carrier_wave(time, synth.AMPLITUDE * np.exp(time / tau))
+
+    found = measure.envelope_growth(time, values, synth.CARRIER, 200 * NS, 300 * NS)
+
+    assert found == pytest.approx(growth, abs=2e-3)
+
+
+@pytest.mark.parametrize("percent, settled", [(4, True), (7, False)])
+def test_settled_carrier_against_the_growth_limit(synth, percent, settled):
+    time = synth.ragged_time(300 * NS, 1 / synth.CARRIER / 40, seed=9)
+    tau = 50 * NS / math.log(1 + percent / 100)
+    values = synth.carrier_wave(time, synth.AMPLITUDE * np.exp((time - 300 * NS) / tau))
+
+    if settled:
+        frequency, amplitude, growth = measure.settled_carrier(time, values, 200 * NS, 300 * NS)
+        assert frequency == pytest.approx(synth.CARRIER, rel=1e-4)
+        assert growth == pytest.approx(1 + percent / 100, abs=2e-3)
+        mean = tau / (100 * NS) * (1 - math.exp(-100 * NS / tau))
+        assert amplitude == pytest.approx(synth.AMPLITUDE * mean, rel=5e-3)
+    else:
+        with pytest.raises(MeasureError, match="still grows by 7.0 %"):
+            measure.settled_carrier(time, values, 200 * NS, 300 * NS)
+
+
 def test_constant_signal_has_no_carrier():
     time = np.linspace(0, 100 * NS, 1000)
     with pytest.raises(MeasureError, match="no carrier"):
