@@ -18,8 +18,17 @@ reset
 save v(ant) i(vsup)
 tran 40p 300n 0 40p
 
-* supply current over the last 100 ns
-meas tran isup avg i(vsup) from=200n to=300n
+* supply current over the 50 whole periods that the carrier timing finds
+* The coil's carrier current is a few mA, so a window of any other length leaves up to 0.02 mA
+* of it in the mean.
+let window_start = 140e-9
+.include timing.spice
+if timing_fault > 0
+  echo "error: no settled carrier from 140 ns"
+  quit 1
+end
+let isup = 0
+meas tran isup avg i(vsup) from=$&rise_first to=$&rise_last
 let idd_ma = -isup*1e3
 print idd_ma
 

@@ -16,7 +16,7 @@ Vector names match with or without `v(...)` and in any case.
 
 | bench | options | figures |
 | --- | --- | --- |
-| `carrier` | `--window 100e-9`, `--resistance 50`, `--ant v(ant)` | `pout_dbm`, `f_mhz` |
+| `carrier` | `--window 100e-9`, `--resistance 50`, `--ant v(ant)` | `pout_dbm`, `f_mhz`, `growth` |
 | `ook` | `--rate` (required), `--start 0`, `--bits` (all whole bits), `--data v(data)`, `--ant v(ant)`, `--supply v(vdd)`, `--current i(vsup)`, `--floor 1e-3` | `rise_ns`, `fall_ns`, `bit_errors`, `energy_pj` |
 | `wake` | `--nodes v(vg),v(nb)` (required), `--pd v(pd)`, `--data v(data)`, `--data-edge`, `--prefix`, `--ant v(ant)`, `--floor 1e-3` | `wake_ns`, `bias_settle_ns`, `start_ns`, and `rise_ns` with `--data-edge`, each after `--prefix` |
 | `pnoise` | `--reference`, `--kicked`, `--density`, `--ant v(ant)`, `--kick-file` with `--settle 30e-9` and `--span 8e-9`, or `--tkick 400e-9`, `--tspace 30.15e-9` and `--kicks 16`; `--charge 20e-15`, `--offset 1e6` | `pn_1mhz_dbc`, `sensitivity_rms`, `noise_current_pa`, `kick_count`, `f_mhz` |
@@ -32,6 +32,10 @@ The default table is `BENCH.txt`; a bench that writes another name needs `--file
 - Fundamental amplitude: DFT at the measured frequency over the whole carrier
   periods that end at the window's end, on a grid of 64 points per period.
   Power is `A^2 / (2 R)` in dBm.
+- Growth: the fundamental amplitude over the second half of the window against
+  the first half. `carrier` refuses a carrier that grows by more than 5 %,
+  because its frequency and power would be those of a start-up, not of the
+  running oscillator.
 - Envelope: amplitude of the fundamental from a single-bin DFT at the measured
   frequency with a triangular window two carrier periods wide (two one-period
   sums in cascade), centred on each instant of a 32-points-per-period grid.
@@ -76,6 +80,39 @@ The default table is `BENCH.txt`; a bench that writes another name needs `--file
 Time stamps must increase strictly. The default wrdata precision is nine
 digits, so a run with time steps under about 10 fs needs `set numdgt=12`
 before `wrdata`.
+
+## Carrier timing in the decks
+
+The code search (`benches/search.spice`) and the carrier bench time the carrier in ngspice
+itself. Every run starts from the awake operating point with data low, which
+`benches/awake.spice` checks against the power-down clamps (VG and VPU at least 0.2 V below
+VDD, NB above 0.3 V, KEY low), and DATA rises at 10 ns. That edge enables the tail, so the
+oscillator starts from a real edge with the bias already settled.
+
+`benches/timing.spice` is the measure. It takes 50 rising zero crossings of `v(ant)` from
+`window_start` and sets `frequency` and `timing_fault`:
+
+| `timing_fault` | Meaning |
+| --- | --- |
+| 0 | 51 crossings after `window_start`, and the peak-to-peak swing of the second half of the window is at most 5 % above the first half's |
+| 1 | a crossing is missing |
+| 2 | the envelope still grows by more than 5 % |
+
+Every measured name is set before its `meas`, because a failed `meas` leaves the name with
+whatever it held, and the deck would then compute on with a stale time. `benches/probe.spice`
+times a code from 100 ns in a 260 ns run. A fault there gives the code one run to 800 ns with
+the window from 600 ns, and a second fault ends the deck with an error, so a slow start is
+reported and never read as a code. The signoff benches that search list the four measures as
+`may_fail`. `tests/cases/timing.sp` runs the same file on a behavioural carrier.
+
+## Bench times
+
+`make bench-times` (or `python3 -m liaison.bench_times FOLDER`) prints the minutes of one core
+that each bench of a signoff run took, with its number of runs, from the folder of `signoff run`
+(`build/signoff/liaison` unless `RUN=` names another). A deck run is timed from its
+`run.log.cmd` to the last file written in its folder, and a command bench from its first file
+to its last. Every run is one ngspice thread, so this equals its CPU time as long as the machine
+had a core free for each run.
 
 ## Phase noise
 
@@ -179,13 +216,13 @@ reactance `xant` that holds its value at `fant` (405 MHz). The defaults, 50 ohm 
 the plain 50 ohm load of the specification. The load pull runs `benches/load_pull.sp` at the
 signed corners tt and fast_hot, which hold the 50 ohm reference, and at each corner named
 `tt_ant_...` or `fast_hot_ant_...`, which sets `rant` or `xant` through its `params`. For each
-load the deck searches the best code as the trim bench does, runs 600 ns at that code and takes
+load the deck searches the best code as the trim bench does, runs 300 ns at that code and takes
 the loop gain at that code from an AC run against the passive tank with the same antenna.
 
 | Column | Definition |
 | --- | --- |
 | `code` | best code of the search, carrier nearest 405 MHz |
-| `f_mhz` | carrier of `v(ant)` over the last 100 ns of the run at the best code |
+| `f_mhz` | carrier of `v(ant)` over the last 100 ns of the run at the best code, refused if it still grows as for `carrier` |
 | `pout_dbm` | fundamental of `v(antr)`, the voltage across the antenna's resistance, as `A^2 / (2 rant)` over the same window |
 | `loop_gain` | loop gain at the best code, as the startup bench defines it |
 | `idd_ma` | mean supply current over the same window |
