@@ -16,15 +16,15 @@ alterparam powered = 1
 reset
 .include awake.spice
 save v(ant) i(vsup)
-tran 40p 300n 0 40p
+tran 40p 230n 0 40p
 
 * supply current over the 50 whole periods that the carrier timing finds
 * The coil's carrier current is a few mA, so a window of any other length leaves up to 0.02 mA
 * of it in the mean.
-let window_start = 140e-9
+let window_start = 70e-9
 .include timing.spice
 if timing_fault > 0
-  echo "error: no settled carrier from 140 ns"
+  echo "error: no settled carrier from 70 ns"
   quit 1
 end
 let isup = 0

@@ -33,8 +33,15 @@ print f_best_mhz
 alterparam code = $&code_best
 reset
 .include awake.spice
-tran 40p 300n 0 40p
-meas tran isup avg i(vsup) from=200n to=300n
+tran 40p 230n 0 40p
+let window_start = 70e-9
+.include timing.spice
+if timing_fault > 0
+  echo "error: no settled carrier at the best code"
+  quit 1
+end
+let isup = 0
+meas tran isup avg i(vsup) from=$&rise_first to=$&rise_last
 let idd_ma = -isup*1e3
 print idd_ma
 wrdata load_pull.txt v(ant) v(antr)

@@ -5,8 +5,9 @@ Liaison phase noise estimate: impulse sensitivity by charge kicks at LX, noise c
 .param tk8=2u tk9=2u tk10=2u tk11=2u tk12=2u tk13=2u tk14=2u tk15=2u
 .include fixture.spice
 
-* data at one, powered up
-VDATA DATAS 0 dc {vdd} pwl(0 0 {tramp} {vdd})
+* data at one for the noise analysis, then rising at 10 ns in the transient runs
+.param data_dc=1
+VDATA DATAS 0 dc {vdd*data_dc} pwl(0 0 10n 0 10.2n {vdd})
 RDATA DATAS DATA 1k
 VPD PDS 0 0
 RPD PDS PD 1k
@@ -43,7 +44,7 @@ setplot noise1
 wrdata pnoise_density.txt inoise_spectrum
 save v(ant)
 
-* placement run
+* placement run, from the settled bias with data low
 * Kick k goes in about 44 ns after the previous one, at k/16 of a period after a rising zero
 * crossing, so that the 16 kicks sample the cycle evenly whatever the carrier.
 setplot const
@@ -52,14 +53,17 @@ let tfrom = 0
 let period = 0
 let tk = 0
 alterparam kick = 0
+alterparam data_dc = 0
+alterparam powered = 1
 reset
-tran 5p 1105n 0 20p
-meas tran period_first when v(ant)=0 rise=1 from=380n
-meas tran period_last when v(ant)=0 rise=41 from=380n
+.include awake.spice
+tran 5p 805n 0 20p
+meas tran period_first when v(ant)=0 rise=1 from=80n
+meas tran period_last when v(ant)=0 rise=41 from=80n
 let period = (period_last - period_first)/40
 echo "kick start times" > pnoise_kicks.txt
 while k < 16
-  let tfrom = 400e-9 + k*44e-9
+  let tfrom = 100e-9 + k*44e-9
   meas tran crossing when v(ant)=0 rise=1 from=$&tfrom
   let tk = crossing + k*period/16 - 25e-12
   alterparam tk$&k = $&tk
@@ -71,11 +75,11 @@ end
 * Both runs keep the same steps until the first kick, so the zero crossings compare exactly.
 alterparam kick = 0
 reset
-tran 5p 1105n 0 20p
+tran 5p 805n 0 20p
 wrdata pnoise_reference.txt v(ant)
 alterparam kick = 2.5m
 reset
-tran 5p 1105n 0 20p
+tran 5p 805n 0 20p
 wrdata pnoise_kicked.txt v(ant)
 .endc
 .end

@@ -1,10 +1,10 @@
 * One code of the search, timed from a DATA edge after a checked operating point
-* A carrier that has not settled by 260 ns gets one longer run before the search gives up.
+* A carrier that has not settled by 230 ns gets one longer run before the search gives up.
 alterparam code = $&probe_code
 reset
 .include awake.spice
-tran 40p 260n 0 40p
-let window_start = 100e-9
+tran 40p 230n 0 40p
+let window_start = 70e-9
 .include timing.spice
 if timing_fault > 0
   echo "carrier timing: code $&probe_code again, from 600 ns"

@@ -100,7 +100,7 @@ oscillator starts from a real edge with the bias already settled.
 
 Every measured name is set before its `meas`, because a failed `meas` leaves the name with
 whatever it held, and the deck would then compute on with a stale time. `benches/probe.spice`
-times a code from 100 ns in a 260 ns run. A fault there gives the code one run to 800 ns with
+times a code from 70 ns in a 230 ns run. A fault there gives the code one run to 800 ns with
 the window from 600 ns, and a second fault ends the deck with an error, so a slow start is
 reported and never read as a code. The signoff benches that search list the four measures as
 `may_fail`. `tests/cases/timing.sp` runs the same file on a behavioural carrier.
@@ -216,7 +216,7 @@ reactance `xant` that holds its value at `fant` (405 MHz). The defaults, 50 ohm 
 the plain 50 ohm load of the specification. The load pull runs `benches/load_pull.sp` at the
 signed corners tt and fast_hot, which hold the 50 ohm reference, and at each corner named
 `tt_ant_...` or `fast_hot_ant_...`, which sets `rant` or `xant` through its `params`. For each
-load the deck searches the best code as the trim bench does, runs 300 ns at that code and takes
+load the deck searches the best code as the trim bench does, runs 230 ns at that code and takes
 the loop gain at that code from an AC run against the passive tank with the same antenna.
 
 | Column | Definition |
@@ -225,7 +225,7 @@ the loop gain at that code from an AC run against the passive tank with the same
 | `f_mhz` | carrier of `v(ant)` over the last 100 ns of the run at the best code, refused if it still grows as for `carrier` |
 | `pout_dbm` | fundamental of `v(antr)`, the voltage across the antenna's resistance, as `A^2 / (2 rant)` over the same window |
 | `loop_gain` | loop gain at the best code, as the startup bench defines it |
-| `idd_ma` | mean supply current over the same window |
+| `idd_ma` | mean supply current over the 50 whole carrier periods from 70 ns |
 
 The power is never taken at ANT, because with a reactive antenna part of the voltage there
 falls across the reactance. The deck prints the resistance and the reactance at 405 MHz that it
