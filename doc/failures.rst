@@ -217,3 +217,30 @@ Phase-noise windows too short at the lower carrier
    window after a kick held two rising crossings where the measure needs three, so the estimate
    was not made. The window is now 10 ns, which still ends before the next kick 44 ns later and
    gives the same -114.7 dBc/Hz at tt.
+
+Carrier timed while it still grew
+   The code search timed 50 periods from 350 ns after the supply ramp. At ss, 105 C, 1.6 V with
+   IREF at 9 uA and a 100 ohm antenna the bias was still waking then, the carrier was a few mV,
+   and the search read 401.53 MHz at 0100b where the settled carrier is 396.5 MHz (finding U4 of
+   the design review). Every code now
+   starts from the awake operating point with data low, checked against the power-down clamps,
+   and is timed from a DATA edge at 10 ns. ``benches/timing.spice`` sets each measured name
+   before its ``meas``, requires 51 crossings after the window's start, and refuses a window whose
+   second half swings more than 5% above its first. A code that fails gets one run to 800 ns and
+   then ends the deck with an error. The carrier post command refuses the same growth.
+
+Open plates still charging after a supply ramp
+   Timed 350 ns after a supply ramp, the carrier at slow_cold and 0000b read 427.96 MHz while the
+   open plate of bit 0 was at 0.34 V. It was still rising (0.79 V at 2.3 us) and the carrier
+   with it (428.36 MHz at 2.3 us). From the settled operating point the same code reads
+   428.66 MHz at 70 ns and 428.65 MHz at 1 us. The old search therefore read the low codes at
+   slow_cold up to 0.7 MHz low (0.32 MHz at the best code, 0010b), and the settled start removes
+   that error. Both runs are 2.5 us and 1.2 us transients of the fixture at slow_cold, code
+   0000b, run with ``signoff sim`` from a configuration outside the project on commit 6a92a26.
+
+Supply current over part of a period
+   The carrier bench averaged the supply current over the last 100 ns. The coil carries a few mA
+   at the carrier, and a window that is not a whole number of periods keeps part of it. At tt and
+   1000b the 100 ns mean moved between 1.339 and 1.374 mA from one window to the next, while the
+   mean over 50 whole periods stayed at 1.3581 mA from 140 ns to 2 us after either start. The
+   carrier and load pull benches now average over the 50 periods that the carrier timing finds.
