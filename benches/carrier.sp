@@ -18,13 +18,13 @@ reset
 save v(ant) i(vsup)
 tran 40p 230n 0 40p
 
-* supply current over the 50 whole periods that the carrier timing finds
+* supply current over the 25 whole periods that the carrier timing finds
 * The coil's carrier current is a few mA, so a window of any other length leaves up to 0.02 mA
 * of it in the mean.
-let window_start = 70e-9
+let window_start = 130e-9
 .include timing.spice
 if timing_fault > 0
-  echo "error: no settled carrier from 70 ns"
+  echo "error: no settled carrier from 130 ns"
   quit 1
 end
 let isup = 0

@@ -34,7 +34,7 @@ alterparam code = $&code_best
 reset
 .include awake.spice
 tran 40p 230n 0 40p
-let window_start = 70e-9
+let window_start = 130e-9
 .include timing.spice
 if timing_fault > 0
   echo "error: no settled carrier at the best code"

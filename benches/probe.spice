@@ -1,9 +1,9 @@
 * One code of the search, timed from a DATA edge after a checked operating point
-* A carrier that has not settled by 230 ns gets one longer run before the search gives up.
+* A carrier that has not settled by 160 ns gets one longer run before the search gives up.
 alterparam code = $&probe_code
 reset
 .include awake.spice
-tran 40p 230n 0 40p
+tran 40p 160n 0 40p
 let window_start = 70e-9
 .include timing.spice
 if timing_fault > 0

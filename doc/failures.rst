@@ -225,7 +225,7 @@ Carrier timed while it still grew
    the design review). Every code now
    starts from the awake operating point with data low, checked against the power-down clamps,
    and is timed from a DATA edge at 10 ns. ``benches/timing.spice`` sets each measured name
-   before its ``meas``, requires 51 crossings after the window's start, and refuses a window whose
+   before its ``meas``, requires 26 crossings after the window's start, and refuses a window whose
    second half swings more than 5% above its first. A code that fails gets one run to 800 ns and
    then ends the deck with an error. The carrier post command refuses the same growth. In the
    same case the search now reads 396.30 MHz at 0100b and picks 0011b at 404.03 MHz. Code 1111b
@@ -247,4 +247,4 @@ Supply current over part of a period
    at the carrier, and a window that is not a whole number of periods keeps part of it. At tt and
    1000b the 100 ns mean moved between 1.339 and 1.374 mA from one window to the next, while the
    mean over 50 whole periods stayed at 1.3581 mA from 140 ns to 2 us after either start. The
-   carrier and load pull benches now average over the 50 periods that the carrier timing finds.
+   carrier and load pull benches now average over the 25 periods that the carrier timing finds.

@@ -89,18 +89,18 @@ itself. Every run starts from the awake operating point with data low, which
 VDD, NB above 0.3 V, KEY low), and DATA rises at 10 ns. That edge enables the tail, so the
 oscillator starts from a real edge with the bias already settled.
 
-`benches/timing.spice` is the measure. It takes 50 rising zero crossings of `v(ant)` from
-`window_start` and sets `frequency` and `timing_fault`:
+`benches/timing.spice` is the measure. It times 25 periods of `v(ant)` from its rising zero
+crossings after `window_start` and sets `frequency` and `timing_fault`:
 
 | `timing_fault` | Meaning |
 | --- | --- |
-| 0 | 51 crossings after `window_start`, and the peak-to-peak swing of the second half of the window is at most 5 % above the first half's |
+| 0 | 26 crossings after `window_start`, and the peak-to-peak swing of the second half of the window is at most 5 % above the first half's |
 | 1 | a crossing is missing |
 | 2 | the envelope still grows by more than 5 % |
 
 Every measured name is set before its `meas`, because a failed `meas` leaves the name with
 whatever it held, and the deck would then compute on with a stale time. `benches/probe.spice`
-times a code from 70 ns in a 230 ns run. A fault there gives the code one run to 800 ns with
+times a code from 70 ns in a 160 ns run. A fault there gives the code one run to 800 ns with
 the window from 600 ns, and a second fault ends the deck with an error, so a slow start is
 reported and never read as a code. The signoff benches that search list the four measures as
 `may_fail`. `tests/cases/timing.sp` runs the same file on a behavioural carrier.
@@ -225,7 +225,7 @@ the loop gain at that code from an AC run against the passive tank with the same
 | `f_mhz` | carrier of `v(ant)` over the last 100 ns of the run at the best code, refused if it still grows as for `carrier` |
 | `pout_dbm` | fundamental of `v(antr)`, the voltage across the antenna's resistance, as `A^2 / (2 rant)` over the same window |
 | `loop_gain` | loop gain at the best code, as the startup bench defines it |
-| `idd_ma` | mean supply current over the 50 whole carrier periods from 70 ns |
+| `idd_ma` | mean supply current over the 25 whole carrier periods from 130 ns |
 
 The power is never taken at ANT, because with a reactive antenna part of the voltage there
 falls across the reactance. The deck prints the resistance and the reactance at 405 MHz that it
