@@ -1,6 +1,5 @@
 * Best trim code with data at one: successive approximation, then the neighbours
-* The including deck holds PD low and DATA low at time zero and raises DATA at 10 ns, and the
-* search sets powered=1, so every code starts from the settled bias with the oscillator off.
+* Includer: PD low, DATA low rising at 10 ns, and probe, awake and timing.spice beside it.
 * Leaves chosen, f_best_mhz and the carrier of every probed code (probed, in Hz) in the const plot.
 .control
 save v(ant)
