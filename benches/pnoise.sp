@@ -72,7 +72,10 @@ while k < 16
 end
 
 * reference run, then the same run with the kicks
+* A kick edge that falls on a time step restarts ngspice from a step of a few zs, so the tables
+* carry 15 digits to keep their time stamps increasing.
 * Both runs keep the same steps until the first kick, so the zero crossings compare exactly.
+set numdgt=15
 alterparam kick = 0
 reset
 tran 5p 805n 0 20p
