@@ -228,10 +228,10 @@ Carrier timed while it still grew
    before its ``meas``, requires 26 crossings after the window's start, and refuses a window whose
    second half swings more than 5% above its first. A code that fails gets one run to 800 ns and
    then ends the deck with an error. The carrier post command refuses the same growth. In the
-   same case the search now reads 396.30 MHz at 0100b and picks 0011b at 404.03 MHz. Code 1111b
-   still grew by 18% across its first window there, and its second run read 351.10 MHz from
+   same case the search now reads 396.27 MHz at 0100b and picks 0011b at 403.99 MHz. Code 1111b
+   still grew by 19% across its first window there, and its second run read 351.10 MHz from
    600 ns (``benches/trim.sp`` in ``signoff sim`` at slow_cold with temp=105, iref=9e-6 and
-   rant=100, commit 6cf1b3d).
+   rant=100, commit 8768211).
 
 Open plates still charging after a supply ramp
    Timed 350 ns after a supply ramp, the carrier at slow_cold and 0000b read 427.96 MHz while the
