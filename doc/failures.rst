@@ -231,7 +231,7 @@ Carrier timed while it still grew
    same case the search now reads 396.27 MHz at 0100b and picks 0011b at 403.99 MHz. Code 1111b
    still grew by 19% across its first window there, and its second run read 351.10 MHz from
    600 ns (``benches/trim.sp`` in ``signoff sim`` at slow_cold with temp=105, iref=9e-6 and
-   rant=100, commit 8768211).
+   rant=100, commit 3bf644c).
 
 Open plates still charging after a supply ramp
    Timed 350 ns after a supply ramp, the carrier at slow_cold and 0000b read 427.96 MHz while the
@@ -240,7 +240,7 @@ Open plates still charging after a supply ramp
    428.66 MHz at 70 ns and 428.65 MHz at 1 us. The old search therefore read the low codes at
    slow_cold up to 0.7 MHz low (0.32 MHz at the best code, 0010b), and the settled start removes
    that error. Both runs are 2.5 us and 1.2 us transients of the fixture at slow_cold, code
-   0000b, run with ``signoff sim`` from a configuration outside the project on commit 6a92a26.
+   0000b, run with ``signoff sim`` from a configuration outside the project on commit 9c7d55f.
 
 Supply current over part of a period
    The carrier bench averaged the supply current over the last 100 ns. The coil carries a few mA
