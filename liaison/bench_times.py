@@ -8,6 +8,7 @@ from collections import defaultdict
 from pathlib import Path
 
 DEFAULT = Path("build/signoff/liaison")
+STARTS = ("run.log.cmd", "command.log.cmd")
 
 
 class TimesError(Exception):
@@ -17,16 +18,15 @@ class TimesError(Exception):
 def run_seconds(folder: Path) -> float:
     """From the start of one run to its last write.
 
-    A deck run starts when signoff writes run.log.cmd, and a command bench, which has none,
-    when its first file appears. Every run is one ngspice thread, so this is its CPU time
-    whenever the machine had a core free for it.
+    signoff writes run.log.cmd (a deck) or command.log.cmd (a command bench) as the run starts.
+    Every run is one ngspice thread, so this is its CPU time whenever the machine had a core free
+    for it.
     """
     files = [path for path in folder.iterdir() if path.is_file()]
-    if not files:
-        raise TimesError(f"{folder} is empty")
-    command = folder / "run.log.cmd"
-    start = command.stat().st_mtime if command.is_file() else min(p.stat().st_mtime for p in files)
-    return max(path.stat().st_mtime for path in files) - start
+    starts = [folder / name for name in STARTS if (folder / name).is_file()]
+    if not starts:
+        raise TimesError(f"{folder} has no {' or '.join(STARTS)}")
+    return max(path.stat().st_mtime for path in files) - starts[0].stat().st_mtime
 
 
 def bench_times(root: Path) -> dict[str, list[float]]:
@@ -34,13 +34,15 @@ def bench_times(root: Path) -> dict[str, list[float]]:
     if not root.is_dir():
         raise TimesError(f"{root} is not a folder")
     runs = defaultdict(list)
-    for marker in sorted([*root.rglob("run.log.cmd"), *root.rglob("command.log")]):
-        folder = marker.parent
-        if marker.name == "command.log" and (folder / "run.log.cmd").is_file():
-            continue
+    folders = {marker.parent for name in STARTS for marker in root.rglob(name)}
+
+    # A fault's own signoff run wraps the runs below it, so only the innermost folders count.
+    inner = [folder for folder in folders
+             if not any(other != folder and folder in other.parents for other in folders)]
+    for folder in sorted(inner):
         runs[str(folder.parent.relative_to(root))].append(run_seconds(folder))
     if not runs:
-        raise TimesError(f"{root} holds no run folder (run.log.cmd or command.log)")
+        raise TimesError(f"{root} holds no run folder ({' or '.join(STARTS)})")
     return dict(runs)
 
 
