@@ -248,3 +248,10 @@ Supply current over part of a period
    1000b the 100 ns mean moved between 1.339 and 1.374 mA from one window to the next, while the
    mean over 50 whole periods stayed at 1.3581 mA from 140 ns to 2 us after either start. The
    carrier and load pull benches now average over the 25 periods that the carrier timing finds.
+
+Kick edge on a time step
+   With the kicks moved to 100 ns, the first kick at slow_cold began exactly on a 20 ps time
+   step at 100.83 ns. ngspice then restarted from steps of a few zs, which the ten digits of the
+   tables could not tell apart, and the phase-noise measure refused the reference run. The
+   bench now writes its tables with 15 digits, and the same corner gives -114.68 dBc/Hz
+   (``signoff sim`` of the pnoise bench at slow_cold, commit 3bf644c).
