@@ -223,7 +223,7 @@ Plate below ground at a trim change with the carrier on
    drove the bank switches directly, so a gate fell in about a nanosecond and the switch opened
    before the pull-up on the same gate conducted. The plate was left near VSS under the
    carrier's swing with the channel charge on it. Each switch gate is now driven by a stage in
-   ``cells/driver.spice`` that rises in 4 ns and falls from 90% to 10% in 52 to 60 ns at
+   ``cells/trim_gates.spice`` that rises in 4 ns and falls from 90% to 10% in 52 to 60 ns at
    fast_hot, and the plate stays above -0.077 V there (``signoff sim signoff/liaison.toml
    settle --corner fast_hot --samples 0 -j 1`` on commit e04e6e1). In shortened private copies
    of the settle deck at fast_hot, bit 3's fall made twice as slow or twice as fast gave the
@@ -239,3 +239,41 @@ Unbypassed switch gates behind the slow pull-down
    they followed the plate's swing while the switch let go. MIM bypasses of 0.09 and 0.18 pF on
    their gates in the stage bring them to -0.076 V and -0.078 V (a private copy of the settle
    deck with the reverse change, fast_hot, commit e04e6e1).
+
+Carrier timed while it still grew
+   The code search timed 50 periods from 350 ns after the supply ramp. At ss, 105 C, 1.6 V with
+   IREF at 9 uA and a 100 ohm antenna the bias was still waking then, the carrier was a few mV,
+   and the search read 401.53 MHz at 0100b where the settled carrier is 396.5 MHz (finding U4 of
+   the design review). Every code now
+   starts from the awake operating point with data low, checked against the power-down clamps,
+   and is timed from a DATA edge at 10 ns. ``benches/timing.spice`` sets each measured name
+   before its ``meas``, requires 26 crossings after the window's start, and refuses a window whose
+   second half swings more than 5% above its first. A code that fails gets one run to 800 ns and
+   then ends the deck with an error. The carrier post command refuses the same growth. In the
+   same case the search now reads 396.27 MHz at 0100b and picks 0011b at 403.99 MHz. Code 1111b
+   still grew by 19% across its first window there, and its second run read 351.10 MHz from
+   600 ns (``benches/trim.sp`` in ``signoff sim`` at slow_cold with temp=105, iref=9e-6 and
+   rant=100, commit 3bf644c).
+
+Open plates still charging after a supply ramp
+   Timed 350 ns after a supply ramp, the carrier at slow_cold and 0000b read 427.96 MHz while the
+   open plate of bit 0 was at 0.34 V. It was still rising (0.79 V at 2.3 us) and the carrier
+   with it (428.36 MHz at 2.3 us). From the settled operating point the same code reads
+   428.66 MHz at 70 ns and 428.65 MHz at 1 us. The old search therefore read the low codes at
+   slow_cold up to 0.7 MHz low (0.32 MHz at the best code, 0010b), and the settled start removes
+   that error. Both runs are 2.5 us and 1.2 us transients of the fixture at slow_cold, code
+   0000b, run with ``signoff sim`` from a configuration outside the project on commit 9c7d55f.
+
+Supply current over part of a period
+   The carrier bench averaged the supply current over the last 100 ns. The coil carries a few mA
+   at the carrier, and a window that is not a whole number of periods keeps part of it. At tt and
+   1000b the 100 ns mean moved between 1.339 and 1.374 mA from one window to the next, while the
+   mean over 50 whole periods stayed at 1.3581 mA from 140 ns to 2 us after either start. The
+   carrier and load pull benches now average over the 25 periods that the carrier timing finds.
+
+Kick edge on a time step
+   With the kicks moved to 100 ns, the first kick at slow_cold began exactly on a 20 ps time
+   step at 100.83 ns. ngspice then restarted from steps of a few zs, which the ten digits of the
+   tables could not tell apart, and the phase-noise measure refused the reference run. The
+   bench now writes its tables with 15 digits, and the same corner gives -114.68 dBc/Hz
+   (``signoff sim`` of the pnoise bench at slow_cold, commit 3bf644c).
