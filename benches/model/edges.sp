@@ -15,7 +15,7 @@ RPD PDS PD 1k
 VDATA DATAS 0 pwl(0 {vdd} {fall} {vdd} {fall+0.2n} 0 {rise} 0 {rise+0.2n} {vdd})
 RDATA DATAS DATA 1k
 
-.tran 20p {stop} 0 20p
+.tran 40p {stop} 0 40p
 
 .control
 set wr_singlescale

@@ -268,24 +268,31 @@ tables from the last `signoff run` and those sweeps.
 ## Benches
 
 The benches are plain ngspice decks in `benches/`. Each one starts the oscillator from a supply
-ramp or a PD edge with a bounded time step (40 ps, trapezoidal), drives DATA, PD and TRIM through
-1 kohm with 0.2 ns edges, loads ANT with 50 ohm and sinks IREF with a kit NMOS mirror. The
+ramp, a PD edge or a DATA edge with a bounded time step (40 ps, trapezoidal), drives DATA, PD and
+TRIM through 1 kohm with 0.2 ns edges, loads ANT with 50 ohm and sinks IREF with a kit NMOS
+mirror. The code search, the carrier bench and the phase-noise runs start from the operating
+point with the supply up, PD low and DATA low, which `benches/awake.spice` checks against the
+power-down state, and DATA rises at 10 ns. Each code of the search is timed over 25 periods
+from 70 ns by `benches/timing.spice`, which fails a window with a missing crossing or an
+envelope that grows by more than 5% between its halves. Such a code gets one run to 800 ns,
+timed from 600 ns, and the deck stops with an error if that reading fails too, so a slow start
+is reported and never returns a wrong code. The
 Python package `liaison/` reads each run's waveforms and prints the figures (see
 `liaison/README.md`).
 
 | Bench | What it does | Runs a corner |
 |---|---|---|
 | startup | AC of the whole macro at the data-on operating point, loop gain at each of the 16 codes | 16 AC |
-| trim | binary search of the code, the neighbours, and codes 0000b and 1111b | 6 to 8 of 500 ns |
-| carrier | data at one, code 1000b, power and supply current | 1 of 600 ns |
+| trim | binary search of the code, the neighbours, and codes 0000b and 1111b | 6 to 8 of 160 ns |
+| carrier | data at one, code 1000b, power and supply current | 1 of 230 ns |
 | ook | 16-bit pattern at 5 Mb/s after a supply ramp | 1 of 3.6 us |
 | ook10 | the same pattern at 10 Mb/s | 1 of 2 us |
 | ook20 | the same pattern at 20 Mb/s | 1 of 1.2 us |
 | settle | from a supply ramp with data at one, the carrier at 400 ns and near 3 us, then a trim change from 1000b to 0111b | 1 of 4.4 us |
-| trim_no_overlap | the trim search on signoff's extraction less each MIM's own overlap, after a lone-unit extraction in Magic | 6 to 8 of 500 ns |
-| wake | code search, then PD release with data at one, with the first one 100 ns later, and from a settled power-down | 6 to 8 of 500 ns, then 1.5, 1.1 and 0.85 us |
+| trim_no_overlap | the trim search on signoff's extraction less each MIM's own overlap, after a lone-unit extraction in Magic | 6 to 8 of 160 ns |
+| wake | code search, then PD release with data at one, with the first one 100 ns later, and from a settled power-down | 6 to 8 of 160 ns, then 1.5, 1.1 and 0.85 us |
 | powerdown | PD high with DATA toggling, codes 0000b and 1111b, at fast_hot | 2 of 2 us |
-| pnoise | `.noise` at LX, then a placement run, a reference run and a kicked run | 3 of 1.1 us |
+| pnoise | `.noise` at LX, then a placement run, a reference run and a kicked run | 3 of 805 ns |
 | model | block runs for the envelope model's parameters (operating point, AC at LX with the data at one and zero, M1's transfer curve, the tail's edges with LX held), then the model and the transistors on one keyed pattern | 2 AC, 1 DC sweep, 1 of 1.3 us and 1 of 650 ns |
 
 The clean-clone run of `.ci/run` on commit 4049a1e took 29 min 10 s of wall time and 146 min of
