@@ -57,7 +57,7 @@ alterparam data_dc = 0
 alterparam powered = 1
 reset
 .include awake.spice
-tran 5p 805n 0 20p
+tran 5p 805n 0 40p
 meas tran period_first when v(ant)=0 rise=1 from=80n
 meas tran period_last when v(ant)=0 rise=41 from=80n
 let period = (period_last - period_first)/40
@@ -78,11 +78,11 @@ end
 set numdgt=15
 alterparam kick = 0
 reset
-tran 5p 805n 0 20p
+tran 5p 805n 0 40p
 wrdata pnoise_reference.txt v(ant)
 alterparam kick = 2.5m
 reset
-tran 5p 805n 0 20p
+tran 5p 805n 0 40p
 wrdata pnoise_kicked.txt v(ant)
 .endc
 .end

@@ -136,8 +136,8 @@ XCVPA VPU VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCVPB VPU VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * power-down clamps
-* minimum width, they only hold nodes against leakage; L of 0.25 um on the PMOS for low
-* leakage into the bias lines in operation
+* 1 um wide, they only hold nodes against leakage; L of 0.25 um on the PMOS for low leakage
+* into the bias lines in operation
 XCLMIR MIRROR SLEEP_B VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.25 nf=1
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
 XCLNB NB SLEEP VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1

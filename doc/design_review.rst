@@ -8,7 +8,8 @@ covers it. Cases R1 to R9 come from the first review, and S1 and S2 from a secon
 simulation and changed the tail, so it is listed in the same form. Cases C1 to C7 come from the
 review of the first cut, which ran the schematic at the crossings of the specification's ranges.
 Cases T1 to T6 come from a review of the signed design, run on the extracted core the way an
-integrator would use it.
+integrator would use it. Cases U1 to U6 come from a review of those margins on the
+extracted core.
 
 .. list-table::
    :header-rows: 1
@@ -223,3 +224,66 @@ integrator would use it.
      - The switch stays listed as ``bank_switch_stress``. M1's drain-source voltage stays near
        1.70 V and its body bias inside the model's range, so M1 is no stress case.
      - ``ook`` and ``powerdown`` benches (``m1_vds_max``, ``bank_vgd_max_bit*``).
+   * - U1
+     - The pull-up line VPU did not fit 1.6 V. At ss, -40 C, 1.6 V its stack needed more than
+       the supply, so VPU followed VDD and fell from VDD for microseconds after a PD release
+       (0.89 V at 2.9 us), and the carrier moved by 1.37 MHz/V of supply at tt.
+     - serious
+     - Open. Three replacement lines were tried (``doc/failures.rst``, "Pull-up line at 1.6 V,
+       three attempts not kept"), and each missed a settle row that the present line meets, so
+       the line stays. With the trim gate stage of U2, the present line meets every settle row
+       at fast_hot, slow_cold and ss, 105 C, 1.6 V, from a ramp and from a settled power-down.
+       The pushing rows stay in ``signoff/pending``, because most of the pushing at slow_cold
+       and fast_hot does not come from VPU.
+     - ``pushing`` bench and row ``supply_pushing`` at every corner, and the settle rows at
+       fast_hot, slow_cold and ss, 105 C, 1.6 V, after a supply ramp and after a release from a
+       settled power-down.
+   * - U2
+     - A trim change from 1000b to 0111b with the carrier on took bit 3's plate to -0.319 V at
+       fast_hot, because the switch's gate fell in about a nanosecond and its channel charge
+       landed on a plate whose pull-up was not yet on.
+     - serious
+     - A gate stage for each bit (``cells/trim_gates.spice``) lets each switch gate rise in a
+       few nanoseconds and fall over some 60 ns, so the pull-up conducts while the switch lets
+       go. Bits 0 and 1 get gate bypasses like bits 2 and 3.
+     - The settle rows on the lowest open plate, which now judge the whole run including the
+       trim change.
+   * - U3
+     - During the supply ramp at fast_hot an open plate rose 0.56 V above VPU, the pull-ups'
+       well, for about 14 ns.
+     - minor
+     - The excursion is given with its figures in the trim bank's comment and in the README's
+       stress paragraph: 0.66 V at fast_hot and 0.94 V at slow_cold during a ramp, 0.16 V after
+       a release.
+     - ``settle`` bench (``plate_over_vpu_v``).
+   * - U4
+     - At ss, 105 C, 1.6 V with IREF 9 uA and a 100 ohm antenna the carrier was still growing
+       when the code search timed it, so it read 401.53 MHz at 0100b where the settled carrier
+       was 396.5 MHz.
+     - moderate
+     - Each probed code starts from a checked operating point with a DATA edge, and the timing
+       (``benches/timing.spice``) fails a window with a missing crossing or an envelope that
+       grows by more than 5% between its halves. Such a code gets one longer run, and the deck
+       stops with an error if that one fails too. The carrier bench's Python measure applies
+       the same growth limit.
+     - ``tests/test_timing_deck.py`` (the benches' own timing text on a settled, a growing, a
+       decaying and a stopped carrier of known frequency), the growth tests of
+       ``tests/test_measure.py``, and the trim bench at that case (0100b at 396.27 MHz, best
+       code 0011b, ``signoff sim`` at slow_cold with temp=105, iref=9e-6 and rant=100 on commit
+       3bf644c).
+   * - U5
+     - With PD low through the supply ramp, a first one 100 ns after the ramp rose in 67.9 ns at
+       tt and 203.1 ns at slow_cold, because the bias starts from zero.
+     - minor
+     - The README's port table gives the rule after a supply ramp (DATA from 600 ns, as the ook
+       bench runs) and advises holding PD high through power-up.
+     - ``ook`` bench at every corner (row ``envelope_rise``).
+   * - U6
+     - A clean-clone run of ``.ci/run`` took 23 min 28 s and about 140 CPU minutes, a quarter of
+       it in the trim search, before the drawn macro and the calibration add their benches.
+     - moderate
+     - The search, carrier and phase-noise runs start from a checked operating point with a
+       DATA edge instead of waiting for the bias after a supply ramp, and the carrier is timed
+       over 25 periods. The README records the CPU time of every bench of a whole run.
+     - ``make bench-times`` on the clean-clone run recorded in the README, and the figures of
+       every changed bench against the run before (codes equal, carrier within 0.33 MHz).

@@ -277,3 +277,39 @@ Kick edge on a time step
    tables could not tell apart, and the phase-noise measure refused the reference run. The
    bench now writes its tables with 15 digits, and the same corner gives -114.68 dBc/Hz
    (``signoff sim`` of the pnoise bench at slow_cold, commit 3bf644c).
+
+Pull-up line at 1.6 V, three attempts not kept
+   At ss, -40 C, 1.6 V the pull-up line's stack (a low-VT follower over a PMOS diode whose well
+   sits on VDD) needs more than the supply, so VPU follows VDD there and falls slowly after a
+   PD release. Three lines were tried in place of it on branch ``pullup-line``, each with the
+   pushing bench and the settle bench from a ramp and from a settled power-down
+   (``signoff sim signoff/liaison.toml BENCH --corner C --samples 0 -j 1``).
+
+   1. A 2 uA mirror copy in a 440 kohm poly resistor under a body-tied low-VT diode, copied by
+      a matched follower loaded by a second such resistor, with both branches boosted in the
+      wake window (commits 941b404 to e3a2af9). VPU held 0.84 V at slow_cold within 500 ns of
+      a release and the pushing fell to 0.466 MHz/V at tt, but the line could sink only
+      through its load. At fast_hot the open plates returned their charge after the window
+      and the drift was 0.273 MHz from a ramp and 0.248 MHz from a release, where the line
+      kept gives 0.005 MHz. The drift at ss, 105 C, 1.6 V was 0.100 MHz and the lowest plate
+      -0.142 V. Pushing: 2.12 MHz/V at slow_cold and 1.82 MHz/V at fast_hot.
+   2. The same level with a low-VT PMOS sink follower whose replica hung from the level on a
+      1 Mohm resistor. The pair carried 0.14 to 0.5 uA, and the fast_hot drift was 0.113 MHz
+      from a ramp and 0.119 MHz from a release.
+   3. A class-AB pair, the sink's replica fed by 4 uA from a copy of the tail diode, with VPU
+      held at VDD through the wake window so that the open plates stay up while the tail turns
+      on (commit 6dd7356). Every settle row held at fast_hot (drift 0.008 MHz), but the
+      drift was 0.212 MHz from a ramp and 0.110 MHz from a release at slow_cold and 0.124 MHz
+      from a ramp at ss, 105 C, 1.6 V, where the line kept gives 0.08 MHz. Near the level the
+      pull-ups conduct little at ss, so plates lifted to VDD in the window come down too
+      slowly. Pushing was still 1.65 MHz/V at slow_cold and the active current at IREF 11 uA
+      reached 1.4968 mA.
+
+   Each attempt missed a settle row that the line kept meets, so the line stays as it was. The
+   pushing of the line kept is 1.40, 5.40 and 1.65 MHz/V at tt, slow_cold and fast_hot (the
+   same command on the pushing bench, @RUN@). At slow_cold VPU gives most of it, as it rises by
+   0.27 V over the step, but the class-AB line held VPU within 24 mV and still read 1.65 MHz/V,
+   and at fast_hot the carrier falls as the supply rises, against the sign of a VPU effect. The
+   mirror copies' drain voltage, M1's drain junction at LX and the amplitude's pull on the
+   frequency remain to be separated. The pushing rows and the new
+   settle rows that the line misses stay in ``signoff/pending`` with these figures.

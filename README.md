@@ -105,9 +105,25 @@ drawn macro, which are not built yet.
 IREF is specified at 10 uA plus or minus 10%. The macro has no reference of its own, so its
 currents and power follow IREF, and rows of our own hold the active current at 11 uA and the
 power, the loop gain and the envelope rise at 9 uA at every corner. The trim pull-up line VPU is
-driven by a follower, so the carrier does not drift after a supply ramp and a trim change with
-the carrier on settles well within 1 us, which the settle bench holds at fast_hot and at ss,
-105 C, 1.6 V.
+driven by a follower, so the carrier does not drift after a supply ramp or a release from a
+settled power-down, and a trim change with the carrier on settles well within 1 us. The settle
+bench holds both at fast_hot, at slow_cold and at ss, 105 C, 1.6 V, from both starts.
+
+Each bank switch gate is driven by a stage of `cells/trim_gates.spice` that lets it rise in a
+few nanoseconds and fall over about 60 ns. A switch that opens then lets go while its pull-up
+already conducts, so the plate stays above -0.1 V through a trim change with the carrier on
+(about -0.08 V at every settle corner), where a gate that fell in a nanosecond took bit 3's
+plate to -0.32 V at fast_hot. The settle rows on the lowest open plate judge the whole run,
+trim change included.
+
+The carrier moves with the supply by more than we aim for. The pushing bench holds the best
+code with data at one and steps the supply from 1.6 to 1.95 V over 1 us, and our own row
+`supply_pushing` asks for at most 0.5 MHz/V at every corner. The present line reads 1.40, 5.40
+and 1.65 MHz/V at tt, slow_cold and fast_hot (`signoff sim signoff/liaison.toml pushing
+--samples 0`, @RUN@). At slow_cold most of it comes from VPU, which follows the supply there
+because its stack does not fit 1.6 V at -40 C. At fast_hot the carrier falls as the supply
+rises, so that part comes from elsewhere in the core or the bias. Three other lines were tried and each broke a settle row (`doc/failures.rst`), so the row
+stays in `signoff/pending` with its figures.
 
 signoff's extraction of the core carries each MIM's metal4-over-metal3 overlap beside the kit's
 MIM device (55.3 fF on a lone 25 x 25 um unit, from `make lone-mim`), which the capm plate
@@ -159,7 +175,7 @@ VSWR circle at tt and fast_hot.
 | VDD, VSS | supply | 1.6 to 1.95 V |
 | DATA | input | OOK data, 1.8 V CMOS; one turns the carrier on. DATA may rise from 100 ns after PD falls, and from 600 ns after the start of a supply ramp with PD low |
 | PD | input | power-down, active high; best held high through power-up |
-| TRIM3 to TRIM0 | input | static trim code, binary; 1000b is the untrimmed code |
+| TRIM3 to TRIM0 | input | trim code, binary; 1000b is the untrimmed code. It may change with the carrier on, which then settles within 1 us |
 | IREF | input | reference current sunk by the chip's bias generator, 10 uA plus or minus 10% (9 to 11 uA) |
 | ANT | output | to the 50 ohm antenna |
 | LX | analog | tank drain, where the coil meets the core |
@@ -175,8 +191,7 @@ it takes longer than 60 ns to reach 90% while the bias settles: 65.1 ns at tt, 6
 slow_cold, 68.5 ns at fast_hot and 109.2 ns at ss, 105 C, 1.6 V for an edge 50 ns after the
 release, on the extracted core at the best code
 (`signoff sim crossings/crossings.toml wake --corner tt,slow_cold,fast_hot,ss_hot --at first_one=50e-9 --samples 0`,
-on commit 4049a1e). An edge 100 ns after the release rises within 35.2 ns there (`make crossings`). TRIM must be static while the carrier is
-on. The best code differs by corner (0101b at tt, 0010b at slow_cold and 1001b at fast_hot on the extracted core, in the clean-clone run of .ci/run on commit 4049a1e), so it is found once per part against a frequency
+on commit 4049a1e). An edge 100 ns after the release rises within 35.2 ns there (`make crossings`). The best code differs by corner (0101b at tt, 0010b at slow_cold and 1001b at fast_hot on the extracted core, in the clean-clone run of .ci/run on commit 4049a1e), so it is found once per part against a frequency
 reference.
 
 ## Blocks
@@ -193,8 +208,9 @@ for each size beside it.
 | core | `cells/core.spice` | the four blocks above; the drawn part |
 | bias | `cells/bias.spice` | PMOS reference mirror, M1 replica with a poly resistor for VG, wake boost of two replica copies, VPU follower over a replica stack, clamps |
 | driver | `cells/driver.spice` | KEY = DATA and not PD, SLEEP and SLEEP_B buffers |
+| trim_gates | `cells/trim_gates.spice` | a stage for each TRIM bit: fast rise and a fall of about 60 ns on the switch gate, gate bypasses for bits 0 and 1 |
 | coil | `cells/coil.spice` | 45.6 nH with 23.2 ohm in series (Q 5 at 405 MHz), a lumped model off the core |
-| liaison | `cells/liaison.spice` | the macro: core, bias, driver and coil |
+| liaison | `cells/liaison.spice` | the macro: core, bias, driver, trim gates and coil |
 
 The estimated wire loads between the blocks of `liaison` stay as named capacitors. Inside the
 core the extraction gives the real ones.
@@ -288,7 +304,8 @@ Python package `liaison/` reads each run's waveforms and prints the figures (see
 | ook | 16-bit pattern at 5 Mb/s after a supply ramp | 1 of 3.6 us |
 | ook10 | the same pattern at 10 Mb/s | 1 of 2 us |
 | ook20 | the same pattern at 20 Mb/s | 1 of 1.2 us |
-| settle | from a supply ramp with data at one, the carrier at 400 ns and near 3 us, then a trim change from 1000b to 0111b | 1 of 4.4 us |
+| settle | from a supply ramp and from a settled power-down with data at one, the carrier at 400 ns and near 3 us, then a trim change from 1000b to 0111b | 2 of 4.4 us |
+| pushing | code search, then data at one from a settled power-down at 1.6 V, the supply stepped to 1.95 V over 1 us, the carrier timed before and after | 6 to 8 of 160 ns, then 1 of 2.45 us |
 | trim_no_overlap | the trim search on signoff's extraction less each MIM's own overlap, after a lone-unit extraction in Magic | 6 to 8 of 160 ns |
 | wake | code search, then PD release with data at one, with the first one 100 ns later, and from a settled power-down | 6 to 8 of 160 ns, then 1.5, 1.1 and 0.85 us |
 | powerdown | PD high with DATA toggling, codes 0000b and 1111b, at fast_hot | 2 of 2 us |
