@@ -307,7 +307,7 @@ Pull-up line at 1.6 V, three attempts not kept
 
    Each attempt missed a settle row that the line kept meets, so the line stays as it was. The
    pushing of the line kept is 1.40, 5.40 and 1.65 MHz/V at tt, slow_cold and fast_hot (the
-   same command on the pushing bench, @RUN@). At slow_cold VPU gives most of it, as it rises by
+   same command on the pushing bench, on commit 7dbf88c). At slow_cold VPU gives most of it, as it rises by
    0.27 V over the step, but the class-AB line held VPU within 24 mV and still read 1.65 MHz/V,
    and at fast_hot the carrier falls as the supply rises, against the sign of a VPU effect. The
    mirror copies' drain voltage, M1's drain junction at LX and the amplitude's pull on the

@@ -120,7 +120,7 @@ The carrier moves with the supply by more than we aim for. The pushing bench hol
 code with data at one and steps the supply from 1.6 to 1.95 V over 1 us, and our own row
 `supply_pushing` asks for at most 0.5 MHz/V at every corner. The present line reads 1.40, 5.40
 and 1.65 MHz/V at tt, slow_cold and fast_hot (`signoff sim signoff/liaison.toml pushing
---samples 0`, @RUN@). At slow_cold most of it comes from VPU, which follows the supply there
+--samples 0`, on commit 7dbf88c). At slow_cold most of it comes from VPU, which follows the supply there
 because its stack does not fit 1.6 V at -40 C. At fast_hot the carrier falls as the supply
 rises, so that part comes from elsewhere in the core or the bias. Three other lines were tried and each broke a settle row (`doc/failures.rst`), so the row
 stays in `signoff/pending` with its figures.
