@@ -22,9 +22,11 @@ XMNB NB MIRROR VDD VDD sky130_fd_pr__pfet_01v8 w=48 l=1 nf=12
 * replica feed, 10 fingers for 20 uA
 XMVG VG MIRROR VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=1 nf=10
 + ad=5.8 as=6.96 pd=2.9 ps=11.48
-* pull-up line replica feed, 1 finger for 2 uA
-XMVPU VPU_GATE MIRROR VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1
-+ ad=1.16 as=1.16 pd=8.58 ps=8.58
+* pull-up line replica feed, 2 uA
+* 12/2 in 2 fingers: L of 2 um halves the change of its current with VDD against a 4/1 finger,
+* so that VPU stays put when the supply moves
+XMVPU VPU_GATE MIRROR VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=2 nf=2
++ ad=1.74 as=3.48 pd=0.58 ps=13.16
 
 * M1 replica
 * one 5 um finger of M1 at 20 uA, 1.04 times M1's current density at 1.34 mA; the resistor absorbs the offset
@@ -106,38 +108,46 @@ XWKP WAKE WAKE_B VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 nf=1
 + ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * trim pull-up line
-* VPU is a follower over a PMOS diode, biased by a replica of the same stack, so it sources
-* whatever the bank draws and comes up quickly from a supply ramp. The diode sets the level
-* and is the ceiling that pulls VPU back down, from VDD after power-down too. At ss, 1.6 V the
-* stack wants more than the supply, so the replica's feed runs out of headroom and VPU sits
-* lower (0.89 V at -40 C, 0.92 V at 105 C, against 1.08 V at tt).
-* replica stack, one mirror finger
-* low-VT NMOS at minimum length: less headroom and less gate charge than the standard device
-XNVPR VPU_GATE VPU_GATE VPU_REF VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1
-+ ad=1.16 as=1.16 pd=8.58 ps=8.58
-* 12/0.5 with its well on VDD: VSG of 1.0 to 1.2 V, so that the bank pull-ups conduct well
-XDVPR VPU_REF VSS VSS VDD sky130_fd_pr__pfet_01v8 w=12 l=0.5 nf=2
-+ ad=1.74 as=3.48 pd=0.58 ps=13.16
-* follower and ceiling diode, the same sizes as the replica
-XFVPU VDD VPU_GATE VPU VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1
-+ ad=1.16 as=1.16 pd=8.58 ps=8.58
-XDVPU VPU VPU_FOOT VPU_FOOT VDD sky130_fd_pr__pfet_01v8 w=12 l=0.5 nf=2
-+ ad=1.74 as=3.48 pd=0.58 ps=13.16
-* 1/0.5 foot switch: a few mV at the diode's current, and no path while VPU is clamped to VDD
+* VPU copies a mirror current in a poly resistor through a low-VT follower, so its level does
+* not follow VDD. A second resistor loads the follower with the replica's current, so the two
+* VGS match. The follower only sources, so in the wake window both branches carry 11 times the
+* current in an eleventh of the resistance: VPU then comes down from its power-down clamp with
+* a 60 ns time constant, to the same level.
+* replica: low-VT diode over the level resistor
+* 10/0.5 in 2 fingers: 0.09 V less VGS than 4/0.15 at 2 uA, and L of 0.5 um keeps the
+* follower's VGS from moving with its drain at VDD
+XNVPR VPU_GATE VPU_GATE VPU_REF VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 nf=2
++ ad=1.45 as=2.9 pd=0.58 ps=11.16
+* 390 kohm: 0.75 V at tt, and the feed keeps 0.19 V at ss, -40 C, 1.6 V
+XRVPR VPU_REF VSS VSS sky130_fd_pr__res_high_po_0p35 l=390
+* follower, the same device as the replica
+XFVPU VDD VPU_GATE VPU VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 nf=2
++ ad=1.45 as=2.9 pd=0.58 ps=11.16
+* load at the replica's current
+XRVPU VPU VPU_FOOT VSS sky130_fd_pr__res_high_po_0p35 l=390
+* 1/0.5 foot switch: a few mV at 2 uA, and no path while VPU is clamped to VDD
 XSVPU VPU_FOOT SLEEP_B VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
-* About 1 uA from the tail's mirror keeps the follower conducting where the replica is short
-* of headroom, where the replica alone leaves it a fraction of a uA and VPU settles slowly.
-XSKVPU VPU NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=3 nf=1
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58
-* bypass, 2 x 1.8 pF
-* It carries the bank's first charge while the follower turns on.
+
+* pull-up line wake boost
+* 10 mirror fingers, 20 uA, into the replica in the window, from the VG boost's gate
+XMVPB VPU_GATE BOOST_GATE VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=1 nf=10
++ ad=5.8 as=6.96 pd=2.9 ps=11.48
+* a tenth of each resistor, with its contacts, through a 4/0.15 switch
+XRVPRB VPU_REF VPU_REF_BOOST VSS sky130_fd_pr__res_high_po_0p35 l=37.8
+XSVPRB VPU_REF_BOOST WAKE VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1
++ ad=1.16 as=1.16 pd=8.58 ps=8.58
+XRVPUB VPU VPU_BOOST VSS sky130_fd_pr__res_high_po_0p35 l=37.8
+XSVPUB VPU_BOOST WAKE VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1
++ ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* bypass, 1.8 pF
+* The pull-ups draw a few uA at most, which the follower carries, so one unit is enough.
 XCVPA VPU VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCVPB VPU VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * power-down clamps
-* minimum width, they only hold nodes against leakage; L of 0.25 um on the PMOS for low
-* leakage into the bias lines in operation
+* 1 um wide, as they only hold nodes against leakage; L of 0.25 um on the PMOS for low leakage
+* into the bias lines in operation
 XCLMIR MIRROR SLEEP_B VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.25 nf=1
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
 XCLNB NB SLEEP VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1

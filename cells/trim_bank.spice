@@ -4,8 +4,11 @@
 
 * An open switch's plate is held at VPU by its PMOS. A plate left near VSS would
 * turn its switch on backwards and forward-bias the drain at each trough of the
-* source swing. The PMOS bulk goes to VPU because the block has no supply pin;
-* the plate stays well under a diode drop above that well.
+* source swing. The PMOS bulk goes to VPU because the block has no supply pin.
+* In operation the plate stays within S's swing of that well, about 0.16 V at
+* ss, -40 C. During a supply ramp S rises ahead of VPU and carries the open
+* plates up to 0.69 V above it at ss, -40 C, 1.6 V (settle bench,
+* plate_over_vpu_v), so the pull-ups' drain diodes conduct for that time.
 
 * bit 0, 1 unit
 * unit cap 14 x 14: 0.40 pF, the LSB step; bottom plate on S

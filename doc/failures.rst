@@ -217,3 +217,22 @@ Phase-noise windows too short at the lower carrier
    window after a kick held two rising crossings where the measure needs three, so the estimate
    was not made. The window is now 10 ns, which still ends before the next kick 44 ns later and
    gives the same -114.7 dBc/Hz at tt.
+
+Pull-up line out of headroom at ss, -40 C
+   VPU was a low-VT follower over a PMOS diode, biased by a replica of that stack. At ss, -40 C,
+   1.6 V the stack needed more than the supply, so its diode carried nothing, VPU followed VDD,
+   and after a PD release it fell from VDD for microseconds on the follower's 1 uA sink. The
+   carrier moved by 1.37 MHz/V of supply at tt. VPU now copies a 2 uA mirror current in a
+   390 kohm poly resistor through the follower, which a second such resistor loads.
+
+Follower and feed at minimum length
+   In the first cut of the resistor-set line the follower was 20/0.15 and its feed a 4/1
+   finger. The pushing bench read 0.77 MHz/V at tt, with VPU at 0.706 V at 1.6 V and 0.762 V at
+   1.95 V, because the short follower's VGS moved with its drain at VDD and the feed's current
+   with its own drain. The follower and its replica are now 10/0.5 and the feed 12/2.
+
+Wake pull-down below the line's level
+   A 20 kohm load on VPU in the wake window brought it down from its clamp, but held it below
+   its level during the window, and the open plates it carried down then recharged through the
+   pull-ups. The window now raises the replica's current by the same factor as the follower's
+   load, so VPU stays at its level while it comes down.
