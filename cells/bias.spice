@@ -112,19 +112,21 @@ XWKP WAKE WAKE_B VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 nf=1
 * not follow VDD. A second resistor loads the follower with the replica's current, so the two
 * VGS match. The follower only sources, so in the wake window both branches carry 11 times the
 * current in an eleventh of the resistance: VPU then comes down from its power-down clamp with
-* a 60 ns time constant, to the same level.
+* a 70 ns time constant, to the same level.
 * replica: low-VT diode over the level resistor
-* 10/0.5 in 2 fingers: 0.09 V less VGS than 4/0.15 at 2 uA, and L of 0.5 um keeps the
-* follower's VGS from moving with its drain at VDD
-XNVPR VPU_GATE VPU_GATE VPU_REF VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 nf=2
+* Replica and follower sit in their own p-wells on deep n-well, each well tied to its source.
+* Without body effect their VGS is 0.1 V lower, which VPU gains at ss, -40 C, where the
+* pull-ups' threshold is near 0.85 V.
+* 10/0.5 in 2 fingers: L of 0.5 um keeps the follower's VGS from moving with its drain at VDD
+XNVPR VPU_GATE VPU_GATE VPU_REF VPU_REF sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 nf=2
 + ad=1.45 as=2.9 pd=0.58 ps=11.16
-* 390 kohm: 0.75 V at tt, and the feed keeps 0.19 V at ss, -40 C, 1.6 V
-XRVPR VPU_REF VSS VSS sky130_fd_pr__res_high_po_0p35 l=390
+* 440 kohm: 0.85 V at tt, and the feed keeps 0.2 V at ss, -40 C, 1.6 V
+XRVPR VPU_REF VSS VSS sky130_fd_pr__res_high_po_0p35 l=440
 * follower, the same device as the replica
-XFVPU VDD VPU_GATE VPU VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 nf=2
+XFVPU VDD VPU_GATE VPU VPU sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 nf=2
 + ad=1.45 as=2.9 pd=0.58 ps=11.16
 * load at the replica's current
-XRVPU VPU VPU_FOOT VSS sky130_fd_pr__res_high_po_0p35 l=390
+XRVPU VPU VPU_FOOT VSS sky130_fd_pr__res_high_po_0p35 l=440
 * 1/0.5 foot switch: a few mV at 2 uA, and no path while VPU is clamped to VDD
 XSVPU VPU_FOOT SLEEP_B VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -134,10 +136,10 @@ XSVPU VPU_FOOT SLEEP_B VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1
 XMVPB VPU_GATE BOOST_GATE VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=1 nf=10
 + ad=5.8 as=6.96 pd=2.9 ps=11.48
 * a tenth of each resistor, with its contacts, through a 4/0.15 switch
-XRVPRB VPU_REF VPU_REF_BOOST VSS sky130_fd_pr__res_high_po_0p35 l=37.8
+XRVPRB VPU_REF VPU_REF_BOOST VSS sky130_fd_pr__res_high_po_0p35 l=42.8
 XSVPRB VPU_REF_BOOST WAKE VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
-XRVPUB VPU VPU_BOOST VSS sky130_fd_pr__res_high_po_0p35 l=37.8
+XRVPUB VPU VPU_BOOST VSS sky130_fd_pr__res_high_po_0p35 l=42.8
 XSVPUB VPU_BOOST WAKE VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
 

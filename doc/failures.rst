@@ -223,7 +223,7 @@ Pull-up line out of headroom at ss, -40 C
    1.6 V the stack needed more than the supply, so its diode carried nothing, VPU followed VDD,
    and after a PD release it fell from VDD for microseconds on the follower's 1 uA sink. The
    carrier moved by 1.37 MHz/V of supply at tt. VPU now copies a 2 uA mirror current in a
-   390 kohm poly resistor through the follower, which a second such resistor loads.
+   440 kohm poly resistor through the follower, which a second such resistor loads.
 
 Follower and feed at minimum length
    In the first cut of the resistor-set line the follower was 20/0.15 and its feed a 4/1
@@ -234,5 +234,12 @@ Follower and feed at minimum length
 Wake pull-down below the line's level
    A 20 kohm load on VPU in the wake window brought it down from its clamp, but held it below
    its level during the window, and the open plates it carried down then recharged through the
-   pull-ups. The window now raises the replica's current by the same factor as the follower's
-   load, so VPU stays at its level while it comes down.
+   pull-ups. The pushing bench read 0.69 MHz/V at tt. In the window the replica's current now
+   rises by the same factor as the follower's load, so VPU comes down to its own level.
+
+Pull-ups off at ss, -40 C
+   With the follower's well on VSS, VPU was 0.76 V at ss, -40 C, 1.6 V, under the pull-ups'
+   threshold of about 0.85 V. The open plates then sat where the source swing left them: bit 3's
+   plate still went down to -0.107 V more than 1 us after the trim change (settle), and the
+   pushing bench read 2.03 MHz/V (slow_cold). The follower and its replica now sit in their own
+   wells tied to their sources, which raises VPU by 0.1 V with the same headroom for the feed.
