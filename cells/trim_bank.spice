@@ -7,8 +7,9 @@
 * source swing. The PMOS bulk goes to VPU because the block has no supply pin.
 * In operation the plate stays within S's swing of that well, about 0.16 V at
 * ss, -40 C. During a supply ramp S rises ahead of VPU and carries the open
-* plates up to 0.69 V above it at ss, -40 C, 1.6 V (settle bench,
-* plate_over_vpu_v), so the pull-ups' drain diodes conduct for that time.
+* plates up to 0.59 V above it at fast_hot and 0.68 V at slow_cold (settle
+* bench, plate_over_vpu_v), so the pull-ups' drain diodes conduct then, and
+* their charge lifts VPU. After a PD release the excess is 0.16 V at most.
 
 * bit 0, 1 unit
 * unit cap 14 x 14: 0.40 pF, the LSB step; bottom plate on S
