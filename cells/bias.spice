@@ -112,7 +112,9 @@ XWKP WAKE WAKE_B VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 nf=1
 * not follow VDD. A second resistor loads the follower with the replica's current, so the two
 * VGS match. The follower only sources, so in the wake window both branches carry 11 times the
 * current in an eleventh of the resistance: VPU then comes down from its power-down clamp with
-* a 70 ns time constant, to the same level.
+* a 70 ns time constant on the bypass, to the same level. At fast_hot the open plates still
+* return their charge through the pull-ups after the window, and VPU stands near 1.03 V at
+* 400 ns against 0.82 V settled, which its 2 uA load takes microseconds to remove.
 * replica: low-VT diode over the level resistor
 * Replica and follower sit in their own p-wells on deep n-well, each well tied to its source.
 * Without body effect their VGS is 0.1 V lower, which VPU gains at ss, -40 C, where the
