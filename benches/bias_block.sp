@@ -75,6 +75,8 @@ let vpu_out = window * (abs(v(VPU) - vpu_end) gt 0.01)
 let settle_vg = vecmax(vg_out * time) - 1000.1n
 let settle_nb = vecmax(nb_out * time) - 1000.1n
 let settle_vpu = vecmax(vpu_out * time) - 1000.1n
+meas tran vpu_min_release min v(VPU) from=1000n to=1600n
+meas tran vpu_max_release max v(VPU) from=1100n to=1600n
 
 * DATA to KEY, and PD to KEY
 meas tran delay_rise trig v(DATA) val=$&half rise=1 targ v(KEY) val=$&half rise=1
@@ -91,6 +93,8 @@ print idd_pd
 print settle_vg
 print settle_nb
 print settle_vpu
+print vpu_min_release
+print vpu_max_release
 print delay_rise
 print delay_fall
 print delay_pd

@@ -108,42 +108,48 @@ XWKP WAKE WAKE_B VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 nf=1
 + ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * trim pull-up line
-* VPU copies a mirror current in a poly resistor through a low-VT follower, so its level does
-* not follow VDD. A second resistor loads the follower with the replica's current, so the two
-* VGS match. The follower only sources, so in the wake window both branches carry 11 times the
-* current in an eleventh of the resistance: VPU then comes down from its power-down clamp with
-* a 70 ns time constant on the bypass, to the same level. At fast_hot the open plates still
-* return their charge through the pull-ups after the window, and VPU stands near 1.03 V at
-* 400 ns against 0.82 V settled, which its 2 uA load takes microseconds to remove.
-* replica: low-VT diode over the level resistor
-* Replica and follower sit in their own p-wells on deep n-well, each well tied to its source.
-* Without body effect their VGS is 0.1 V lower, which VPU gains at ss, -40 C, where the
-* pull-ups' threshold is near 0.85 V.
+* VPU is a class-AB pair of followers. The NMOS follower sources and the PMOS follower sinks,
+* so charge that the open plates return to the line is taken off in nanoseconds. The level is
+* the 2 uA feed in a poly resistor under a low-VT NMOS diode, as VPU_REF, so it does not follow
+* VDD. A second branch copies the NMOS follower at 4 uA from a copy of the tail diode and
+* hangs the PMOS replica under it, which gives the sink's gate, VPU_LOW. The pair then carries
+* about 4 uA. Each device of the stack sits in its own well tied to its source, so that no body
+* effect moves the followers away from their replicas.
+
+* level branch
 * 10/0.5 in 2 fingers: L of 0.5 um keeps the follower's VGS from moving with its drain at VDD
 XNVPR VPU_GATE VPU_GATE VPU_REF VPU_REF sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 nf=2
 + ad=1.45 as=2.9 pd=0.58 ps=11.16
-* 440 kohm: 0.85 V at tt, and the feed keeps 0.2 V at ss, -40 C, 1.6 V
-XRVPR VPU_REF VSS VSS sky130_fd_pr__res_high_po_0p35 l=440
-* follower, the same device as the replica
-XFVPU VDD VPU_GATE VPU VPU sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 nf=2
-+ ad=1.45 as=2.9 pd=0.58 ps=11.16
-* load at the replica's current
-XRVPU VPU VPU_FOOT VSS sky130_fd_pr__res_high_po_0p35 l=440
-* 1/0.5 foot switch: a few mV at 2 uA, and no path while VPU is clamped to VDD
-XSVPU VPU_FOOT SLEEP_B VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58
+* 430 kohm: 0.86 V at ss, -40 C, and the feed keeps 0.2 V at 1.6 V
+XRVPR VPU_REF VSS VSS sky130_fd_pr__res_high_po_0p35 l=430
 
-* pull-up line wake boost
-* 10 mirror fingers, 20 uA, into the replica in the window, from the VG boost's gate
-XMVPB VPU_GATE BOOST_GATE VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=1 nf=10
-+ ad=5.8 as=6.96 pd=2.9 ps=11.48
-* a tenth of each resistor, with its contacts, through a 4/0.15 switch
-XRVPRB VPU_REF VPU_REF_BOOST VSS sky130_fd_pr__res_high_po_0p35 l=42.8
-XSVPRB VPU_REF_BOOST WAKE VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1
-+ ad=1.16 as=1.16 pd=8.58 ps=8.58
-XRVPUB VPU VPU_BOOST VSS sky130_fd_pr__res_high_po_0p35 l=42.8
-XSVPUB VPU_BOOST WAKE VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1
-+ ad=1.16 as=1.16 pd=8.58 ps=8.58
+* sink gate branch
+* 20/0.5 in 4 fingers, at the level branch's current density
+XNVPC VDD VPU_GATE VPU_COPY VPU_COPY sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 nf=4
++ ad=2.9 as=4.35 pd=1.16 ps=11.74
+* 10/1 in 2 fingers; L of 1 um for matching with the sink follower
+XPVPR VPU_LOW VPU_LOW VPU_COPY VPU_COPY sky130_fd_pr__pfet_01v8_lvt w=10 l=1 nf=2
++ ad=1.45 as=2.9 pd=0.58 ps=11.16
+* 0.67/0.5 copy of the 4/0.5 tail diode: 4 uA
+XNVPS VPU_LOW NB VSS VSS sky130_fd_pr__nfet_01v8 w=0.67 l=0.5 nf=1
++ ad=0.1943 as=0.1943 pd=1.95 ps=1.95
+
+* output pair, the sizes of the sink gate branch
+XFVPU VDD VPU_GATE VPU VPU sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 nf=4
++ ad=2.9 as=4.35 pd=1.16 ps=11.74
+XSVPU VPU_SINK VPU_LOW VPU VPU sky130_fd_pr__pfet_01v8_lvt w=10 l=1 nf=2
++ ad=1.45 as=2.9 pd=0.58 ps=11.16
+
+* sink foot
+* The foot is open in power-down and in the wake window, while VPU is clamped to VDD. After
+* the window the sink brings VPU down onto its level from above, at up to 72 uA set by a copy
+* of the tail diode. Faster, the fall coupled VPU_LOW down through the sink's gate and VPU
+* went on to 0.02 V at fast_hot.
+XFTVPU VPU_SINK WAKE_B VPU_FOOT VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
+* 12/0.5 in 3 fingers, three times the tail diode
+XLMVPU VPU_FOOT NB VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=0.5 nf=3
++ ad=2.32 as=2.32 pd=8.58 ps=8.58
 
 * bypass, 1.8 pF
 * The pull-ups draw a few uA at most, which the follower carries, so one unit is enough.
@@ -163,7 +169,12 @@ XCLVG VG SLEEP_B VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.25 nf=1
 * power-down rose in up to 82 ns at ff, 105 C, 1.95 V with high capacitance.
 XCLVPU VPU SLEEP_B VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.25 nf=1
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
-* the follower's gate goes to VSS, so the follower is off
+* VPU is held at VDD in the wake window too. The tail turns on in the window and S falls by up
+* to 1 V, which the open plates follow. Held at the line's level they went down to -0.26 V at
+* fast_hot after a supply ramp.
+XCLVPW VPU WAKE_B VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.25 nf=1
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+* the followers' gate goes to VSS
 XCLVPG VPU_GATE SLEEP VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
 
