@@ -265,3 +265,26 @@ Unbypassed switch gates behind the slow pull-down
    they followed the plate's swing while the switch let go. MIM bypasses of 0.09 and 0.18 pF on
    their gates in the stage bring them to -0.076 V and -0.078 V (a private copy of the settle
    deck with the reverse change, fast_hot, commit e04e6e1).
+
+Sink follower on before its replica
+   The first class-AB line took the PMOS follower's foot from SLEEP_B. At a release from a
+   settled power-down the sink's gate was still near VSS while the replica came up, and VPU fell
+   from VDD to 0.05 V at fast_hot (bias_block, private copy of the deck). With the followers'
+   gate clamped to VDD in power-down and 1 pF on the sink's gate, VPU still fell to 0.16 V,
+   because its fall coupled the sink's gate below ground through the gate-source capacitance.
+   The sink's foot now opens only after the wake window, while VPU stays clamped to VDD, and a
+   copy of the tail diode limits its current to 72 uA on the way down.
+
+Open plates at the tail's turn-on after a supply ramp
+   With VPU at its level from the ramp on, the open plates sat near 0.5 V when the tail turned
+   on some 80 ns into the ramp, and S fell by 0.77 V under them. Bits 0 to 2 went down to
+   -0.26 V at fast_hot (``signoff sim signoff/liaison.toml settle --corner fast_hot --samples 0
+   -j 1``, working tree ahead of commit 0a80f6d). VPU is now held at VDD through the wake
+   window as well as in power-down, and the lowest plate is -0.086 V there on commit 6dd7356.
+
+Weak sink at the quiescent point
+   In a cut where the PMOS replica hung from VPU_REF on a 1 Mohm resistor, the pair carried
+   0.14 to 0.5 uA. The open plates' charge held VPU at 0.82 V at 400 ns against 0.73 V settled,
+   and the drift was 0.113 MHz from a ramp and 0.119 MHz from a release at fast_hot (settle,
+   working tree ahead of commit 6dd7356). The sink's gate now comes from a second branch at
+   4 uA, set by a copy of the tail diode, and the level from the resistor branch alone.
