@@ -7,9 +7,10 @@
 * source swing. The PMOS bulk goes to VPU because the block has no supply pin.
 * In operation the plate stays within S's swing of that well, about 0.16 V at
 * ss, -40 C. During a supply ramp S rises ahead of VPU and carries the open
-* plates up to 0.59 V above it at fast_hot and 0.68 V at slow_cold (settle
-* bench, plate_over_vpu_v), so the pull-ups' drain diodes conduct then, and
-* their charge lifts VPU. After a PD release the excess is 0.16 V at most.
+* plates up to 0.57 V above it at fast_hot (settle bench, plate_over_vpu_v,
+* commit 6dd7356), so the pull-ups' drain diodes conduct then. VPU is clamped
+* to VDD in that window and its sink takes the charge off afterwards. After a
+* PD release the excess is 0.30 V at fast_hot.
 
 * bit 0, 1 unit
 * unit cap 14 x 14: 0.40 pF, the LSB step; bottom plate on S

@@ -288,3 +288,11 @@ Weak sink at the quiescent point
    and the drift was 0.113 MHz from a ramp and 0.119 MHz from a release at fast_hot (settle,
    working tree ahead of commit 6dd7356). The sink's gate now comes from a second branch at
    4 uA, set by a copy of the tail diode, and the level from the resistor branch alone.
+
+Supply pushing at slow_cold, first attempt
+   The class-AB line holds VPU within 17 mV over 1.6 to 1.95 V at ss, -40 C in a DC sweep of
+   the bias alone, yet the pushing bench still read 1.65 MHz/V at code 0010b, with VPU at
+   0.847 V before the step and 0.871 V after it (``signoff sim signoff/liaison.toml pushing
+   --corner slow_cold --samples 0 -j 1`` on commit 6dd7356). The first line had read
+   2.12 MHz/V there, so most of the pushing comes from elsewhere: the mirror copies' drain
+   voltage, M1's drain junction at LX and the amplitude remain to be separated.
