@@ -296,3 +296,12 @@ Supply pushing at slow_cold, first attempt
    --corner slow_cold --samples 0 -j 1`` on commit 6dd7356). The first line had read
    2.12 MHz/V there, so most of the pushing comes from elsewhere: the mirror copies' drain
    voltage, M1's drain junction at LX and the amplitude remain to be separated.
+
+Drift after a supply ramp at ss, 105 C, 1.6 V
+   With the class-AB line the carrier still drifted 0.124 MHz from a ramp at ss, 105 C, 1.6 V,
+   where VPU stood at 1.072 V at 400 ns against a level near 1.02 V (``signoff sim
+   signoff/liaison.toml settle --corner slow_cold --samples 0 -j 1``, the ``temp=105`` run, on
+   commit 6dd7356). From a release the drift was 0.044 MHz, and the lowest plate was -0.071 V
+   from both starts. The level resistor's temperature coefficient puts VPU 0.16 V higher there
+   than at -40 C, which leaves the feed 0.155 V, and the descent after the wake window is not
+   over by 400 ns. This is open.
