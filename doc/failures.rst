@@ -305,3 +305,12 @@ Drift after a supply ramp at ss, 105 C, 1.6 V
    from both starts. The level resistor's temperature coefficient puts VPU 0.16 V higher there
    than at -40 C, which leaves the feed 0.155 V, and the descent after the wake window is not
    over by 400 ns. This is open.
+
+Drift at ss, -40 C with VPU held through the wake window
+   At slow_cold the class-AB line drifted 0.212 MHz from a ramp and 0.110 MHz from a release,
+   against 0.058 and 0.018 MHz for the first line, with VPU at 0.901 and 0.892 V at 400 ns
+   against 0.84 V settled (``signoff sim signoff/liaison.toml settle --corner slow_cold
+   --samples 0 -j 1`` on commit 6dd7356). The lowest plate was -0.076 V and the trim change
+   settled in 81 ns. Holding VPU at VDD through the window lifts the open plates to VDD, and at
+   ss, -40 C the pull-ups conduct little near the level, so the plates come back down too
+   slowly. This is open.
