@@ -75,6 +75,9 @@ if rise_first < 800n | rise_last <= rise_first | rise_last > 1u
   let failed = 1
 end
 let f_low_mhz = 50/(rise_last - rise_first)/1e6
+let window_first = rise_first
+let window_last = rise_last
+.include settled.spice
 let rise_first = 0
 let rise_last = 0
 meas tran rise_first when v(ant)=0 rise=1 from=2.3u
@@ -83,12 +86,15 @@ if rise_first < 2.3u | rise_last <= rise_first
   let failed = 1
 end
 let f_high_mhz = 50/(rise_last - rise_first)/1e6
+let window_first = rise_first
+let window_last = rise_last
+.include settled.spice
 meas tran vdd_low avg v(vdd) from=800n to=1u
 meas tran vdd_high avg v(vdd) from=2.3u to=2.45u
 meas tran vpu_low avg v(xdut.vpu) from=800n to=1u
 meas tran vpu_high avg v(xdut.vpu) from=2.3u to=2.45u
 if failed > 0
-  echo "error: a carrier measure found too few crossings"
+  echo "error: a carrier measure found too few crossings or a growing envelope"
   quit 1
 end
 

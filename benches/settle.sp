@@ -74,6 +74,9 @@ while start_kind < 2
     let failed = 1
   end
   let f_early_mhz = 50/(rise_last - rise_first)/1e6
+  let window_first = rise_first
+  let window_last = rise_last
+.include settled.spice
   let rise_first = 0
   let rise_last = 0
   meas tran rise_first when v(ant)=0 rise=1 from=2.85u
@@ -82,6 +85,9 @@ while start_kind < 2
     let failed = 1
   end
   let f_late_mhz = 50/(rise_last - rise_first)/1e6
+  let window_first = rise_first
+  let window_last = rise_last
+.include settled.spice
   let drift_mhz = abs(f_late_mhz - f_early_mhz)
 
   * lowest open plate: bits 0 to 2 up to the trim change, bit 3 from it
@@ -121,6 +127,9 @@ while start_kind < 2
     let failed = 1
   end
   let f_final_mhz = 50/(rise_last - rise_first)/1e6
+  let window_first = rise_first
+  let window_last = rise_last
+.include settled.spice
   let trim_settle_ns = 0
   let start = trim_time
   while start < final_start
@@ -139,7 +148,7 @@ while start_kind < 2
   end
 
   if failed > 0
-    echo "error: a carrier measure found too few crossings"
+    echo "error: a carrier measure found too few crossings or a growing envelope"
     quit 1
   end
   let offset = 7*start_kind

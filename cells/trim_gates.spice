@@ -31,6 +31,7 @@ XIN2P TRIM2_B TRIM2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 nf=1
 * half of bit 3 for half the load
 XUP2 GATE2 TRIM2_B VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 nf=1
 + ad=0.58 as=0.58 pd=4.58 ps=4.58
+* 0.42/3.4, twice bit 3's length for half its load
 XDN2 GATE2 TRIM2_B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=3.4 nf=1
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
@@ -43,6 +44,7 @@ XIN1P TRIM1_B TRIM1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 nf=1
 * 1 um PMOS and a single long NMOS for some 0.3 pF with the bypass
 XUP1 GATE1 TRIM1_B VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.25 nf=1
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
+* 0.42/6: the same fall on the switch gate and its bypass
 XDN1 GATE1 TRIM1_B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=6 nf=1
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * Gate bypass 0.18 pF, about 15 times the open switch's plate-to-gate capacitance as on bits 2
@@ -59,6 +61,7 @@ XIN0P TRIM0_B TRIM0 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 nf=1
 * same rise as bit 1, and a longer NMOS for half its bypass
 XUP0 GATE0 TRIM0_B VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.25 nf=1
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
+* 0.42/10: the same fall on half the load of bit 1
 XDN0 GATE0 TRIM0_B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=10 nf=1
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * gate bypass 0.09 pF, as on bit 1

@@ -115,7 +115,8 @@ driven by a follower, so the carrier does not drift after a supply ramp or a rel
 settled power-down, and a trim change with the carrier on settles well within 1 us. The settle
 bench holds both at fast_hot, at slow_cold and at ss, 105 C, 1.6 V, from both starts.
 
-The thinnest margin is the active current at IREF 11 uA, 1.4995 mA at tt, which is 0.03%
+The thinnest margin is the active current at IREF 11 uA, 1.4995 mA at tt on the extracted
+core, which is 0.03%
 inside the specification's 1.5 mA. At tt with 1.95 V and IREF 11 uA it is 1.518 mA, a case that
 the limit does not cover (`signoff sim signoff/liaison.toml carrier --corner tt --at
 iref=11e-6 --at vdd=1.95 --samples 0` on commit 268ba82).
@@ -130,7 +131,7 @@ trim change included.
 The carrier moves with the supply by more than we aim for. The pushing bench holds the best
 code with data at one and steps the supply from 1.6 to 1.95 V over 1 us, and our own row
 `supply_pushing` asks for at most 0.5 MHz/V at every corner. The present line reads 1.40, 5.40
-and 1.65 MHz/V at tt, slow_cold and fast_hot (`signoff sim signoff/liaison.toml pushing
+and 1.65 MHz/V at tt, slow_cold and fast_hot on the extracted core (`signoff sim signoff/liaison.toml pushing
 --samples 0`, on commit 7dbf88c). At slow_cold most of it comes from VPU, which follows the supply there
 because its stack does not fit 1.6 V at -40 C. At fast_hot the carrier falls as the supply
 rises, so that part comes from elsewhere in the core or the bias. Three other lines were tried and each broke a settle row (`doc/failures.rst`), so the row
@@ -324,7 +325,10 @@ power-down state, and DATA rises at 10 ns. Each code of the search is timed over
 from 70 ns by `benches/timing.spice`, which fails a window with a missing crossing or an
 envelope that grows by more than 5% between its halves. Such a code gets one run to 800 ns,
 timed from 600 ns, and the deck stops with an error if that reading fails too, so a slow start
-is reported and never returns a wrong code. The
+is reported and never returns a wrong code. The settle and pushing benches time their own
+windows of 50 periods, and `benches/settled.spice` stops them with an error where a window's
+envelope grows by more than 5% between its halves. The settle bench's 20-period windows after a
+trim change are there to watch the carrier settle, so they are not held to it. The
 Python package `liaison/` reads each run's waveforms and prints the figures (see
 `liaison/README.md`).
 

@@ -248,7 +248,8 @@ fast_hot, slow_cold and ss, 105 C, 1.6 V. Each bank switch gate rises in a few n
 falls over about 60 ns, so an open plate stays above -0.08 V through a trim change.
 
 The carrier moves with the supply: 1.40, 5.40 and 1.65 MHz/V at tt, slow_cold and fast_hot for
-a step from 1.6 to 1.95 V (pushing bench, clean-clone run of .ci/run on commit 268ba82). Our
+a step from 1.6 to 1.95 V (pushing bench on the extracted core, clean-clone run of .ci/run on
+commit 268ba82). Our
 own aim of 0.5 MHz/V is not met, so a supply that moves after calibration moves the carrier.
 
 <!-- margins: begin -->
