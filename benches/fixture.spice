@@ -1,5 +1,6 @@
 * Bench fixture around the macro: supply ramp, reference sink, antenna and trim pins
 .include ../cells/liaison.spice
+.include ../cells/coil.spice
 
 .param tramp=20n powered=0 iref=10u
 .param bit3={floor(code/8)} bit2={floor(code/4)-2*floor(code/8)}
@@ -45,3 +46,6 @@ RANT ANTR 0 {rant}
 XANTENNA ANT ANTR antenna
 
 XDUT DATA PD TRIM3 TRIM2 TRIM1 TRIM0 IREF ANT LX VDD 0 liaison
+
+* tank coil, off the macro between the supply and LX
+XCOIL VDD LX coil

@@ -2,6 +2,7 @@ Liaison supply pushing: carrier at the best code before and after a supply step 
 .lib sky130.lib.spice tt
 .param vdd=1.8 code=8 tramp=20n iref=10u powered=0 asleep=0 trelease=50n
 .include ../cells/liaison.spice
+.include ../cells/coil.spice
 
 * The search runs at the corner's supply from the awake operating point with a DATA edge. The
 * long run sets its own supply, starts from a settled power-down at vlow, and steps to vhigh in
@@ -41,6 +42,9 @@ RPD PDS PD 1k
 RANT ANT 0 50
 
 XDUT DATA PD TRIM3 TRIM2 TRIM1 TRIM0 IREF ANT LX VDD 0 liaison
+
+* tank coil, off the macro between the supply and LX
+XCOIL VDD LX coil
 
 .include search.spice
 

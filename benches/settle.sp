@@ -2,6 +2,7 @@ Liaison settling: carrier drift after a supply ramp or a PD release, then a trim
 .lib sky130.lib.spice tt
 .param vdd=1.8 tramp=20n iref=10u ttrim=3u powered=0
 .include ../cells/liaison.spice
+.include ../cells/coil.spice
 
 * The fixture's trim pins are static, so this bench has its own copy of it with stepped pins.
 * With powered=1 the supply and pins are up from time zero with PD high, and PD is released at
@@ -36,6 +37,9 @@ RPD PDS PD 1k
 RANT ANT 0 50
 
 XDUT DATA PD TRIM3 TRIM2 TRIM1 TRIM0 IREF ANT LX VDD 0 liaison
+
+* tank coil, off the macro between the supply and LX
+XCOIL VDD LX coil
 
 .control
 save v(ant) v(xdut.vpu) v(xdut.xcore.xbank_plate0) v(xdut.xcore.xbank_plate1)

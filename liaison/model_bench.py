@@ -33,13 +33,20 @@ def write_fixture(folder: Path, cells: str = "cells.spice") -> None:
         if not (folder / name).is_file():
             raise BenchError(f"{folder / name} is missing; the bench runs under signoff")
 
-    # the macro's top level, with its blocks taken from the signoff netlist
-    top = [line for line in (ROOT / "cells" / "liaison.spice").read_text().splitlines()
-           if not line.lower().startswith(".include")]
-    (folder / "liaison.spice").write_text(f".include {cells}\n" + "\n".join(top) + "\n")
+    # the macro and the coil from the signoff netlist; the macro's top level from its
+    # schematic only where the netlist holds its blocks alone
+    netlist = (folder / cells).read_text()
+    if re.search(r"^\.subckt\s+liaison\s", netlist, re.IGNORECASE | re.MULTILINE):
+        (folder / "liaison.spice").write_text(f".include {cells}\n")
+    else:
+        top = [line for line in (ROOT / "cells" / "liaison.spice").read_text().splitlines()
+               if not line.lower().startswith(".include")]
+        (folder / "liaison.spice").write_text(f".include {cells}\n" + "\n".join(top) + "\n")
     fixture = (ROOT / "benches" / "fixture.spice").read_text()
-    if ".include ../cells/liaison.spice" not in fixture:
-        raise BenchError("the fixture no longer includes the macro as ../cells/liaison.spice")
+    for include in (".include ../cells/liaison.spice\n", ".include ../cells/coil.spice\n"):
+        if include not in fixture:
+            raise BenchError(f"the fixture no longer has the line {include.strip()}")
+    fixture = fixture.replace(".include ../cells/coil.spice\n", "")
     (folder / "fixture.spice").write_text(
         fixture.replace(".include ../cells/liaison.spice", ".include liaison.spice"))
 
