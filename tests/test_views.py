@@ -1,0 +1,118 @@
+"""The macro's SPICE, Verilog and LEF views agree on its ports."""
+
+import re
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).parent.parent
+CASES = Path(__file__).parent / "cases"
+SPICE = ROOT / "cells" / "liaison.spice"
+VERILOG = ROOT / "views" / "liaison.v"
+LEF = ROOT / "build" / "layout" / "liaison.lef"
+SUPPLIES = {"VDD": "POWER", "VSS": "GROUND"}
+
+
+class Mismatch(Exception):
+    pass
+
+
+def spice_ports(path):
+    text = re.sub(r"\n\+", " ", path.read_text())
+    found = re.findall(r"(?im)^\.subckt\s+liaison\s+(.*)$", text)
+    if len(found) != 1:
+        raise Mismatch(f"{path}: expected one .subckt liaison line, found {len(found)}")
+    return found[0].split()
+
+
+def verilog_ports(path, tmp_path, power):
+    defines = ["-DUSE_POWER_PINS"] if power else []
+
+    # elaborate, then keep the preprocessor's text for the header
+    for options in (["-o", str(tmp_path / "liaison.vvp")], ["-E", "-o", str(tmp_path / "liaison.pp.v")]):
+        done = subprocess.run(["iverilog", "-g2012", *defines, *options, str(path)],
+                              capture_output=True, text=True, timeout=60)
+        if done.returncode != 0:
+            raise Mismatch(f"iverilog {' '.join(defines)} refuses {path}:\n{done.stderr}")
+
+    text = (tmp_path / "liaison.pp.v").read_text()
+    text = re.sub(r"//[^\n]*|/\*.*?\*/|\(\*.*?\*\)", " ", text, flags=re.S)
+    header = re.search(r"\bmodule\s+liaison\s*\((.*?)\)\s*;", text, flags=re.S)
+    if header is None:
+        raise Mismatch(f"{path}: no module liaison header")
+    return [port.strip() for port in header.group(1).split(",")]
+
+
+def lef_pins(path):
+    if not path.is_file():
+        raise Mismatch(f"{path}: no LEF (make layout writes it)")
+    pins, name = {}, None
+    for line in path.read_text().splitlines():
+        words = line.replace(";", " ").split()
+        if words[:1] == ["PIN"] and len(words) == 2:
+            name = words[1]
+            pins[name] = None
+        elif words[:1] == ["USE"] and name is not None:
+            pins[name] = words[1]
+        elif words[:1] == ["END"] and words[1:] == [name]:
+            name = None
+    if not pins:
+        raise Mismatch(f"{path}: no PIN")
+    return pins
+
+
+def check_views(spice, verilog, lef, tmp_path):
+    ports = spice_ports(spice)
+    with_power = verilog_ports(verilog, tmp_path, power=True)
+    without_power = verilog_ports(verilog, tmp_path, power=False)
+    pins = lef_pins(lef)
+
+    signals = [port for port in ports if port not in SUPPLIES]
+    if with_power != ports:
+        raise Mismatch(f"Verilog ports with power pins {with_power} != SPICE ports {ports}")
+    if without_power != signals:
+        raise Mismatch(f"Verilog ports without power pins {without_power} != {signals}")
+    if set(pins) != set(ports):
+        raise Mismatch(f"LEF pins differ from the SPICE ports: missing "
+                       f"{sorted(set(ports) - set(pins))}, extra {sorted(set(pins) - set(ports))}")
+    for name, use in pins.items():
+        wanted = SUPPLIES.get(name)
+        if wanted and use != wanted:
+            raise Mismatch(f"LEF pin {name} has USE {use}, not {wanted}")
+        if not wanted and use in ("POWER", "GROUND"):
+            raise Mismatch(f"LEF pin {name} has USE {use}")
+    return ports
+
+
+def test_macro_views_agree(tmp_path):
+    ports = check_views(SPICE, VERILOG, LEF, tmp_path)
+    assert ports[-2:] == ["VDD", "VSS"]
+
+
+def test_synthesis_sees_a_black_box():
+    assert re.search(r"\(\*\s*blackbox\s*\*\)\s*module\s+liaison\b", VERILOG.read_text())
+
+
+def test_hand_written_lef_agrees(tmp_path):
+    check_views(SPICE, VERILOG, CASES / "views_macro.lef", tmp_path)
+
+
+@pytest.mark.parametrize("verilog, lef, message", [
+    (VERILOG, "views_missing_pin.lef", r"missing \['PD'\]"),
+    (VERILOG, "views_no_pin.lef", "no PIN"),
+    (VERILOG, "views_signal_supply.lef", "VSS has USE SIGNAL"),
+    (VERILOG, "views_absent.lef", "no LEF"),
+    (CASES / "views_renamed_port.v", "views_macro.lef", "TRIM_0"),
+    (CASES / "views_refused.v", "views_macro.lef", "refuses"),
+])
+def test_one_port_difference_fails(tmp_path, verilog, lef, message):
+    with pytest.raises(Mismatch, match=message):
+        check_views(SPICE, verilog, CASES / lef, tmp_path)
+
+
+def test_renamed_subckt_port_fails(tmp_path):
+    spice = tmp_path / "liaison.spice"
+    spice.write_text(SPICE.read_text().replace(" TRIM3 TRIM2 ", " TRIM2 TRIM3 "))
+    with pytest.raises(Mismatch, match="SPICE ports"):
+        check_views(spice, VERILOG, CASES / "views_macro.lef", tmp_path)
