@@ -15,7 +15,7 @@ CROSSING_BENCHES := startup trim trim_no_overlap carrier ook wake powerdown sett
 # NETLIST=--schematic runs the crossings on the core's schematic in place of its layout
 NETLIST ?=
 
-.PHONY: all transmitter layout model picture lone-mim sim crossings long sweeps plots test pytest signoff \
+.PHONY: all transmitter layout model picture pin-map lone-mim sim crossings long sweeps plots test pytest signoff \
 	pending bench-times spiceinit clean
 
 all: transmitter
@@ -42,7 +42,12 @@ build/model/liaison.osdi: model/liaison.va
 
 # layout picture for the documents
 picture: layout
-	$(KLAYOUT_PYTHON) layout/render.py build/layout/core.gds doc/core_layout.png
+	$(KLAYOUT_PYTHON) layout/render.py build/layout/core.gds doc/core_layout.png \
+	  build/layout/liaison.gds doc/macro_layout.png
+
+# macro outline and pin table in the datasheet, from the LEF
+pin-map: layout
+	$(PYTHON) -m liaison.pin_map --lef build/layout/liaison.lef --datasheet doc/datasheet.md
 
 # MIM overlap of lone units as Magic extracts it, and its area and edge coefficients
 lone-mim:

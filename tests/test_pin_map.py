@@ -1,0 +1,59 @@
+from pathlib import Path
+
+import pytest
+
+from liaison import pin_map
+from liaison.pin_map import PinMapError
+
+CASES = Path(__file__).parent / "cases"
+LEF = CASES / "pin_map_three.lef"
+PAGE = CASES / "pin_map_page.md"
+
+
+def test_outline_and_shapes_from_the_origin():
+    macro = pin_map.read_lef(LEF)
+    assert (macro.name, macro.width, macro.height) == ("demo", 100.0, 80.0)
+
+    rows = [(s.pin.name, s.side, s.layer, s.x, s.y, s.width, s.height, s.pin.direction, s.pin.use)
+            for s in pin_map.shapes(macro)]
+    assert rows == [
+        ("DATA", "bottom", "met2", 30.0, 0.0, pytest.approx(1.2), 10.0, "INPUT", "SIGNAL"),
+        ("ANT", "top", "met4", 50.0, 74.0, 6.0, 6.0, "", ""),
+        ("VDD", "left", "met4", 0.0, 0.0, 6.0, 80.0, "INOUT", "POWER"),
+    ]
+
+
+def test_datasheet_block_is_replaced(tmp_path):
+    page = tmp_path / "datasheet.md"
+    page.write_text(PAGE.read_text())
+    assert pin_map.main(["--lef", str(LEF), "--datasheet", str(page)]) == 0
+
+    text = page.read_text()
+    assert "An old map." not in text
+    assert text.startswith(PAGE.read_text().split("<!-- pin_map: begin -->")[0])
+    assert text.endswith("<!-- pin_map: end -->\n\nText below the map.\n")
+    assert "Outline of `demo`: 100.000 x 80.000 um (8,000 um²)." in text
+    assert "| DATA | bottom | met2 | 30.000 | 0.000 | 1.200 | 10.000 | input | signal |" in text
+    assert "| VDD | left | met4 | 0.000 | 0.000 | 6.000 | 80.000 | inout | power |" in text
+    assert text.count("\n| ") == 4
+
+
+@pytest.mark.parametrize("lef", ["pin_map_absent.lef", "views_no_pin.lef"])
+def test_missing_lef_or_pins_fail_and_leave_the_page(tmp_path, lef):
+    page = tmp_path / "datasheet.md"
+    page.write_text(PAGE.read_text())
+    assert pin_map.main(["--lef", str(CASES / lef), "--datasheet", str(page)]) == 1
+    assert page.read_text() == PAGE.read_text()
+
+
+def test_page_without_markers_fails(tmp_path):
+    page = tmp_path / "datasheet.md"
+    page.write_text(PAGE.read_text().replace("<!-- pin_map: end -->", ""))
+    assert pin_map.main(["--lef", str(LEF), "--datasheet", str(page)]) == 1
+
+
+def test_rect_without_layer_fails(tmp_path):
+    lef = tmp_path / "bad.lef"
+    lef.write_text(LEF.read_text().replace("      LAYER met2 ;\n", ""))
+    with pytest.raises(PinMapError, match="RECT before any LAYER"):
+        pin_map.read_lef(lef)
