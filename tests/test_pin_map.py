@@ -26,10 +26,11 @@ def test_outline_and_shapes_from_the_origin():
 def test_datasheet_block_is_replaced(tmp_path):
     page = tmp_path / "datasheet.md"
     page.write_text(PAGE.read_text())
-    assert pin_map.main(["--lef", str(LEF), "--datasheet", str(page)]) == 0
+    assert pin_map.main(["--lef", str(LEF), "--datasheet", str(page), "--commit", "abc1234"]) == 0
 
     text = page.read_text()
     assert "An old map." not in text
+    assert "that `make layout` writes on commit abc1234." in text
     assert text.startswith(PAGE.read_text().split("<!-- pin_map: begin -->")[0])
     assert text.endswith("<!-- pin_map: end -->\n\nText below the map.\n")
     assert "Outline of `demo`: 100.000 x 80.000 um (8,000 um²)." in text
