@@ -44,10 +44,11 @@ proc draw_driver {} {
     set height 14.0
     set ring 0.5
 
-    # Rows: NMOS centres, the two gate tracks, PMOS centres, the n-tap rail
+    # Rows: NMOS centres, the three gate tracks, PMOS centres, the n-tap rail
     set nmos_y 3.0
     set track_a 5.0
     set track_b 5.8
+    set track_c 6.6
     set pmos_y 9.0
     set rail {11.8 12.3}
     set well {1.6 6.3 22.8 12.8}
@@ -157,18 +158,19 @@ proc draw_driver {} {
         [expr {$column_x(nand_data) + 0.27}] [expr {$pmos_y + 0.13}]
 
     # gate contacts on their tracks
-    foreach {column track} [list sleep_b $track_a sleep $track_b pd $track_a \
+    foreach {column track} [list sleep_b $track_a sleep $track_b pd $track_c \
                                 nand_pd $track_b nand_data $track_a key $track_b] {
         driver_gate_contact $gate_x($column) $track
     }
 
-    # Tracks in metal1, each from the metal2 that feeds it to the gates it drives
+    # Tracks in metal1, each from the metal2 that feeds it to the gates it drives.
+    # PD comes in right of DATA, in the order of the macro's pins, on a track of its own.
     set sleep_exit 1.2
-    set pd_x [expr {$column_x(pd) - 0.9}]
     set data_x [expr {$column_x(nand_data) - 0.9}]
+    set pd_x [expr {$column_x(nand_data) + 1.6}]
     set tracks [list \
         $track_a $sleep_exit [expr {$column_x(sleep) + 0.22}] \
-        $track_a $pd_x $column_x(pd) \
+        $track_c $column_x(pd) $pd_x \
         $track_a $data_x $column_x(nand_data) \
         $track_b $column_x(sleep) $column_x(nand_pd) \
         $track_b [expr {$column_x(nand_data) + 0.22}] $gate_x(key)]
@@ -176,7 +178,7 @@ proc draw_driver {} {
         driver_rect metal1 [expr {$x0 - 0.16}] [expr {$y - 0.15}] [expr {$x1 + 0.16}] [expr {$y + 0.15}]
     }
     foreach {x y} [list $sleep_exit $track_a [expr {$column_x(sleep) + 0.22}] $track_a \
-                       $pd_x $track_a $data_x $track_a \
+                       $pd_x $track_c $data_x $track_a \
                        [expr {$column_x(pd) + 0.22}] $track_b \
                        [expr {$column_x(nand_data) + 0.22}] $track_b] {
         driver_via1 $x $y
@@ -188,9 +190,9 @@ proc draw_driver {} {
     driver_rect metal2 0 [expr {$sleep_b_y - 0.15}] [expr {$column_x(sleep_b) + 0.35}] \
         [expr {$sleep_b_y + 0.15}]
 
-    # PD and DATA up from the bottom edge
-    foreach x [list $pd_x $data_x] {
-        driver_rect metal2 [expr {$x - 0.15}] 0 [expr {$x + 0.15}] $track_a
+    # DATA and PD up from the bottom edge
+    foreach {x y} [list $data_x $track_a $pd_x $track_c] {
+        driver_rect metal2 [expr {$x - 0.15}] 0 [expr {$x + 0.15}] $y
     }
 
     # KEY up to the top edge
