@@ -24,14 +24,21 @@ all: transmitter
 transmitter: layout model
 	signoff sim signoff/liaison.toml carrier ook --corner tt
 
-# drawn core
-layout: build/layout/core.gds
+# drawn core and the whole macro with its LEF abstract
+CORE_SCRIPTS := layout/core.tcl layout/colpitts.tcl layout/tail.tcl layout/trim_bank.tcl layout/match.tcl
 
-build/layout/core.gds: layout/core.tcl layout/colpitts.tcl layout/tail.tcl \
-		layout/trim_bank.tcl layout/match.tcl
+layout: build/layout/core.gds build/layout/liaison.gds
+
+build/layout/core.gds: $(CORE_SCRIPTS)
 	mkdir -p build/layout
 	$(MAGIC) layout/core.tcl < /dev/null
 	test -s $@
+
+build/layout/liaison.gds: layout/liaison.tcl layout/driver.tcl layout/trim_gates.tcl $(CORE_SCRIPTS)
+	mkdir -p build/layout
+	$(MAGIC) layout/liaison.tcl < /dev/null
+	test -s $@
+	test -s build/layout/liaison.lef
 
 # envelope model for ngspice
 model: build/model/liaison.osdi

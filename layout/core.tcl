@@ -111,6 +111,11 @@ proc draw_core {} {
     core_port VSS metal1 [expr {$right - 10.0}] 1.5 $right 4.5
 }
 
+# the macro sources this file for draw_core alone
+if {[info exists liaison_top]} {
+    return
+}
+
 if {[catch {
     draw_core
     select top cell

@@ -1,0 +1,177 @@
+# Liaison macro: the core over a row of bias, driver and trim gates, supply straps at the sides
+
+set liaison_top 1
+source layout/core.tcl
+foreach block {driver trim_gates} {
+    source layout/$block.tcl
+}
+
+proc liaison_rect {layer x0 y0 x1 y1} {
+    box ${x0}um ${y0}um ${x1}um ${y1}um
+    paint $layer
+}
+
+proc liaison_place {cell x y} {
+    box ${x}um ${y}um ${x}um ${y}um
+    getcell $cell
+    move to ${x}um ${y}um
+    select clear
+}
+
+proc liaison_port {name layer x0 y0 x1 y1} {
+    box ${x0}um ${y0}um ${x1}um ${y1}um
+    label $name FreeSans 0.5 0 0 0 c $layer
+    port make
+}
+
+# via2 centred on (x, y) with its metal2 and metal3 landing
+proc liaison_via2 {x y} {
+    liaison_rect metal2 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    liaison_rect metal3 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
+    liaison_rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+}
+
+# via array over a rectangle where both metals are already drawn
+proc liaison_vias {via x0 y0 x1 y1} {
+    liaison_rect $via [expr {$x0 + 0.2}] [expr {$y0 + 0.2}] [expr {$x1 - 0.2}] [expr {$y1 - 0.2}]
+}
+
+# Up from a block on metal2 at lower_x, across on a metal3 track, up to a core pin
+proc liaison_dogleg {lower_x lower_y track pin_x0 pin_x1 pin_y} {
+    set upper_x [expr {($pin_x0 + $pin_x1) / 2.0}]
+    liaison_rect metal2 [expr {$lower_x - 0.2}] $lower_y [expr {$lower_x + 0.2}] $track
+    liaison_via2 $lower_x $track
+    liaison_rect metal3 [expr {min($lower_x, $upper_x) - 0.25}] [expr {$track - 0.25}] \
+        [expr {max($lower_x, $upper_x) + 0.25}] [expr {$track + 0.25}]
+    liaison_via2 $upper_x $track
+    liaison_rect metal2 $pin_x0 [expr {$track - 0.2}] $pin_x1 $pin_y
+}
+
+proc draw_liaison {} {
+    draw_core
+    draw_driver
+    draw_trim_gates
+    load liaison
+    units microns
+
+    set width 250.0
+    set height 230.0
+
+    # placement
+    # The core sits at the top. The row under it keeps a channel on each side for the supply
+    # straps and VG, and a gap above it for the metal3 tracks into the core's pins.
+    set core_x 12.0
+    set core_y 100.0
+    set driver_x 134.0
+    set gates_x 164.0
+    set row_y 10.0
+    liaison_place core $core_x $core_y
+    liaison_place driver $driver_x $row_y
+    liaison_place trim_gates $gates_x $row_y
+    set driver_top [expr {$row_y + 14.0}]
+    set gates_top [expr {$row_y + 28.2}]
+
+    # supply straps on metal4, full height
+    liaison_rect metal4 0 0 6.0 $height
+    liaison_rect metal4 [expr {$width - 6.0}] 0 $width $height
+
+    # VDD rail under the row, VSS rail over it
+    set vdd_rail {4.0 8.0}
+    set vss_rail {92.4 94.4}
+    lassign $vdd_rail vdd_low vdd_high
+    lassign $vss_rail vss_low vss_high
+    liaison_rect metal3 0 $vdd_low [expr {$gates_x + 42.0}] $vdd_high
+    liaison_vias via3 0 $vdd_low 6.0 $vdd_high
+    liaison_rect metal3 [expr {$driver_x - 1.0}] $vss_low $width $vss_high
+    liaison_vias via3 [expr {$width - 6.0}] $vss_low $width $vss_high
+
+    # block supplies: VDD pads down to the rail, VSS pads up to theirs
+    foreach {x0 x1} [list [expr {$driver_x + 20.5}] [expr {$driver_x + 22.5}] \
+                         [expr {$gates_x + 39.04}] [expr {$gates_x + 41.04}]] {
+        liaison_rect metal2 $x0 $vdd_low $x1 [expr {$row_y + 1.0}]
+        liaison_vias via2 $x0 $vdd_low $x1 $vdd_high
+    }
+    foreach {x0 x1 y} [list [expr {$driver_x + 0.5}] [expr {$driver_x + 2.5}] $driver_top \
+                           [expr {$gates_x + 25.905}] [expr {$gates_x + 27.905}] $gates_top] {
+        liaison_rect metal2 $x0 [expr {$y - 1.0}] $x1 $vss_high
+        liaison_vias via2 $x0 $vss_low $x1 $vss_high
+    }
+
+    # Core VSS: its metal1 bus carried right and stacked up into the strap
+    set bus_low [expr {$core_y + 1.5}]
+    set bus_high [expr {$core_y + 4.5}]
+    set strap_x [expr {$width - 6.0}]
+    liaison_rect metal1 [expr {$core_x + 220.0}] $bus_low [expr {$strap_x + 2.0}] $bus_high
+    liaison_rect metal2 [expr {$core_x + 230.0}] $bus_low [expr {$strap_x + 2.0}] $bus_high
+    liaison_vias via1 [expr {$core_x + 230.0}] $bus_low [expr {$core_x + 231.5}] $bus_high
+    liaison_rect metal3 $strap_x $bus_low $width $bus_high
+    liaison_vias via2 $strap_x $bus_low [expr {$strap_x + 2.0}] $bus_high
+    liaison_vias via3 [expr {$strap_x + 2.5}] $bus_low $width $bus_high
+
+    # Signals into the core: metal3 tracks in the gap between the VSS rail and the core
+    set tracks {95.0 95.9 96.8 97.7 98.6}
+    set pin_y [expr {$core_y + 0.5}]
+    set key_pin [expr {$core_x + 98.3}]
+    liaison_dogleg [expr {$driver_x + 18.49}] [expr {$driver_top - 0.5}] [lindex $tracks 0] \
+        $key_pin [expr {$key_pin + 1.2}] $pin_y
+    # GATE3 to GATE0 leave the trim gates in the reverse order of the core's TRIM pins
+    set gate_lines {37.64 0 186.1 23.905 1 191.1 14.17 2 198.1 6.535 3 209.1}
+    foreach {line track pin} $gate_lines {
+        set pin_x0 [expr {$core_x + $pin}]
+        liaison_dogleg [expr {$gates_x + $line}] [expr {$gates_top - 0.5}] [lindex $tracks $track] \
+            $pin_x0 [expr {$pin_x0 + 1.0}] $pin_y
+    }
+
+    # LX from the top plate of Cc, ANT from the match's pad, both up to the top edge on metal4
+    set lx {100.0 106.0}
+    set ant {107.1 113.1}
+    lassign $lx lx_x0 lx_x1
+    lassign $ant ant_x0 ant_x1
+    liaison_rect metal4 $lx_x0 [expr {$core_y + 122.0}] $lx_x1 $height
+    set ant_y [expr {$core_y + 126.36}]
+    # a wide metal4 needs 0.4 um to the plate of Cc
+    liaison_rect metal4 $ant_x0 [expr {$ant_y + 0.05}] $ant_x1 $height
+    liaison_rect via3 [expr {$ant_x0 + 0.2}] [expr {$ant_y + 0.15}] [expr {$ant_x1 - 0.2}] \
+        [expr {$ant_y + 0.85}]
+
+    # pins on the bottom edge, widened under the blocks
+    set bottom_pins [list \
+        DATA [expr {$driver_x + 14.1}] \
+        PD [expr {$driver_x + 16.6}] \
+        TRIM3 [expr {$gates_x + 2.3}] \
+        TRIM2 [expr {$gates_x + 8.235}] \
+        TRIM1 [expr {$gates_x + 15.37}] \
+        TRIM0 [expr {$gates_x + 25.105}]]
+    foreach {name x} $bottom_pins {
+        liaison_rect metal2 [expr {$x - 0.25}] 0 [expr {$x + 0.25}] [expr {$row_y + 0.5}]
+        set pin_x($name) $x
+    }
+
+    # ports in the order of the schematic
+    foreach name {DATA PD TRIM3 TRIM2 TRIM1 TRIM0} {
+        set x $pin_x($name)
+        liaison_port $name metal2 [expr {$x - 0.25}] 0 [expr {$x + 0.25}] 1.0
+    }
+    liaison_port ANT metal4 $ant_x0 [expr {$height - 1.0}] $ant_x1 $height
+    liaison_port LX metal4 $lx_x0 [expr {$height - 1.0}] $lx_x1 $height
+    liaison_port VDD metal4 0 0 6.0 $height
+    liaison_port VSS metal4 [expr {$width - 6.0}] 0 $width $height
+}
+
+if {[catch {
+    draw_liaison
+    select top cell
+    drc style drc(full)
+    drc check
+    drc catchup
+    puts "liaison: [drc list count total] Magic DRC errors, box [box values]"
+    foreach {why boxes} [drc listall why] {
+        puts "liaison: $why at [lrange $boxes 0 1]"
+    }
+    gds write build/layout/liaison.gds
+    lef write build/layout/liaison.lef -hide
+} message]} {
+    puts stderr "liaison.tcl: $message"
+    exit 1
+}
+quit -noprompt
