@@ -54,8 +54,8 @@ picture: layout
 
 # macro outline and pin table in the datasheet, from the LEF
 pin-map: layout
-	$(PYTHON) -m liaison.pin_map --lef build/layout/liaison.lef --datasheet doc/datasheet.md \
-	  --commit $$(git rev-parse --short HEAD)
+	$(PYTHON) -m liaison.pin_map --lef build/layout/liaison.lef --spice cells/liaison.spice \
+	  --datasheet doc/datasheet.md --commit $$(git rev-parse --short HEAD)
 
 # MIM overlap of lone units as Magic extracts it, and its area and edge coefficients
 lone-mim:

@@ -39,6 +39,23 @@ def test_datasheet_block_is_replaced(tmp_path):
     assert text.count("\n| ") == 4
 
 
+def test_notes_name_what_the_lef_lacks():
+    macro = pin_map.read_lef(LEF)
+    ports = pin_map.subckt_ports(CASES / "pin_map_three.spice", "demo")
+    assert ports == ["DATA", "VDD", "ANT", "IREF"]
+
+    text = pin_map.table(macro, "demo.lef", ports=ports)
+    assert "Ports of the SPICE subcircuit with no pin in this LEF: IREF." in text
+    assert "Pins with no DIRECTION in this LEF: ANT." in text
+    assert "Pins with no USE in this LEF: ANT." in text
+    assert "no pin" not in pin_map.table(macro, "demo.lef", ports=ports[:3])
+
+
+def test_missing_subcircuit_fails():
+    with pytest.raises(PinMapError, match="expected one .subckt liaison"):
+        pin_map.subckt_ports(CASES / "pin_map_three.spice", "liaison")
+
+
 @pytest.mark.parametrize("lef", ["pin_map_absent.lef", "views_no_pin.lef"])
 def test_missing_lef_or_pins_fail_and_leave_the_page(tmp_path, lef):
     page = tmp_path / "datasheet.md"

@@ -250,6 +250,49 @@ core the extraction gives the real ones.
 
 ## Layout
 
+![Drawn macro](doc/macro_layout.png)
+
+The picture is rendered by `make picture` from the layout of commit 9db266f, in which the bias
+is not placed yet.
+
+The macro is drawn whole by `layout/liaison.tcl` in Magic, with its origin at its lower-left
+corner. The core sits at the top, so that LX and ANT leave on metal4 pads at least 6 um wide on
+the top edge, close to the match. The bias, the driver and the trim gates are placed in one row
+under the core, each drawn as its own cell with its own substrate ring and n-well taps, so that
+each block can be checked by DRC and LVS alone. VDD runs up the left side and VSS up the right side on
+metal4 straps, and metal3 rails carry them across the macro, VDD under the row and VSS over it.
+Between the blocks, and between the row and the core, the top level routes horizontally on
+metal3 and vertically on metal2, which is why the blocks keep metal3 and metal4 to their MIMs and
+their own straps. VG rises from the bias to the core's left edge in the channel between the VDD
+strap and the core.
+
+| Block | Cell | x (um) | y (um) |
+|---|---|---|---|
+| core | `core` | 12 to 240.9 | 100 to 227.4 |
+| bias | `bias` | 14 to 130 | 10 to 92 |
+| driver | `driver` | 134 to 160 | 10 to 92 |
+| trim gates | `trim_gates` | 164 to 238 | 10 to 92 |
+| VDD strap | metal4 | 0 to 6 | full height |
+| VSS strap | metal4 | 244 to 250 | full height |
+
+The core's position is exact and the row's blocks are drawn within the areas given. The
+signal pins are on metal2 along the bottom edge, from the left: IREF between two VSS shields
+under the bias, then a free stretch of at least 20 um, DATA and PD under the driver, and TRIM3
+to TRIM0 under the trim gates. The free stretch is kept for the frequency calibration's CAL_EN
+and DIV pins, and the region left of the match and above the colpitts cell (core x 0 to 85 um,
+y 99 to 127 um) for its tap block. The datasheet gives every pin's position and size.
+
+`make layout` writes `build/layout/liaison.gds` and its LEF abstract
+`build/layout/liaison.lef`. `views/liaison.v` is the black box for an SoC's netlist, with VDD
+and VSS under `USE_POWER_PINS` as in the kit's own macros. `tests/test_views.py` compiles it in
+Icarus with and without the power pins and holds its ports, the LEF's pins and the `.subckt`
+line of `cells/liaison.spice` to one list, with VDD as the LEF's power pin and VSS as its ground
+pin. `make picture` renders `doc/macro_layout.png` and `doc/core_layout.png` from the GDS files
+with KLayout's Python module, and `make pin-map` writes the outline and the pin table of the
+datasheet from the LEF (`liaison/pin_map.py`).
+
+### Core
+
 ![Drawn core](doc/core_layout.png)
 
 The core measures 228.9 x 127.4 um (29,148 um², `core.area_um2`). `layout/core.tcl` draws it in
@@ -267,10 +310,9 @@ diode, the keep-alive unit, 28 output units and a dummy, inside its own ring. Th
 and a dummy form a 4 x 4 array with bits 1 to 3 in common centroid and bit 0 and the dummy on the
 inner diagonal, every unit strapped alike, and each switch below its bit's plate line.
 
-`make layout` writes `build/layout/core.gds`, and `make picture` renders `doc/core_layout.png`
-from it with KLayout's Python module. `signoff/core.toml` holds the core to zero DRC errors in
-the kit's KLayout deck and in Magic's full rules, to an LVS match, and to the start-up row on its
-extraction.
+`make layout` also writes `build/layout/core.gds`. `signoff/core.toml` holds the core to zero
+DRC errors in the kit's KLayout deck and in Magic's full rules, to an LVS match, and to the
+start-up row on its extraction.
 
 ## Planted faults
 
