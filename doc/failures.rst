@@ -313,3 +313,26 @@ Pull-up line at 1.6 V, three attempts not kept
    mirror copies' drain voltage, M1's drain junction at LX and the amplitude's pull on the
    frequency remain to be separated. The pushing rows and the new
    settle rows that the line misses stay in ``signoff/pending`` with these figures.
+
+Driver PMOS twice as wide as drawn
+   The first LVS of the driver found the KEY inverter's PMOS at 8 um where the schematic has
+   4 um in two fingers. The kit's MOS generator takes the width of one finger, not the total.
+   The driver and trim gate scripts now pass the total width divided by the finger count.
+
+Second gate contact of a two-finger PMOS
+   The generator puts the gate contacts of a two-finger device one at the bottom and one at the
+   top, whatever ``topc`` and ``botc`` say, and each contact's metal1 is below the minimum area
+   on its own. A poly bar joining the fingers under the diffusion broke the poly spacing between
+   them. The two contacts are now joined by a metal1 loop round the right side, and the right
+   source strip reaches the VDD rail in metal2 over it.
+
+Trim gate bypass straps near the MIM plate
+   The first trim gate layout put the metal3 landing of each bypass's top-plate strap 0.8 um
+   below the plate, and both decks refused it: the capacitor needs 1.34 um to unrelated metal3
+   (capm.11 in Magic) and the bottom plate 1.2 um (capm.2b_a in KLayout). The bypass row now
+   starts 2.1 um above the landings.
+
+ANT strap too close to the plate of Cc
+   The ANT pin's 6 um metal4 strap, drawn from the bottom of the match's ANT pad, was 0.395 um
+   from the top plate of Cc, and a metal4 wider than 3 um needs 0.4 um (met4.5b). The strap
+   starts 0.05 um up the pad.
