@@ -2,7 +2,7 @@
 
 set liaison_top 1
 source layout/core.tcl
-foreach block {driver trim_gates} {
+foreach block {bias driver trim_gates} {
     source layout/$block.tcl
 }
 
@@ -49,6 +49,7 @@ proc liaison_dogleg {lower_x lower_y track pin_x0 pin_x1 pin_y} {
 
 proc draw_liaison {} {
     draw_core
+    draw_bias
     draw_driver
     draw_trim_gates
     load liaison
@@ -59,15 +60,21 @@ proc draw_liaison {} {
 
     # placement
     # The core sits at the top. The row under it keeps a channel on each side for the supply
-    # straps and VG, and a gap above it for the metal3 tracks into the core's pins.
+    # straps and VG, and a gap above it for the metal3 tracks into the core's pins. The bias
+    # fills the top right of its room, so its outputs leave straight into the gap and its
+    # SLEEP inputs face the driver.
     set core_x 12.0
     set core_y 100.0
+    set bias_x 18.4
+    set bias_y 16.0
     set driver_x 134.0
     set gates_x 164.0
     set row_y 10.0
     liaison_place core $core_x $core_y
+    liaison_place bias $bias_x $bias_y
     liaison_place driver $driver_x $row_y
     liaison_place trim_gates $gates_x $row_y
+    set bias_top [expr {$bias_y + 76.0}]
     set driver_top [expr {$row_y + 14.0}]
     set gates_top [expr {$row_y + 28.2}]
 
@@ -82,16 +89,18 @@ proc draw_liaison {} {
     lassign $vss_rail vss_low vss_high
     liaison_rect metal3 0 $vdd_low [expr {$gates_x + 42.0}] $vdd_high
     liaison_vias via3 0 $vdd_low 6.0 $vdd_high
-    liaison_rect metal3 [expr {$driver_x - 1.0}] $vss_low $width $vss_high
+    liaison_rect metal3 $bias_x $vss_low $width $vss_high
     liaison_vias via3 [expr {$width - 6.0}] $vss_low $width $vss_high
 
     # block supplies: VDD pads down to the rail, VSS pads up to theirs
-    foreach {x0 x1} [list [expr {$driver_x + 20.5}] [expr {$driver_x + 22.5}] \
-                         [expr {$gates_x + 39.04}] [expr {$gates_x + 41.04}]] {
-        liaison_rect metal2 $x0 $vdd_low $x1 [expr {$row_y + 1.0}]
+    foreach {x0 x1 y} [list [expr {$bias_x + 1.0}] [expr {$bias_x + 3.0}] $bias_y \
+                           [expr {$driver_x + 20.5}] [expr {$driver_x + 22.5}] $row_y \
+                           [expr {$gates_x + 39.04}] [expr {$gates_x + 41.04}] $row_y] {
+        liaison_rect metal2 $x0 $vdd_low $x1 [expr {$y + 1.0}]
         liaison_vias via2 $x0 $vdd_low $x1 $vdd_high
     }
-    foreach {x0 x1 y} [list [expr {$driver_x + 0.5}] [expr {$driver_x + 2.5}] $driver_top \
+    foreach {x0 x1 y} [list [expr {$bias_x + 1.0}] [expr {$bias_x + 3.0}] $bias_top \
+                           [expr {$driver_x + 0.5}] [expr {$driver_x + 2.5}] $driver_top \
                            [expr {$gates_x + 25.905}] [expr {$gates_x + 27.905}] $gates_top] {
         liaison_rect metal2 $x0 [expr {$y - 1.0}] $x1 $vss_high
         liaison_vias via2 $x0 $vss_low $x1 $vss_high
@@ -122,6 +131,28 @@ proc draw_liaison {} {
             $pin_x0 [expr {$pin_x0 + 1.0}] $pin_y
     }
 
+    # bias outputs: NB straight up, VPU over the row to the far end of the core, VG round to
+    # the left channel
+    liaison_dogleg [expr {$bias_x + 49.415}] [expr {$bias_top - 0.5}] [lindex $tracks 2] \
+        [expr {$core_x + 48.4}] [expr {$core_x + 49.6}] $pin_y
+    liaison_dogleg [expr {$bias_x + 63.755}] [expr {$bias_top - 0.5}] [lindex $tracks 4] \
+        [expr {$core_x + 227.9}] [expr {$core_x + 228.9}] $pin_y
+    set vg_pin_y0 [expr {$core_y + 69.4}]
+    set vg_pin_y1 [expr {$core_y + 72.2}]
+    liaison_dogleg [expr {$bias_x + 95.18}] [expr {$bias_top - 0.5}] [lindex $tracks 1] \
+        8.5 9.5 $vg_pin_y1
+    liaison_rect metal2 8.5 $vg_pin_y0 [expr {$core_x + 0.5}] $vg_pin_y1
+
+    # SLEEP and SLEEP_B down the gap between the bias and the driver
+    set gap_x [expr {$bias_x + 111.6}]
+    foreach {bias_pin driver_pin x} [list 45.0 5.0 131.0 46.0 6.6 132.5] {
+        set y0 [expr {$row_y + $driver_pin}]
+        set y1 [expr {$bias_y + $bias_pin}]
+        liaison_rect metal2 [expr {$gap_x - 0.3}] [expr {$y1 - 0.2}] [expr {$x + 0.2}] [expr {$y1 + 0.2}]
+        liaison_rect metal2 [expr {$x - 0.2}] [expr {$y0 - 0.15}] [expr {$x + 0.2}] [expr {$y1 + 0.2}]
+        liaison_rect metal2 [expr {$x - 0.2}] [expr {$y0 - 0.15}] [expr {$driver_x + 0.3}] [expr {$y0 + 0.15}]
+    }
+
     # LX from the top plate of Cc, ANT from the match's pad, both up to the top edge on metal4
     set lx {100.0 106.0}
     set ant {107.1 113.1}
@@ -133,6 +164,16 @@ proc draw_liaison {} {
     liaison_rect metal4 $ant_x0 [expr {$ant_y + 0.05}] $ant_x1 $height
     liaison_rect via3 [expr {$ant_x0 + 0.2}] [expr {$ant_y + 0.15}] [expr {$ant_x1 - 0.2}] \
         [expr {$ant_y + 0.85}]
+
+    # IREF and its shields down from the bias, which ties the shields to its ring
+    set shields {}
+    foreach x {3.6 5.2} {
+        set x [expr {$bias_x + $x}]
+        liaison_rect metal2 [expr {$x - 0.2}] 0 [expr {$x + 0.2}] [expr {$bias_y + 0.5}]
+        lappend shields $x
+    }
+    set iref_x [expr {$bias_x + 4.4}]
+    liaison_rect metal2 [expr {$iref_x - 0.2}] 0 [expr {$iref_x + 0.2}] [expr {$bias_y + 0.5}]
 
     # pins on the bottom edge, widened under the blocks
     set bottom_pins [list \
@@ -152,14 +193,22 @@ proc draw_liaison {} {
         set x $pin_x($name)
         liaison_port $name metal2 [expr {$x - 0.25}] 0 [expr {$x + 0.25}] 1.0
     }
+    liaison_port IREF metal2 [expr {$iref_x - 0.2}] 0 [expr {$iref_x + 0.2}] 1.0
     liaison_port ANT metal4 $ant_x0 [expr {$height - 1.0}] $ant_x1 $height
     liaison_port LX metal4 $lx_x0 [expr {$height - 1.0}] $lx_x1 $height
     liaison_port VDD metal4 0 0 6.0 $height
     liaison_port VSS metal4 [expr {$width - 6.0}] 0 $width $height
+    foreach x $shields {
+        liaison_port VSS metal2 [expr {$x - 0.2}] 0 [expr {$x + 0.2}] 1.0
+    }
 }
 
+# The GDS is written before the DRC run, because a GDS written after it has lost the bias
+# resistors' RPM implant, and they extract as generic poly.
 if {[catch {
     draw_liaison
+    gds write build/layout/liaison.gds
+    lef write build/layout/liaison.lef -hide
     select top cell
     drc style drc(full)
     drc check
@@ -168,8 +217,6 @@ if {[catch {
     foreach {why boxes} [drc listall why] {
         puts "liaison: $why at [lrange $boxes 0 1]"
     }
-    gds write build/layout/liaison.gds
-    lef write build/layout/liaison.lef -hide
 } message]} {
     puts stderr "liaison.tcl: $message"
     exit 1
