@@ -336,3 +336,10 @@ ANT strap too close to the plate of Cc
    The ANT pin's 6 um metal4 strap, drawn from the bottom of the match's ANT pad, was 0.395 um
    from the top plate of Cc, and a metal4 wider than 3 um needs 0.4 um (met4.5b). The strap
    starts 0.05 um up the pad.
+
+Bias resistors extracted as generic poly in the macro
+   The first LVS of the whole macro found the bias block's three high-resistance poly resistors
+   as generic poly resistors. Magic had written the GDS after its own DRC run, and a GDS written
+   after ``drc check`` carries no RPM implant (86/20) over the resistor bodies, even with the
+   GDS output style set again. ``layout/liaison.tcl`` now writes the GDS and the LEF first and
+   runs the DRC after them.
