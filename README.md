@@ -252,8 +252,7 @@ core the extraction gives the real ones.
 
 ![Drawn macro](doc/macro_layout.png)
 
-The picture is rendered by `make picture` from the layout of commit 9db266f, in which the bias
-is not placed yet.
+The picture is rendered by `make picture` from the layout of commit c6222c3.
 
 The macro is drawn whole by `layout/liaison.tcl` in Magic, with its origin at its lower-left
 corner. The core sits at the top, so that LX and ANT leave on metal4 pads at least 6 um wide on
