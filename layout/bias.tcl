@@ -266,15 +266,19 @@ proc draw_bias {} {
 
     set unit_pitch 1.9
     set row_x 6.0
-    set row_y 12.4
+    set row_y 13.2
     set row_end [expr {$row_x + ($count - 1) * $unit_pitch + 1.94}]
 
-    # bars: gates below the row, sources and drains above it
-    set boost_gate_bar [expr {$row_y - 1.7}]
+    # Bars: gates below the row, sources and drains above it. BOOST_GATE steps by a volt
+    # when the wake window closes, so a VDD line runs between its bar and MIRROR's; side by
+    # side the two bars kicked MIRROR by 3 mV and NB by 9 mV. The switching drains (BOOST,
+    # TIMER) take the bars furthest from the row for the same reason.
+    set boost_gate_bar [expr {$row_y - 2.5}]
+    set shield_bar [expr {$row_y - 1.7}]
     set mirror_bar [expr {$row_y - 0.9}]
-    set vdd_bar [expr {$row_y + 6.25}]
-    set drain_bar [dict create tail [expr {$vdd_bar + 0.8}] replica [expr {$vdd_bar + 1.6}] \
-        boost [expr {$vdd_bar + 2.4}] pullup [expr {$vdd_bar + 3.2}] timer [expr {$vdd_bar + 4.0}]]
+    set vdd_bar [expr {$row_y + 5.9}]
+    set drain_bar [dict create tail [expr {$vdd_bar + 0.7}] replica [expr {$vdd_bar + 1.4}] \
+        pullup [expr {$vdd_bar + 2.1}] boost [expr {$vdd_bar + 2.8}] timer [expr {$vdd_bar + 3.5}]]
     set drain_net [dict create tail NB replica VG boost BOOST pullup VPU_GATE timer TIMER]
 
     set params [dict create w 4 l 1 nf 1 guard 0 topc 0 botc 1]
@@ -334,8 +338,10 @@ proc draw_bias {} {
     bias_rect nsc [expr {$row_x + 0.45}] [expr {$row_y + 5.165}] [expr {$row_end - 0.45}] [expr {$row_y + 5.335}]
 
     # ---------------------------------------------------------------- reference row
-    # Under the mirror's left end: the IREF gate, the mirror clamp, the wake timer's logic and
-    # the boost copy's gate switches. Gates face down, strips up towards the mirror's gate bars.
+    # Under the mirror row, gates down and strips up towards its gate bars: the IREF gate and
+    # the mirror clamp at the left end by the IREF pin, the wake timer's logic and the boost
+    # copy's gate switches at the right end by the columns, so that TIMER, WAKE and WAKE_B
+    # stay short.
     set sleep_b_low 1.3
     set sleep_low 2.1
     set local_low 2.9
@@ -347,6 +353,8 @@ proc draw_bias {} {
     set ring_line 0.3
     bias_row 6.2 3.8 bottom {
         {XREFN n 1 0.5 1} {XREFP p 1 0.5 1} {XCLMIR p 1 0.25 1}
+    }
+    bias_row 67.6 3.8 bottom {
         {XCLTIM n 0.42 0.15 1} {XWNT n 0.42 1 1} {XWNS n 0.42 0.15 1}
         {XWPT p 0.84 1 1} {XWPS p 0.84 0.25 1}
         {XWBN n 0.42 0.15 1}
@@ -355,9 +363,9 @@ proc draw_bias {} {
         {XBGH p 0.42 0.25 1}
     }
     foreach {name gate source drain} [list \
-        XREFN [list SLEEP_B $sleep_b_low] [list IREF $iref_line] [list MIRROR $mirror_line] \
-        XREFP [list SLEEP $sleep_low] [list IREF $iref_line] [list MIRROR $mirror_line] \
-        XCLMIR [list SLEEP_B $sleep_b_low] [list VDD $vdd_line] [list MIRROR $mirror_line] \
+        XREFN [list SLEEP_B $sleep_b_low] [list IREF $iref_line] [list MIRROR.left $mirror_line] \
+        XREFP [list SLEEP $sleep_low] [list IREF $iref_line] [list MIRROR.left $mirror_line] \
+        XCLMIR [list SLEEP_B $sleep_b_low] [list VDD $vdd_line] [list MIRROR.left $mirror_line] \
         XCLTIM [list SLEEP $sleep_low] ring [list TIMER $iref_line] \
         XWNT [list TIMER $local_low] ring [list WINDOW $window_line] \
         XWNS [list SLEEP $sleep_low] ring [list WINDOW $window_line] \
@@ -366,9 +374,9 @@ proc draw_bias {} {
         XWBN [list WINDOW $local_low] ring [list WAKE_B $window_line] \
         XWBP [list WINDOW $local_low] [list VDD $vdd_line] [list WAKE_B $window_line] \
         XWKP [list WAKE_B $local_low] [list VDD $vdd_line] [list WAKE $wake_line] \
-        XBGP [list WAKE_B $local_low] [list MIRROR $mirror_line] [list BOOST_GATE $boost_gate_bar] \
+        XBGP [list WAKE_B $local_low] [list MIRROR.right $mirror_line] [list BOOST_GATE $boost_gate_bar] \
         XWKN [list WAKE_B $local_low] ring [list WAKE $wake_line] \
-        XBGN [list WAKE $local_low] [list MIRROR $mirror_line] [list BOOST_GATE $boost_gate_bar] \
+        XBGN [list WAKE $local_low] [list MIRROR.right $mirror_line] [list BOOST_GATE $boost_gate_bar] \
         XBGH [list WAKE $local_low] [list VDD $vdd_line] [list BOOST_GATE $boost_gate_bar]] {
         bias_gate $name {*}$gate
         if {$source eq "ring"} {
@@ -389,8 +397,31 @@ proc draw_bias {} {
     bias_column WINDOW [bias_gap XWPS XWBN] $local_low $window_line
     bias_column WAKE_B [bias_gap XBGP XWKN] $local_low $window_line
     bias_column WAKE [bias_gap XBGN XBGH] $local_low $wake_line
-    set tail_pad [expr {$row_x + 2 * $unit_pitch + 0.97}]
-    bias_column MIRROR $tail_pad $mirror_line $mirror_bar
+
+    # Each end's MIRROR line climbs to the gate bar at the pad of a unit on MIRROR, clear
+    # of the BOOST_GATE drops.
+    set drops {}
+    foreach name {XBGP XBGN XBGH} {
+        lappend drops [lindex [dict get $bias_dev($name) strips] 1]
+    }
+    foreach {key target} [list MIRROR.left [lindex [dict get $bias_dev(XREFP) strips] 1] \
+                              MIRROR.right [bias_gap XBGP XWKN]] {
+        set best ""
+        for {set k 0} {$k < $count} {incr k} {
+            if {[lindex $row $k] ni {tail replica pullup timer}} continue
+            set x [expr {$row_x + $k * $unit_pitch + 0.97}]
+            set clear 1
+            foreach drop $drops {
+                if {abs($x - $drop) < 0.6} {set clear 0}
+            }
+            if {$clear && ($best eq "" || abs($x - $target) < abs($best - $target))} {
+                set best $x
+            }
+        }
+        bias_m1 $best $mirror_line $mirror_bar
+        bias_land $key $best $mirror_line
+        bias_land MIRROR $best $mirror_bar
+    }
 
     # IREF up from the bottom edge between two VSS shields, VDD pad beside them
     bias_rect metal2 4.2 0 4.6 [expr {$iref_line + 0.25}]
@@ -629,6 +660,8 @@ proc draw_bias {} {
     # ---------------------------------------------------------------- right columns
     bias_column VDD [dict get $column VDD] $vdd_line $vdd_replica
     bias_land VDD [dict get $column VDD] $vdd_bar
+    bias_land VDD [dict get $column VDD] $shield_bar
+    bias_reach VDD $row_x $shield_bar
     bias_column TIMER [dict get $column TIMER] $iref_line [dict get $drain_bar timer]
     bias_column WAKE [dict get $column WAKE] $wake_line [dict get $gate_line WAKE]
     bias_column WAKE_B [dict get $column WAKE_B] $window_line [dict get $gate_line WAKE_B]
