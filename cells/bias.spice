@@ -13,15 +13,17 @@ XREFP MIRROR SLEEP IREF VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1
 
 * PMOS reference mirror
 * 2 uA fingers of 4/1: L of 1 um keeps each copy within 3 % down to 0.4 V of drain headroom
+* The fingers are drawn as separate units in one interdigitated row, so every finger has its
+* own source and drain, 1.16 um2 and 8.58 um each.
 * diode, 5 fingers for 10 uA
 XMREF MIRROR MIRROR VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=1 nf=5
-+ ad=3.48 as=3.48 pd=5.74 ps=5.74
++ ad=5.8 as=5.8 pd=42.9 ps=42.9
 * tail diode feed, 12 fingers for 24 uA
 XMNB NB MIRROR VDD VDD sky130_fd_pr__pfet_01v8 w=48 l=1 nf=12
-+ ad=6.96 as=8.12 pd=3.48 ps=12.06
++ ad=13.92 as=13.92 pd=102.96 ps=102.96
 * replica feed, 10 fingers for 20 uA
 XMVG VG MIRROR VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=1 nf=10
-+ ad=5.8 as=6.96 pd=2.9 ps=11.48
++ ad=11.6 as=11.6 pd=85.8 ps=85.8
 * pull-up line replica feed, 1 finger for 2 uA
 XMVPU VPU_GATE MIRROR VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -44,7 +46,7 @@ XSREP REP_FOOT SLEEP_B VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1
 * mV when the gate closes. Their VG is the replica's, so the gate opens and closes on no step.
 * 20 fingers of the mirror, twice the replica branch's 20 uA
 XMBST BOOST BOOST_GATE VDD VDD sky130_fd_pr__pfet_01v8 w=80 l=1 nf=20
-+ ad=11.6 as=12.76 pd=5.8 ps=17.28
++ ad=23.2 as=23.2 pd=171.6 ps=171.6
 * two replica units and two replica resistors, at the replica's current density
 XREPB1 BOOST BOOST BOOST_SOURCE VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1
 + ad=1.45 as=1.45 pd=10.58 ps=10.58

@@ -215,22 +215,23 @@ proc draw_bias {} {
     set ring 0.6
 
     # Substrate ring
+    # Its diffusion stays 0.13 um inside the edge, so that the p+ implant around it ends on
+    # the outline.
     foreach side [list [list 0 0 $width $ring] [list 0 [expr {$height - $ring}] $width $height] \
                       [list 0 0 $ring $height] [list [expr {$width - $ring}] 0 $width $height]] {
         lassign $side x0 y0 x1 y1
-        bias_rect psd $x0 $y0 $x1 $y1
+        bias_rect psd [expr {max($x0, 0.13)}] [expr {max($y0, 0.13)}] \
+            [expr {min($x1, $width - 0.13)}] [expr {min($y1, $height - 0.13)}]
         bias_rect li $x0 $y0 $x1 $y1
         bias_rect metal1 $x0 $y0 $x1 $y1
     }
-    set c0 0.215
-    set c1 0.385
-    set top_ring [expr {$height - $ring}]
-    set right_ring [expr {$width - $ring}]
+    set c0 0.28
+    set c1 0.45
     foreach contact {psc viali} {
         bias_rect $contact 0.9 $c0 [expr {$width - 0.9}] $c1
-        bias_rect $contact 0.9 [expr {$top_ring + $c0}] [expr {$width - 0.9}] [expr {$top_ring + $c1}]
+        bias_rect $contact 0.9 [expr {$height - $c1}] [expr {$width - 0.9}] [expr {$height - $c0}]
         bias_rect $contact $c0 0.9 $c1 [expr {$height - 0.9}]
-        bias_rect $contact [expr {$right_ring + $c0}] 0.9 [expr {$right_ring + $c1}] [expr {$height - 0.9}]
+        bias_rect $contact [expr {$width - $c1}] 0.9 [expr {$width - $c0}] [expr {$height - 0.9}]
     }
 
     # ---------------------------------------------------------------- mirror row
@@ -265,7 +266,11 @@ proc draw_bias {} {
     set count [llength $row]
 
     set unit_pitch 1.9
-    set row_x 6.0
+    # The row is centred on a fixed x, so that the middle units and the risers between the
+    # units' strips keep their places when the plan changes.
+    set row_centre 53.5
+    set row_x [expr {$row_centre - ($count - 1) / 2.0 * $unit_pitch}]
+    set riser_grid [expr {$row_centre - 25 * $unit_pitch + 0.97}]
     set row_y 13.2
     set row_end [expr {$row_x + ($count - 1) * $unit_pitch + 1.94}]
 
@@ -461,14 +466,9 @@ proc draw_bias {} {
     set gate_line [dict create VPU_GATE 70.3 VG 70.3 VPU_FOOT 71.1 BOOST 71.1 NB 71.9 WAKE 71.9 \
         WAKE_B 72.7 SLEEP_B 73.5 SLEEP 74.3]
     set top_line [expr {$height - 0.3}]
-    # NB leaves from the tail unit nearest the core's NB pin.
-    set nb_x 0
-    foreach k [lsearch -all $row tail] {
-        set x [expr {$row_x + $k * $unit_pitch + 1.615}]
-        if {abs($x - 47.0) < abs($nb_x - 47.0)} {
-            set nb_x $x
-        }
-    }
+    # Risers leave the drain bars midway between a unit's strips. NB's is under the core's
+    # NB pin.
+    set nb_x [expr {$riser_grid + 21 * $unit_pitch}]
 
     # The row leaves a gap for the NB column.
     set row_left [expr {$nb_x - 0.6 - 12.42}]
@@ -520,20 +520,22 @@ proc draw_bias {} {
     bias_land VSS 0.3 $vss_line
 
     # bypass top plates onto the VPU line, clear of the VPU_GATE line's span
-    # The taps keep 1.34 um from the MIMs' own capm, as for any other metal3.
+    # The plates are joined on metal4 above the bottom plates' contact strips, and the tap
+    # keeps 1.34 um from the MIMs' own capm, as for any other metal3.
     foreach x {20.0 34.0} {
-        bias_rect metal4 $x [expr {$mim_y + 29.9}] [expr {$x + 2.0}] [expr {$vpu_line + 1.6}]
-        bias_plate_tap $x [expr {$vpu_line + 0.6}] [expr {$x + 2.0}] [expr {$vpu_line + 1.6}]
-        bias_rect metal2 $x [expr {$vpu_line - 0.25}] [expr {$x + 2.0}] [expr {$vpu_line + 1.0}]
-        bias_reach VPU [expr {$x + 1.0}] $vpu_line
+        bias_rect metal4 $x [expr {$mim_y + 29.9}] [expr {$x + 2.0}] [expr {$vpu_line + 0.6}]
     }
+    bias_rect metal4 20.0 [expr {$vpu_line - 0.2}] 36.0 [expr {$vpu_line + 0.6}]
+    bias_rect metal4 20.0 [expr {$vpu_line - 0.2}] 22.0 [expr {$vpu_line + 1.6}]
+    bias_plate_tap 20.0 [expr {$vpu_line + 0.6}] 22.0 [expr {$vpu_line + 1.6}]
+    bias_rect metal2 20.0 [expr {$vpu_line - 0.25}] 22.0 [expr {$vpu_line + 1.0}]
+    bias_reach VPU 21.0 $vpu_line
 
-    # mirror outputs carried up from their units: VDD from the left dummy, NB from a tail
-    # unit under the core's NB pin, VPU_GATE from the pull-up unit
-    set dummy_source [expr {$row_x + 0.325}]
-    bias_m1 $dummy_source $vdd_bar $vdd_top
-    bias_land VDD $dummy_source $vdd_top
+    # mirror outputs carried up: VDD and NB on risers, VPU_GATE from the pull-up unit
+    set vdd_x $riser_grid
+    bias_column VDD $vdd_x $vdd_bar $vdd_top
     bias_m1 $nb_x [dict get $drain_bar tail] [dict get $gate_line NB]
+    bias_land NB $nb_x [dict get $drain_bar tail]
     bias_land NB $nb_x $ref_line
     bias_land NB $nb_x [dict get $gate_line NB]
     set pullup_index [lsearch $row pullup]
@@ -634,14 +636,10 @@ proc draw_bias {} {
     }
 
     # VG and BOOST from the mirror, up through the group to the gates
-    set replica_index [lsearch -all $row replica]
-    set vg_x [expr {$row_x + [lindex $replica_index end] * $unit_pitch + 1.615}]
-    bias_m1 $vg_x [dict get $drain_bar replica] $vg_line
-    bias_land VG $vg_x $vg_line
-    set boost_index [lsearch -all $row boost]
-    set boost_x [expr {$row_x + [lindex $boost_index end] * $unit_pitch + 1.615}]
-    bias_m1 $boost_x [dict get $drain_bar boost] $boost_line
-    bias_land BOOST $boost_x $boost_line
+    set vg_x [expr {$riser_grid + 47 * $unit_pitch}]
+    bias_column VG $vg_x [dict get $drain_bar replica] $vg_line
+    set boost_x [expr {$riser_grid + 49 * $unit_pitch}]
+    bias_column BOOST $boost_x [dict get $drain_bar boost] $boost_line
     set vg_column [bias_gap XGBN XREPB1]
     bias_column VG $vg_column $vg_line [dict get $gate_line VG]
     bias_land VG $vg_column $vg_drain
