@@ -313,3 +313,30 @@ Pull-up line at 1.6 V, three attempts not kept
    mirror copies' drain voltage, M1's drain junction at LX and the amplitude's pull on the
    frequency remain to be separated. The pushing rows and the new
    settle rows that the line misses stay in ``signoff/pending`` with these figures.
+
+Bias resistors extracted as generic poly
+   The first extraction of the drawn bias found three ``res_generic_po`` where the schematic has
+   the high-resistance poly resistors. Magic writes these resistors without their rpm layer once
+   a check in the ``drc(full)`` style has run in the same session, and the GDS had been written
+   after the check. The GDS is now written before the check. The macro's script, which draws
+   the bias in the same way, must keep that order.
+
+MIRROR kicked as the wake window closed
+   In the first drawn bias the BOOST_GATE and MIRROR bars ran side by side under the whole
+   mirror row, with 15.8 fF between them. When the window closed, the step of BOOST_GATE to VDD
+   pulled NB down by 9 mV, and ``settle_nb`` of the bias block bench grew from 95 ns on the
+   schematic to 288 ns (ngspice on a copy of ``benches/bias_block.sp`` that includes the
+   extracted bias, tt, commit 7a240c1). A VDD line now runs between the two bars, the switching
+   drain bars are the furthest from the row, and the timer logic and the boost gate switches
+   sit by the right-hand columns. The two nets keep 6.3 fF, 4.6 fF of it inside the mirror
+   row, where the boost units are interleaved with the units on MIRROR, so NB still dips by
+   3.4 mV about 270 ns after the release and ``settle_nb`` reads 280 ns (same deck and corner,
+   commit 8607cf9). This is still open.
+
+Drawn tail feed fault that shorted the bias
+   The planted fault ``tail_feed_fingers`` gives the tail feed 8 units of the mirror row. The
+   first script took NB, VG, BOOST and VDD up from particular units, so the shorter row of the
+   patched script moved other units under those risers and shorted several nets. The row is
+   now centred on a fixed x and the risers leave the drain bars midway between two strips at
+   fixed places, so the patched layout matches a schematic with an 8-finger feed and has no
+   other change.

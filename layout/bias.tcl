@@ -580,7 +580,9 @@ proc draw_bias {} {
         {XSBST n 8 0.5 2} {XSREP n 4 0.5 1}
     }
 
-    # resistors shifted by 0.75 um so that their terminals clear the strips above
+    # Resistors shifted by 0.75 um so that their terminals clear the strips above.
+    # A caller must write its GDS before any check in the drc(full) style: after one, Magic
+    # writes these resistors without their rpm layer and they extract as generic poly.
     foreach {name over} {XRBST1 XREPB1 XRREP XREP XRBST2 XREPB2} {
         set x [expr {[dict get $bias_dev($over) left] + 0.265 + 0.75}]
         set y 34.3
