@@ -215,22 +215,23 @@ proc draw_bias {} {
     set ring 0.6
 
     # Substrate ring
+    # Its diffusion stays 0.13 um inside the edge, so that the p+ implant around it ends on
+    # the outline.
     foreach side [list [list 0 0 $width $ring] [list 0 [expr {$height - $ring}] $width $height] \
                       [list 0 0 $ring $height] [list [expr {$width - $ring}] 0 $width $height]] {
         lassign $side x0 y0 x1 y1
-        bias_rect psd $x0 $y0 $x1 $y1
+        bias_rect psd [expr {max($x0, 0.13)}] [expr {max($y0, 0.13)}] \
+            [expr {min($x1, $width - 0.13)}] [expr {min($y1, $height - 0.13)}]
         bias_rect li $x0 $y0 $x1 $y1
         bias_rect metal1 $x0 $y0 $x1 $y1
     }
-    set c0 0.215
-    set c1 0.385
-    set top_ring [expr {$height - $ring}]
-    set right_ring [expr {$width - $ring}]
+    set c0 0.28
+    set c1 0.45
     foreach contact {psc viali} {
         bias_rect $contact 0.9 $c0 [expr {$width - 0.9}] $c1
-        bias_rect $contact 0.9 [expr {$top_ring + $c0}] [expr {$width - 0.9}] [expr {$top_ring + $c1}]
+        bias_rect $contact 0.9 [expr {$height - $c1}] [expr {$width - 0.9}] [expr {$height - $c0}]
         bias_rect $contact $c0 0.9 $c1 [expr {$height - 0.9}]
-        bias_rect $contact [expr {$right_ring + $c0}] 0.9 [expr {$right_ring + $c1}] [expr {$height - 0.9}]
+        bias_rect $contact [expr {$width - $c1}] 0.9 [expr {$width - $c0}] [expr {$height - 0.9}]
     }
 
     # ---------------------------------------------------------------- mirror row
@@ -265,16 +266,24 @@ proc draw_bias {} {
     set count [llength $row]
 
     set unit_pitch 1.9
-    set row_x 6.0
-    set row_y 12.4
+    # The row is centred on a fixed x, so that the middle units and the risers between the
+    # units' strips keep their places when the plan changes.
+    set row_centre 53.5
+    set row_x [expr {$row_centre - ($count - 1) / 2.0 * $unit_pitch}]
+    set riser_grid [expr {$row_centre - 25 * $unit_pitch + 0.97}]
+    set row_y 13.2
     set row_end [expr {$row_x + ($count - 1) * $unit_pitch + 1.94}]
 
-    # bars: gates below the row, sources and drains above it
-    set boost_gate_bar [expr {$row_y - 1.7}]
+    # Bars: gates below the row, sources and drains above it. BOOST_GATE steps by a volt
+    # when the wake window closes, so a VDD line runs between its bar and MIRROR's; side by
+    # side the two bars kicked MIRROR by 3 mV and NB by 9 mV. The switching drains (BOOST,
+    # TIMER) take the bars furthest from the row for the same reason.
+    set boost_gate_bar [expr {$row_y - 2.5}]
+    set shield_bar [expr {$row_y - 1.7}]
     set mirror_bar [expr {$row_y - 0.9}]
-    set vdd_bar [expr {$row_y + 6.25}]
-    set drain_bar [dict create tail [expr {$vdd_bar + 0.8}] replica [expr {$vdd_bar + 1.6}] \
-        boost [expr {$vdd_bar + 2.4}] pullup [expr {$vdd_bar + 3.2}] timer [expr {$vdd_bar + 4.0}]]
+    set vdd_bar [expr {$row_y + 5.9}]
+    set drain_bar [dict create tail [expr {$vdd_bar + 0.7}] replica [expr {$vdd_bar + 1.4}] \
+        pullup [expr {$vdd_bar + 2.1}] boost [expr {$vdd_bar + 2.8}] timer [expr {$vdd_bar + 3.5}]]
     set drain_net [dict create tail NB replica VG boost BOOST pullup VPU_GATE timer TIMER]
 
     set params [dict create w 4 l 1 nf 1 guard 0 topc 0 botc 1]
@@ -334,8 +343,10 @@ proc draw_bias {} {
     bias_rect nsc [expr {$row_x + 0.45}] [expr {$row_y + 5.165}] [expr {$row_end - 0.45}] [expr {$row_y + 5.335}]
 
     # ---------------------------------------------------------------- reference row
-    # Under the mirror's left end: the IREF gate, the mirror clamp, the wake timer's logic and
-    # the boost copy's gate switches. Gates face down, strips up towards the mirror's gate bars.
+    # Under the mirror row, gates down and strips up towards its gate bars: the IREF gate and
+    # the mirror clamp at the left end by the IREF pin, the wake timer's logic and the boost
+    # copy's gate switches at the right end by the columns, so that TIMER, WAKE and WAKE_B
+    # stay short.
     set sleep_b_low 1.3
     set sleep_low 2.1
     set local_low 2.9
@@ -347,6 +358,8 @@ proc draw_bias {} {
     set ring_line 0.3
     bias_row 6.2 3.8 bottom {
         {XREFN n 1 0.5 1} {XREFP p 1 0.5 1} {XCLMIR p 1 0.25 1}
+    }
+    bias_row 67.6 3.8 bottom {
         {XCLTIM n 0.42 0.15 1} {XWNT n 0.42 1 1} {XWNS n 0.42 0.15 1}
         {XWPT p 0.84 1 1} {XWPS p 0.84 0.25 1}
         {XWBN n 0.42 0.15 1}
@@ -355,9 +368,9 @@ proc draw_bias {} {
         {XBGH p 0.42 0.25 1}
     }
     foreach {name gate source drain} [list \
-        XREFN [list SLEEP_B $sleep_b_low] [list IREF $iref_line] [list MIRROR $mirror_line] \
-        XREFP [list SLEEP $sleep_low] [list IREF $iref_line] [list MIRROR $mirror_line] \
-        XCLMIR [list SLEEP_B $sleep_b_low] [list VDD $vdd_line] [list MIRROR $mirror_line] \
+        XREFN [list SLEEP_B $sleep_b_low] [list IREF $iref_line] [list MIRROR.left $mirror_line] \
+        XREFP [list SLEEP $sleep_low] [list IREF $iref_line] [list MIRROR.left $mirror_line] \
+        XCLMIR [list SLEEP_B $sleep_b_low] [list VDD $vdd_line] [list MIRROR.left $mirror_line] \
         XCLTIM [list SLEEP $sleep_low] ring [list TIMER $iref_line] \
         XWNT [list TIMER $local_low] ring [list WINDOW $window_line] \
         XWNS [list SLEEP $sleep_low] ring [list WINDOW $window_line] \
@@ -366,9 +379,9 @@ proc draw_bias {} {
         XWBN [list WINDOW $local_low] ring [list WAKE_B $window_line] \
         XWBP [list WINDOW $local_low] [list VDD $vdd_line] [list WAKE_B $window_line] \
         XWKP [list WAKE_B $local_low] [list VDD $vdd_line] [list WAKE $wake_line] \
-        XBGP [list WAKE_B $local_low] [list MIRROR $mirror_line] [list BOOST_GATE $boost_gate_bar] \
+        XBGP [list WAKE_B $local_low] [list MIRROR.right $mirror_line] [list BOOST_GATE $boost_gate_bar] \
         XWKN [list WAKE_B $local_low] ring [list WAKE $wake_line] \
-        XBGN [list WAKE $local_low] [list MIRROR $mirror_line] [list BOOST_GATE $boost_gate_bar] \
+        XBGN [list WAKE $local_low] [list MIRROR.right $mirror_line] [list BOOST_GATE $boost_gate_bar] \
         XBGH [list WAKE $local_low] [list VDD $vdd_line] [list BOOST_GATE $boost_gate_bar]] {
         bias_gate $name {*}$gate
         if {$source eq "ring"} {
@@ -389,8 +402,31 @@ proc draw_bias {} {
     bias_column WINDOW [bias_gap XWPS XWBN] $local_low $window_line
     bias_column WAKE_B [bias_gap XBGP XWKN] $local_low $window_line
     bias_column WAKE [bias_gap XBGN XBGH] $local_low $wake_line
-    set tail_pad [expr {$row_x + 2 * $unit_pitch + 0.97}]
-    bias_column MIRROR $tail_pad $mirror_line $mirror_bar
+
+    # Each end's MIRROR line climbs to the gate bar at the pad of a unit on MIRROR, clear
+    # of the BOOST_GATE drops.
+    set drops {}
+    foreach name {XBGP XBGN XBGH} {
+        lappend drops [lindex [dict get $bias_dev($name) strips] 1]
+    }
+    foreach {key target} [list MIRROR.left [lindex [dict get $bias_dev(XREFP) strips] 1] \
+                              MIRROR.right [bias_gap XBGP XWKN]] {
+        set best ""
+        for {set k 0} {$k < $count} {incr k} {
+            if {[lindex $row $k] ni {tail replica pullup timer}} continue
+            set x [expr {$row_x + $k * $unit_pitch + 0.97}]
+            set clear 1
+            foreach drop $drops {
+                if {abs($x - $drop) < 0.6} {set clear 0}
+            }
+            if {$clear && ($best eq "" || abs($x - $target) < abs($best - $target))} {
+                set best $x
+            }
+        }
+        bias_m1 $best $mirror_line $mirror_bar
+        bias_land $key $best $mirror_line
+        bias_land MIRROR $best $mirror_bar
+    }
 
     # IREF up from the bottom edge between two VSS shields, VDD pad beside them
     bias_rect metal2 4.2 0 4.6 [expr {$iref_line + 0.25}]
@@ -430,14 +466,9 @@ proc draw_bias {} {
     set gate_line [dict create VPU_GATE 70.3 VG 70.3 VPU_FOOT 71.1 BOOST 71.1 NB 71.9 WAKE 71.9 \
         WAKE_B 72.7 SLEEP_B 73.5 SLEEP 74.3]
     set top_line [expr {$height - 0.3}]
-    # NB leaves from the tail unit nearest the core's NB pin.
-    set nb_x 0
-    foreach k [lsearch -all $row tail] {
-        set x [expr {$row_x + $k * $unit_pitch + 1.615}]
-        if {abs($x - 47.0) < abs($nb_x - 47.0)} {
-            set nb_x $x
-        }
-    }
+    # Risers leave the drain bars midway between a unit's strips. NB's is under the core's
+    # NB pin.
+    set nb_x [expr {$riser_grid + 21 * $unit_pitch}]
 
     # The row leaves a gap for the NB column.
     set row_left [expr {$nb_x - 0.6 - 12.42}]
@@ -489,20 +520,22 @@ proc draw_bias {} {
     bias_land VSS 0.3 $vss_line
 
     # bypass top plates onto the VPU line, clear of the VPU_GATE line's span
-    # The taps keep 1.34 um from the MIMs' own capm, as for any other metal3.
+    # The plates are joined on metal4 above the bottom plates' contact strips, and the tap
+    # keeps 1.34 um from the MIMs' own capm, as for any other metal3.
     foreach x {20.0 34.0} {
-        bias_rect metal4 $x [expr {$mim_y + 29.9}] [expr {$x + 2.0}] [expr {$vpu_line + 1.6}]
-        bias_plate_tap $x [expr {$vpu_line + 0.6}] [expr {$x + 2.0}] [expr {$vpu_line + 1.6}]
-        bias_rect metal2 $x [expr {$vpu_line - 0.25}] [expr {$x + 2.0}] [expr {$vpu_line + 1.0}]
-        bias_reach VPU [expr {$x + 1.0}] $vpu_line
+        bias_rect metal4 $x [expr {$mim_y + 29.9}] [expr {$x + 2.0}] [expr {$vpu_line + 0.6}]
     }
+    bias_rect metal4 20.0 [expr {$vpu_line - 0.2}] 36.0 [expr {$vpu_line + 0.6}]
+    bias_rect metal4 20.0 [expr {$vpu_line - 0.2}] 22.0 [expr {$vpu_line + 1.6}]
+    bias_plate_tap 20.0 [expr {$vpu_line + 0.6}] 22.0 [expr {$vpu_line + 1.6}]
+    bias_rect metal2 20.0 [expr {$vpu_line - 0.25}] 22.0 [expr {$vpu_line + 1.0}]
+    bias_reach VPU 21.0 $vpu_line
 
-    # mirror outputs carried up from their units: VDD from the left dummy, NB from a tail
-    # unit under the core's NB pin, VPU_GATE from the pull-up unit
-    set dummy_source [expr {$row_x + 0.325}]
-    bias_m1 $dummy_source $vdd_bar $vdd_top
-    bias_land VDD $dummy_source $vdd_top
+    # mirror outputs carried up: VDD and NB on risers, VPU_GATE from the pull-up unit
+    set vdd_x $riser_grid
+    bias_column VDD $vdd_x $vdd_bar $vdd_top
     bias_m1 $nb_x [dict get $drain_bar tail] [dict get $gate_line NB]
+    bias_land NB $nb_x [dict get $drain_bar tail]
     bias_land NB $nb_x $ref_line
     bias_land NB $nb_x [dict get $gate_line NB]
     set pullup_index [lsearch $row pullup]
@@ -547,7 +580,9 @@ proc draw_bias {} {
         {XSBST n 8 0.5 2} {XSREP n 4 0.5 1}
     }
 
-    # resistors shifted by 0.75 um so that their terminals clear the strips above
+    # Resistors shifted by 0.75 um so that their terminals clear the strips above.
+    # A caller must write its GDS before any check in the drc(full) style: after one, Magic
+    # writes these resistors without their rpm layer and they extract as generic poly.
     foreach {name over} {XRBST1 XREPB1 XRREP XREP XRBST2 XREPB2} {
         set x [expr {[dict get $bias_dev($over) left] + 0.265 + 0.75}]
         set y 34.3
@@ -603,14 +638,10 @@ proc draw_bias {} {
     }
 
     # VG and BOOST from the mirror, up through the group to the gates
-    set replica_index [lsearch -all $row replica]
-    set vg_x [expr {$row_x + [lindex $replica_index end] * $unit_pitch + 1.615}]
-    bias_m1 $vg_x [dict get $drain_bar replica] $vg_line
-    bias_land VG $vg_x $vg_line
-    set boost_index [lsearch -all $row boost]
-    set boost_x [expr {$row_x + [lindex $boost_index end] * $unit_pitch + 1.615}]
-    bias_m1 $boost_x [dict get $drain_bar boost] $boost_line
-    bias_land BOOST $boost_x $boost_line
+    set vg_x [expr {$riser_grid + 47 * $unit_pitch}]
+    bias_column VG $vg_x [dict get $drain_bar replica] $vg_line
+    set boost_x [expr {$riser_grid + 49 * $unit_pitch}]
+    bias_column BOOST $boost_x [dict get $drain_bar boost] $boost_line
     set vg_column [bias_gap XGBN XREPB1]
     bias_column VG $vg_column $vg_line [dict get $gate_line VG]
     bias_land VG $vg_column $vg_drain
@@ -629,6 +660,8 @@ proc draw_bias {} {
     # ---------------------------------------------------------------- right columns
     bias_column VDD [dict get $column VDD] $vdd_line $vdd_replica
     bias_land VDD [dict get $column VDD] $vdd_bar
+    bias_land VDD [dict get $column VDD] $shield_bar
+    bias_reach VDD $row_x $shield_bar
     bias_column TIMER [dict get $column TIMER] $iref_line [dict get $drain_bar timer]
     bias_column WAKE [dict get $column WAKE] $wake_line [dict get $gate_line WAKE]
     bias_column WAKE_B [dict get $column WAKE_B] $window_line [dict get $gate_line WAKE_B]
