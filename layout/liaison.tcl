@@ -18,10 +18,12 @@ proc liaison_place {cell x y} {
     select clear
 }
 
-proc liaison_port {name layer x0 y0 x1 y1} {
+proc liaison_port {name layer x0 y0 x1 y1 direction use} {
     box ${x0}um ${y0}um ${x1}um ${y1}um
     label $name FreeSans 0.5 0 0 0 c $layer
     port make
+    port class $direction
+    port use $use
 }
 
 # via2 centred on (x, y) with its metal2 and metal3 landing
@@ -133,9 +135,9 @@ proc draw_liaison {} {
 
     # bias outputs: NB straight up, VPU over the row to the far end of the core, VG round to
     # the left channel
-    liaison_dogleg [expr {$bias_x + 49.415}] [expr {$bias_top - 0.5}] [lindex $tracks 2] \
+    liaison_dogleg [expr {$bias_x + 46.87}] [expr {$bias_top - 0.5}] [lindex $tracks 2] \
         [expr {$core_x + 48.4}] [expr {$core_x + 49.6}] $pin_y
-    liaison_dogleg [expr {$bias_x + 63.755}] [expr {$bias_top - 0.5}] [lindex $tracks 4] \
+    liaison_dogleg [expr {$bias_x + 61.21}] [expr {$bias_top - 0.5}] [lindex $tracks 4] \
         [expr {$core_x + 227.9}] [expr {$core_x + 228.9}] $pin_y
     set vg_pin_y0 [expr {$core_y + 69.4}]
     set vg_pin_y1 [expr {$core_y + 72.2}]
@@ -191,15 +193,15 @@ proc draw_liaison {} {
     # ports in the order of the schematic
     foreach name {DATA PD TRIM3 TRIM2 TRIM1 TRIM0} {
         set x $pin_x($name)
-        liaison_port $name metal2 [expr {$x - 0.25}] 0 [expr {$x + 0.25}] 1.0
+        liaison_port $name metal2 [expr {$x - 0.25}] 0 [expr {$x + 0.25}] 1.0 input signal
     }
-    liaison_port IREF metal2 [expr {$iref_x - 0.2}] 0 [expr {$iref_x + 0.2}] 1.0
-    liaison_port ANT metal4 $ant_x0 [expr {$height - 1.0}] $ant_x1 $height
-    liaison_port LX metal4 $lx_x0 [expr {$height - 1.0}] $lx_x1 $height
-    liaison_port VDD metal4 0 0 6.0 $height
-    liaison_port VSS metal4 [expr {$width - 6.0}] 0 $width $height
+    liaison_port IREF metal2 [expr {$iref_x - 0.2}] 0 [expr {$iref_x + 0.2}] 1.0 inout analog
+    liaison_port ANT metal4 $ant_x0 [expr {$height - 1.0}] $ant_x1 $height inout analog
+    liaison_port LX metal4 $lx_x0 [expr {$height - 1.0}] $lx_x1 $height inout analog
+    liaison_port VDD metal4 0 0 6.0 $height inout power
+    liaison_port VSS metal4 [expr {$width - 6.0}] 0 $width $height inout ground
     foreach x $shields {
-        liaison_port VSS metal2 [expr {$x - 0.2}] 0 [expr {$x + 0.2}] 1.0
+        liaison_port VSS metal2 [expr {$x - 0.2}] 0 [expr {$x + 0.2}] 1.0 inout ground
     }
 }
 
