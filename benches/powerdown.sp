@@ -10,8 +10,8 @@ VDATA DATAS 0 pulse(0 {vdd} 100n 0.2n 0.2n 99.8n 200n)
 RDATA DATAS DATA 1k
 
 .control
-save i(vsup) v(lx) v(xdut.vg) v(xdut.xcore.s) v(xdut.gate0) v(xdut.gate1) v(xdut.gate2) v(xdut.gate3)
-save v(xdut.xcore.xbank_plate0) v(xdut.xcore.xbank_plate1) v(xdut.xcore.xbank_plate2) v(xdut.xcore.xbank_plate3)
+save i(vsup) v(lx) v(xdut.vg) v(xdut.xcore_s) v(xdut.gate0) v(xdut.gate1) v(xdut.gate2) v(xdut.gate3)
+save v(xdut.xcore_xbank_plate0) v(xdut.xcore_xbank_plate1) v(xdut.xcore_xbank_plate2) v(xdut.xcore_xbank_plate3)
 setplot const
 let code_now = 0
 while code_now <= 15
@@ -24,14 +24,14 @@ while code_now <= 15
   let idd_ua = -isup*1e6
   print idd_ua
 
-  let m1_vds = v(lx) - v(xdut.xcore.s)
+  let m1_vds = v(lx) - v(xdut.xcore_s)
   let m1_vdg = v(lx) - v(xdut.vg)
   meas tran m1_vds_max max m1_vds
   meas tran m1_vdg_max max m1_vdg
   let bit = 0
   while bit < 4
-    let gate_drain = vecmax(v(xdut.gate$&bit) - v(xdut.xcore.xbank_plate$&bit))
-    let drain_source = vecmax(v(xdut.xcore.xbank_plate$&bit))
+    let gate_drain = vecmax(v(xdut.gate$&bit) - v(xdut.xcore_xbank_plate$&bit))
+    let drain_source = vecmax(v(xdut.xcore_xbank_plate$&bit))
     echo "bank_vgd_max_bit$&bit = $&gate_drain"
     echo "bank_vds_max_bit$&bit = $&drain_source"
     let bit = bit + 1

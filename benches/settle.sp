@@ -42,8 +42,8 @@ XDUT DATA PD TRIM3 TRIM2 TRIM1 TRIM0 IREF ANT LX VDD 0 liaison
 XCOIL VDD LX coil
 
 .control
-save v(ant) v(xdut.vpu) v(xdut.xcore.xbank_plate0) v(xdut.xcore.xbank_plate1)
-save v(xdut.xcore.xbank_plate2) v(xdut.xcore.xbank_plate3)
+save v(ant) v(xdut.vpu) v(xdut.xcore_xbank_plate0) v(xdut.xcore_xbank_plate1)
+save v(xdut.xcore_xbank_plate2) v(xdut.xcore_xbank_plate3)
 
 let trim_time = 3u
 let end_time = 4.4u
@@ -96,23 +96,23 @@ while start_kind < 2
 
   * lowest open plate: bits 0 to 2 up to the trim change, bit 3 from it
   let window = time lt trim_time
-  let plate_min_v = vecmin(v(xdut.xcore.xbank_plate3) + 10*window)
+  let plate_min_v = vecmin(v(xdut.xcore_xbank_plate3) + 10*window)
   let bit = 0
   while bit < 3
-    let lowest = vecmin(v(xdut.xcore.xbank_plate$&bit) + 10*(1 - window))
+    let lowest = vecmin(v(xdut.xcore_xbank_plate$&bit) + 10*(1 - window))
     if lowest < plate_min_v
       let plate_min_v = lowest
     end
     let bit = bit + 1
   end
-  let plate_min_step_v = vecmin(v(xdut.xcore.xbank_plate3) + 10*window)
-  let plate_min_trim_v = vecmin(v(xdut.xcore.xbank_plate3) + 10*(time lt (trim_time + 1u)))
+  let plate_min_step_v = vecmin(v(xdut.xcore_xbank_plate3) + 10*window)
+  let plate_min_trim_v = vecmin(v(xdut.xcore_xbank_plate3) + 10*(time lt (trim_time + 1u)))
 
   * highest plate over VPU, the pull-ups' well, up to the trim change
-  let plate_over_vpu_v = vecmax((v(xdut.xcore.xbank_plate0) - v(xdut.vpu))*window)
+  let plate_over_vpu_v = vecmax((v(xdut.xcore_xbank_plate0) - v(xdut.vpu))*window)
   let bit = 1
   while bit < 3
-    let highest = vecmax((v(xdut.xcore.xbank_plate$&bit) - v(xdut.vpu))*window)
+    let highest = vecmax((v(xdut.xcore_xbank_plate$&bit) - v(xdut.vpu))*window)
     if highest > plate_over_vpu_v
       let plate_over_vpu_v = highest
     end

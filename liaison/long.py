@@ -55,12 +55,12 @@ PERIODIC_TOLERANCE = 1e-2
 PARAMS_INPUTS = ("model/liaison.va", "build/model/liaison.osdi", "benches/model/*",
                  "liaison/model_bench.py", "liaison/envelope.py", "liaison/describing.py",
                  "liaison/measure.py", "liaison/waveform.py", "cells/*.spice",
-                 "benches/fixture.spice", "build/layout/core.gds", "signoff/liaison.toml",
+                 "benches/fixture.spice", "build/layout/liaison.gds", "signoff/liaison.toml",
                  "signoff/liaison.limits.toml")
 REUSE_RULE = ("``make long`` reuses such a run when the model bench finished at every corner "
               "(its command.log gives pout_error_db) and every parameters.spice is newer than "
               "model/liaison.va and its compiled model, the decks in benches/model, the model "
-              "bench's Python code, the cells, benches/fixture.spice, the drawn core and the "
+              "bench's Python code, the cells, benches/fixture.spice, the drawn macro and the "
               "sign-off configuration. The option --fresh runs it anyway.")
 BENCH_DONE = re.compile(r"^pout_error_db = \S+$", re.MULTILINE)
 

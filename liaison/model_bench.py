@@ -22,6 +22,9 @@ DECKS = ROOT / "benches" / "model"
 DECK_TIMEOUT = 1800
 DRIVES = np.linspace(0.01, 0.3, 30)
 
+# inner nets that the device deck holds: the bias lines, the key and the tail's node S
+INNER_NETS = ("vg", "nb", "vpu", "key", "xcore_s")
+
 
 class BenchError(Exception):
     """A block run that failed or left no usable result."""
@@ -51,9 +54,38 @@ def write_fixture(folder: Path, cells: str = "cells.spice") -> None:
         fixture.replace(".include ../cells/liaison.spice", ".include liaison.spice"))
 
 
+def open_macro(netlist: str, nets: tuple[str, ...] = INNER_NETS) -> str:
+    """The extracted macro again as liaison_opened, with some of its inner nets as ports."""
+    lines = netlist.splitlines()
+    starts = [index for index, line in enumerate(lines)
+              if re.match(r"\.subckt\s+liaison\s", line, re.IGNORECASE)]
+    if len(starts) != 1:
+        raise BenchError(f"the netlist defines the macro {len(starts)} times, expected once")
+    end = next((index for index in range(starts[0] + 1, len(lines))
+                if lines[index].split()[:1] and lines[index].split()[0].lower() == ".ends"),
+               None)
+    if end is None:
+        raise BenchError("the macro's subcircuit has no .ends")
+    header = [lines[starts[0]].split()[2:]]
+    body = starts[0] + 1
+    while body < end and lines[body].startswith("+"):
+        header.append(lines[body][1:].split())
+        body += 1
+    ports = [port.lower() for part in header for port in part]
+    used = {token.lower() for line in lines[body:end] for token in line.split()[1:]}
+    for net in nets:
+        if net in ports:
+            raise BenchError(f"{net} is already a port of the macro")
+        if net not in used:
+            raise BenchError(f"the extracted macro has no net {net}")
+    return "\n".join([f".subckt liaison_opened {' '.join(ports + list(nets))}",
+                      *lines[body:end], ".ends liaison_opened"]) + "\n"
+
+
 def prepare(folder: Path) -> None:
     """Macro netlist on the signoff cells, the fixture, and the model decks."""
     write_fixture(folder)
+    (folder / "opened.spice").write_text(open_macro((folder / "cells.spice").read_text()))
     for deck in DECKS.iterdir():
         shutil.copy(deck, folder / deck.name)
 
@@ -90,7 +122,7 @@ def echoed(text: str, names: list[str]) -> dict[str, float]:
 def transfer_curve(path: Path) -> tuple[describing.TransferCurve, np.ndarray, np.ndarray]:
     """M1's drain current against its source, and the tail current against its mirror gate."""
     table = read_wrdata(path, scale="v-sweep")
-    source, current, gate = table["xcore.s"], table["drain"], table["nb"]
+    source, current, gate = table["s"], table["drain"], table["nb"]
 
     # keep the part where the current rises strictly with the mirror gate
     kept = [0]
@@ -169,7 +201,7 @@ def parameters(folder: Path, corner_vdd: float) -> tuple[dict[str, float], dict[
     off_frequency, off = envelope.read_ac(folder / "admittance_off.txt")
     if not np.array_equal(frequency, off_frequency):
         raise BenchError("the data-one and data-zero sweeps differ in frequency")
-    small = envelope.tank_from_admittance(frequency, on["v(lx)"], on["v(xdut.xcore.s)"],
+    small = envelope.tank_from_admittance(frequency, on["v(lx)"], on["v(xdut.xcore_s)"],
                                           on["v(ant)"], gm_on)
     large = envelope.LargeSignal(frequency, 1 / on["v(lx)"], 1 / off["v(lx)"], small.c1,
                                  small.c2, gm_on, gm_keep)

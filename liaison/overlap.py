@@ -1,4 +1,4 @@
-"""Command of the bench "trim_no_overlap": the trim search on the extracted core without the MIM overlap."""
+"""Command of the bench "trim_no_overlap": the trim search on the extracted macro without the MIM overlap."""
 
 from __future__ import annotations
 
@@ -222,7 +222,7 @@ def probes(text: str) -> dict[str, float]:
 
 def run(folder: Path, netlist: Path) -> dict[str, float]:
     coefficients = lone_unit_coefficients(folder / "lone_mim")
-    stripped, pairs, shorted = strip_overlap(netlist.read_text(), coefficients)
+    stripped, pairs, shorted = strip_overlap(netlist.read_text(), coefficients, "liaison")
     (folder / "cells_no_overlap.spice").write_text(stripped)
     write_fixture(folder, "cells_no_overlap.spice")
     fixture = folder / "fixture.spice"

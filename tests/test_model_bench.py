@@ -28,7 +28,7 @@ def test_echoed_refuses_a_missing_repeated_or_bad_value(log):
 
 
 def sweep_table(path, gate, source, drain):
-    rows = [" v-sweep v(xcore.s) drain v(nb)"]
+    rows = [" v-sweep v(s) drain v(nb)"]
     rows += [f" {g:.6e} {s:.6e} {d:.6e} {g:.6e}" for g, s, d in zip(gate, source, drain)]
     path.write_text("\n".join(rows) + "\n")
 
@@ -54,7 +54,7 @@ def test_transfer_curve_of_a_dead_device_fails(tmp_path):
 
 
 def test_transfer_curve_needs_the_sweep_table(tmp_path):
-    (tmp_path / "device.txt").write_text(" time v(xcore.s) drain v(nb)\n 0 1 1e-3 0.5\n 1 0.9 2e-3 0.6\n")
+    (tmp_path / "device.txt").write_text(" time v(s) drain v(nb)\n 0 1 1e-3 0.5\n 1 0.9 2e-3 0.6\n")
     with pytest.raises(WaveformError):
         model_bench.transfer_curve(tmp_path / "device.txt")
     with pytest.raises(WaveformError):
@@ -72,3 +72,34 @@ def test_the_bench_refuses_to_run_outside_signoff(tmp_path, monkeypatch, capsys)
     monkeypatch.setenv("SIGNOFF_VDD", "1.8")
     assert model_bench.main() == 1
     assert "cells.spice" in capsys.readouterr().err
+
+
+MACRO = """* extracted
+.subckt liaison DATA PD
++ VDD VSS
+X0 vg nb xcore_s VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
+X1 vpu key DATA VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
+C0 vg VSS 1f
+.ends liaison
+.subckt coil VDD LX
+LCOIL VDD LX 45n
+.ends coil
+"""
+
+
+def test_open_macro_brings_inner_nets_out():
+    opened = model_bench.open_macro(MACRO).splitlines()
+    assert opened[0] == ".subckt liaison_opened data pd vdd vss vg nb vpu key xcore_s"
+    assert opened[1].startswith("X0 vg nb xcore_s")
+    assert opened[-1] == ".ends liaison_opened"
+    assert len(opened) == 5
+
+
+def test_open_macro_without_a_net_fails():
+    with pytest.raises(model_bench.BenchError, match="no net vpu"):
+        model_bench.open_macro(MACRO.replace("X1 vpu", "X1 vp2"))
+
+
+def test_open_macro_with_two_macros_fails():
+    with pytest.raises(model_bench.BenchError, match="2 times"):
+        model_bench.open_macro(MACRO + MACRO)

@@ -18,7 +18,7 @@ op
 let vg_operating = v(xdut.vg)
 let vpu_operating = v(xdut.vpu)
 let nb_operating = v(xdut.nb)
-let source_operating = v(xdut.xcore.s)
+let source_operating = v(xdut.xcore_s)
 let supply_current = -i(vsup)
 echo "vg_operating = $&vg_operating"
 echo "vpu_operating = $&vpu_operating"
@@ -34,11 +34,11 @@ echo "nb_high = $&nb_high"
 alter vsup dc = $supply_nominal
 
 ac lin 1001 300meg 550meg
-wrdata admittance.txt v(lx) v(xdut.xcore.s) v(ant)
+wrdata admittance.txt v(lx) v(xdut.xcore_s) v(ant)
 
 * the same with the data at zero, where only the keep-alive current flows
 alter vdata dc = 0
 ac lin 1001 300meg 550meg
-wrdata admittance_off.txt v(lx) v(xdut.xcore.s) v(ant)
+wrdata admittance_off.txt v(lx) v(xdut.xcore_s) v(ant)
 .endc
 .end

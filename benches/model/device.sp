@@ -1,16 +1,22 @@
 Liaison model: M1 drain current against its source, with LX held at the supply
 .include header.spice
-.include cells.spice
+.include opened.spice
 .include operating.spice
 
-* core pins at their operating points; the drain current comes from VLX
+* The macro is drawn and extracted whole, so its bias lines, the key and the tail's node S
+* are brought out as extra ports of a copy of it. The bias stays on beneath the held lines,
+* and its currents flow in the sources that hold them, never in LX.
+VSUP VDD 0 {vdd}
 VLX LX 0 {vdd}
+VDATA DATA 0 {vdd}
+VPD PD 0 0
+IREFIN IREF 0 10u
 VGATE VG 0 {vg_operating}
 VPULL VPU 0 {vpu_operating}
 VNB NB 0 {nb_operating}
 VKEY KEY 0 {vdd}
 RANT ANT 0 50
-XCORE LX ANT VG NB VPU KEY 0 0 0 0 0 core
+XDUT DATA PD 0 0 0 0 IREF ANT LX VDD 0 VG NB VPU KEY S liaison_opened
 
 .control
 set wr_singlescale
@@ -18,17 +24,20 @@ set wr_vecnames
 
 * keep-alive current with the key open
 op
-set key_high = $&v(lx)
+set supply_level = $&v(vdd)
+alter vdata dc = 0
 alter vkey dc = 0
 op
 let keep_alive = -i(vlx)
 echo "keep_alive = $&keep_alive"
 
 * the tail's mirror gate moves the source over M1's whole working range
-* Both tail gates go to 3 V so that the tail sinks the peak currents of a full swing.
+* Both tail gates go to 3 V so that the tail sinks the peak currents of a full swing. The
+* driver's output stage then conducts backwards into VDD, which LX does not see.
+alter vdata dc = $supply_level
 alter vkey dc = 3
 dc vnb 0.25 3 1m
 let drain = -i(vlx)
-wrdata device.txt v(xcore.s) drain v(nb)
+wrdata device.txt v(s) drain v(nb)
 .endc
 .end

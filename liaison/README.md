@@ -166,13 +166,13 @@ times to `pnoise_kicks.txt` (a title line, then one time a line), which
 
 `python3 -m liaison.model_bench` is the command of the bench `model`. signoff runs it in
 `$SIGNOFF_DIR` beside `header.spice` (the corner's models, temperature and `vdd`) and
-`cells.spice` (the extracted core with the bias, driver and coil schematics). It runs five decks
+`cells.spice` (the extracted macro and the coil's schematic). It runs five decks
 from `benches/model/` there, one after the other, and prints one `name = number` per figure.
 
 | Deck | What it gives the model |
 | --- | --- |
 | `admittance.sp` | bias points with the data at one, the mirror gate at a supply 50 mV higher, and the AC response at LX to 1 A with the data at one and at zero |
-| `device.sp` | M1's drain current against its source, from the core alone with its pins held at the operating points and the tail's gate swept |
+| `device.sp` | M1's drain current against its source, from a copy of the macro whose bias lines, key and tail node are brought out as ports and held at the operating points, with the tail's gate swept |
 | `edges.sp` | the core current with LX held at the supply: PD release, a falling and a rising data edge |
 | `envelope.sp` | the model on the keyed pattern of `pattern.spice` |
 | `keyed.sp` | the transistors on the same pattern |
