@@ -1,40 +1,5 @@
 # Keying and sleep logic: six gate columns between a VSS ring and an n-well VDD rail
 
-proc driver_rect {layer x0 y0 x1 y1} {
-    box ${x0}um ${y0}um ${x1}um ${y1}um
-    paint $layer
-}
-
-# via1 centred on (x, y), metal1 lengthened in y and metal2 in x for the cut's enclosure
-proc driver_via1 {x y} {
-    driver_rect metal1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
-    driver_rect metal2 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
-    driver_rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-}
-
-# poly contact centred on (x, y), up to metal1
-proc driver_gate_contact {x y} {
-    driver_rect poly [expr {$x - 0.165}] [expr {$y - 0.165}] [expr {$x + 0.165}] [expr {$y + 0.165}]
-    driver_rect li [expr {$x - 0.165}] [expr {$y - 0.085}] [expr {$x + 0.165}] [expr {$y + 0.085}]
-    driver_rect metal1 [expr {$x - 0.145}] [expr {$y - 0.115}] [expr {$x + 0.145}] [expr {$y + 0.115}]
-    driver_rect pc [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
-    driver_rect viali [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
-}
-
-# a generated MOS centred on (x, y), with no gate contacts of its own
-proc driver_mos {device w l nf x y} {
-    box ${x}um ${y}um ${x}um ${y}um
-    set name [magic::gencell_create $device sky130 \
-        [dict create w $w l $l nf $nf guard 0 topc 0 botc 0]]
-    select cell $name
-    lassign [box values] x0 y0 x1 y1
-    set half_width [expr {($x1 - $x0) / 2.0}]
-    set half_height [expr {($y1 - $y0) / 2.0}]
-    move to [expr {$x - $half_width}]um [expr {$y - $half_height}]um
-    select clear
-    return $name
-}
-
 proc draw_driver {} {
     set units_saved [lindex [units] 0]
     load driver
@@ -72,42 +37,42 @@ proc draw_driver {} {
         set pmos_w($column) [expr {$total / $nf}]
         # a two-finger PMOS has its gate column on its first finger
         set gate_x($column) [expr {$pmos_nf($column) == 1 ? $x : $x - 0.27}]
-        driver_mos sky130_fd_pr__nfet_01v8 $nmos_w($column) 0.15 1 $gate_x($column) $nmos_y
-        driver_mos sky130_fd_pr__pfet_01v8 $pmos_w($column) 0.25 $nf $x $pmos_y
+        shape_mos sky130_fd_pr__nfet_01v8 $nmos_w($column) 0.15 1 $gate_x($column) $nmos_y
+        shape_mos sky130_fd_pr__pfet_01v8 $pmos_w($column) 0.25 $nf $x $pmos_y
 
         # gate bridge between the rows
         set bridge_low [expr {$nmos_y + $nmos_w($column) / 2.0 + 0.1}]
         set bridge_high [expr {$pmos_y - $pmos_w($column) / 2.0 - 0.1}]
-        driver_rect poly [expr {$gate_x($column) - 0.125}] $bridge_low \
+        shape_rect poly [expr {$gate_x($column) - 0.125}] $bridge_low \
             [expr {$gate_x($column) + 0.125}] $bridge_high
     }
 
     # n-well, its VDD rail and the substrate ring
     lassign $well wx0 wy0 wx1 wy1
-    driver_rect nwell $wx0 $wy0 $wx1 $wy1
+    shape_rect nwell $wx0 $wy0 $wx1 $wy1
     lassign $rail rail_low rail_high
-    driver_rect nsd 2.0 $rail_low 22.4 $rail_high
-    driver_rect li 2.0 $rail_low 22.4 $rail_high
-    driver_rect metal1 2.0 $rail_low 22.4 $rail_high
+    shape_rect nsd 2.0 $rail_low 22.4 $rail_high
+    shape_rect li 2.0 $rail_low 22.4 $rail_high
+    shape_rect metal1 2.0 $rail_low 22.4 $rail_high
     foreach contact {nsc viali} {
-        driver_rect $contact 2.3 [expr {$rail_low + 0.165}] 22.1 [expr {$rail_low + 0.335}]
+        shape_rect $contact 2.3 [expr {$rail_low + 0.165}] 22.1 [expr {$rail_low + 0.335}]
     }
     set top_ring [expr {$height - $ring}]
     set right_ring [expr {$width - $ring}]
     foreach side [list [list 0 0 $width $ring] [list 0 $top_ring $width $height] \
                       [list 0 0 $ring $height] [list $right_ring 0 $width $height]] {
         lassign $side x0 y0 x1 y1
-        driver_rect psd $x0 $y0 $x1 $y1
-        driver_rect li $x0 $y0 $x1 $y1
-        driver_rect metal1 $x0 $y0 $x1 $y1
+        shape_rect psd $x0 $y0 $x1 $y1
+        shape_rect li $x0 $y0 $x1 $y1
+        shape_rect metal1 $x0 $y0 $x1 $y1
     }
     set c0 0.165
     set c1 0.335
     foreach contact {psc viali} {
-        driver_rect $contact 0.8 $c0 [expr {$width - 0.8}] $c1
-        driver_rect $contact 0.8 [expr {$top_ring + $c0}] [expr {$width - 0.8}] [expr {$top_ring + $c1}]
-        driver_rect $contact $c0 0.8 $c1 [expr {$height - 0.8}]
-        driver_rect $contact [expr {$right_ring + $c0}] 0.8 [expr {$right_ring + $c1}] [expr {$height - 0.8}]
+        shape_rect $contact 0.8 $c0 [expr {$width - 0.8}] $c1
+        shape_rect $contact 0.8 [expr {$top_ring + $c0}] [expr {$width - 0.8}] [expr {$top_ring + $c1}]
+        shape_rect $contact $c0 0.8 $c1 [expr {$height - 0.8}]
+        shape_rect $contact [expr {$right_ring + $c0}] 0.8 [expr {$right_ring + $c1}] [expr {$height - 0.8}]
     }
 
     # Sources to the rails. Every left strip is a source except in the NAND's upper NMOS,
@@ -115,32 +80,32 @@ proc draw_driver {} {
     foreach {column x nmos pmos} $columns {
         set nx [expr {$gate_x($column) - 0.22}]
         if {$column ne "nand_data"} {
-            driver_rect metal1 [expr {$nx - 0.115}] 0.3 [expr {$nx + 0.115}] $nmos_y
+            shape_rect metal1 [expr {$nx - 0.115}] 0.3 [expr {$nx + 0.115}] $nmos_y
         }
         set top [expr {$pmos_y + $pmos_w($column) / 2.0 - 0.1}]
         if {$pmos_nf($column) == 1} {
             set px [expr {$x - 0.27}]
-            driver_rect metal1 [expr {$px - 0.115}] $top [expr {$px + 0.115}] $rail_high
+            shape_rect metal1 [expr {$px - 0.115}] $top [expr {$px + 0.115}] $rail_high
         } else {
             # Left strip straight up, right strip up in metal2, because the generator puts the
             # second finger's gate contact on top and a metal1 loop round the right side joins
             # it to the first finger's.
-            driver_rect metal1 [expr {$x - 0.655}] $top [expr {$x - 0.425}] $rail_high
+            shape_rect metal1 [expr {$x - 0.655}] $top [expr {$x - 0.425}] $rail_high
             set sx [expr {$x + 0.54}]
-            driver_via1 $sx [expr {$top - 0.3}]
-            driver_via1 $sx [expr {($rail_low + $rail_high) / 2.0}]
-            driver_rect metal2 [expr {$sx - 0.16}] [expr {$top - 0.3}] [expr {$sx + 0.16}] $rail_high
+            shape_via1 $sx [expr {$top - 0.3}]
+            shape_via1 $sx [expr {($rail_low + $rail_high) / 2.0}]
+            shape_rect metal2 [expr {$sx - 0.16}] [expr {$top - 0.3}] [expr {$sx + 0.16}] $rail_high
             set half [expr {$pmos_w($column) / 2.0}]
             set pad_low [expr {$pmos_y - $half - 0.435}]
             set pad_high [expr {$pmos_y + $half + 0.435}]
-            driver_rect metal1 [expr {$x - 0.415}] $pad_low [expr {$x + 1.08}] [expr {$pad_low + 0.23}]
-            driver_rect metal1 [expr {$x + 0.125}] [expr {$pad_high - 0.23}] [expr {$x + 1.08}] $pad_high
-            driver_rect metal1 [expr {$x + 0.85}] $pad_low [expr {$x + 1.08}] $pad_high
+            shape_rect metal1 [expr {$x - 0.415}] $pad_low [expr {$x + 1.08}] [expr {$pad_low + 0.23}]
+            shape_rect metal1 [expr {$x + 0.125}] [expr {$pad_high - 0.23}] [expr {$x + 1.08}] $pad_high
+            shape_rect metal1 [expr {$x + 0.85}] $pad_low [expr {$x + 1.08}] $pad_high
         }
     }
 
     # NAND stack node between the two series NMOS
-    driver_rect metal1 [expr {$column_x(nand_pd) + 0.105}] [expr {$nmos_y - 0.15}] \
+    shape_rect metal1 [expr {$column_x(nand_pd) + 0.105}] [expr {$nmos_y - 0.15}] \
         [expr {$column_x(nand_data) - 0.105}] [expr {$nmos_y + 0.15}]
 
     # Outputs: NMOS and PMOS drains joined in metal2
@@ -148,19 +113,19 @@ proc draw_driver {} {
         set x $column_x($column)
         set nx [expr {$gate_x($column) + 0.22}]
         set px [expr {$pmos_nf($column) == 1 ? $x + 0.27 : $x}]
-        driver_via1 $nx $nmos_y
-        driver_via1 $px $pmos_y
-        driver_rect metal2 [expr {min($nx, $px) - 0.13}] $nmos_y [expr {max($nx, $px) + 0.13}] $pmos_y
+        shape_via1 $nx $nmos_y
+        shape_via1 $px $pmos_y
+        shape_rect metal2 [expr {min($nx, $px) - 0.13}] $nmos_y [expr {max($nx, $px) + 0.13}] $pmos_y
     }
     set x $column_x(nand_pd)
-    driver_via1 [expr {$x + 0.27}] $pmos_y
-    driver_rect metal2 [expr {$x + 0.27}] [expr {$pmos_y - 0.13}] \
+    shape_via1 [expr {$x + 0.27}] $pmos_y
+    shape_rect metal2 [expr {$x + 0.27}] [expr {$pmos_y - 0.13}] \
         [expr {$column_x(nand_data) + 0.27}] [expr {$pmos_y + 0.13}]
 
     # gate contacts on their tracks
     foreach {column track} [list sleep_b $track_a sleep $track_b pd $track_c \
                                 nand_pd $track_b nand_data $track_a key $track_b] {
-        driver_gate_contact $gate_x($column) $track
+        shape_gate_contact $gate_x($column) $track
     }
 
     # Tracks in metal1, each from the metal2 that feeds it to the gates it drives.
@@ -175,42 +140,42 @@ proc draw_driver {} {
         $track_b $column_x(sleep) $column_x(nand_pd) \
         $track_b [expr {$column_x(nand_data) + 0.22}] $gate_x(key)]
     foreach {y x0 x1} $tracks {
-        driver_rect metal1 [expr {$x0 - 0.16}] [expr {$y - 0.15}] [expr {$x1 + 0.16}] [expr {$y + 0.15}]
+        shape_rect metal1 [expr {$x0 - 0.16}] [expr {$y - 0.15}] [expr {$x1 + 0.16}] [expr {$y + 0.15}]
     }
     foreach {x y} [list $sleep_exit $track_a [expr {$column_x(sleep) + 0.22}] $track_a \
                        $pd_x $track_c $data_x $track_a \
                        [expr {$column_x(pd) + 0.22}] $track_b \
                        [expr {$column_x(nand_data) + 0.22}] $track_b] {
-        driver_via1 $x $y
+        shape_via1 $x $y
     }
 
     # SLEEP and SLEEP_B out over the left side of the ring
-    driver_rect metal2 0 [expr {$track_a - 0.15}] $sleep_exit [expr {$track_a + 0.15}]
+    shape_rect metal2 0 [expr {$track_a - 0.15}] $sleep_exit [expr {$track_a + 0.15}]
     set sleep_b_y 6.6
-    driver_rect metal2 0 [expr {$sleep_b_y - 0.15}] [expr {$column_x(sleep_b) + 0.35}] \
+    shape_rect metal2 0 [expr {$sleep_b_y - 0.15}] [expr {$column_x(sleep_b) + 0.35}] \
         [expr {$sleep_b_y + 0.15}]
 
     # DATA and PD up from the bottom edge
     foreach {x y} [list $data_x $track_a $pd_x $track_c] {
-        driver_rect metal2 [expr {$x - 0.15}] 0 [expr {$x + 0.15}] $y
+        shape_rect metal2 [expr {$x - 0.15}] 0 [expr {$x + 0.15}] $y
     }
 
     # KEY up to the top edge
     set key_x $column_x(key)
-    driver_rect metal2 [expr {$key_x - 0.18}] $pmos_y [expr {$key_x + 0.16}] $height
+    shape_rect metal2 [expr {$key_x - 0.18}] $pmos_y [expr {$key_x + 0.16}] $height
 
     # VDD pad at the bottom edge, up to the rail
     set vdd_x0 20.5
     set vdd_x1 22.5
-    driver_rect metal2 $vdd_x0 0 $vdd_x1 $rail_high
-    driver_rect metal1 $vdd_x0 $rail_low 22.4 $rail_high
-    driver_rect via1 [expr {$vdd_x0 + 0.1}] [expr {$rail_low + 0.12}] 22.3 [expr {$rail_high - 0.12}]
+    shape_rect metal2 $vdd_x0 0 $vdd_x1 $rail_high
+    shape_rect metal1 $vdd_x0 $rail_low 22.4 $rail_high
+    shape_rect via1 [expr {$vdd_x0 + 0.1}] [expr {$rail_low + 0.12}] 22.3 [expr {$rail_high - 0.12}]
 
     # VSS pad at the top edge, on the ring
     set vss_x0 0.5
     set vss_x1 2.5
-    driver_rect metal2 $vss_x0 [expr {$height - 2.0}] $vss_x1 $height
-    driver_rect via1 [expr {$vss_x0 + 0.2}] [expr {$top_ring + 0.12}] [expr {$vss_x1 - 0.2}] \
+    shape_rect metal2 $vss_x0 [expr {$height - 2.0}] $vss_x1 $height
+    shape_rect via1 [expr {$vss_x0 + 0.2}] [expr {$top_ring + 0.12}] [expr {$vss_x1 - 0.2}] \
         [expr {$height - 0.12}]
 
     # ports in the order of the schematic

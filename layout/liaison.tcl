@@ -2,6 +2,7 @@
 
 set liaison_top 1
 source layout/core.tcl
+source layout/shapes.tcl
 foreach block {bias driver trim_gates} {
     source layout/$block.tcl
 }

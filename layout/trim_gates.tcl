@@ -1,38 +1,5 @@
 # Trim switch gate drive: an input inverter and a long-pull-down inverter per bit, bypasses above
 
-proc trim_gates_rect {layer x0 y0 x1 y1} {
-    box ${x0}um ${y0}um ${x1}um ${y1}um
-    paint $layer
-}
-
-# via1 centred on (x, y), metal1 lengthened in y and metal2 in x for the cut's enclosure
-proc trim_gates_via1 {x y} {
-    trim_gates_rect metal1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
-    trim_gates_rect metal2 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
-    trim_gates_rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-}
-
-# poly contact centred on (x, y), up to metal1
-proc trim_gates_gate_contact {x y} {
-    trim_gates_rect poly [expr {$x - 0.165}] [expr {$y - 0.165}] [expr {$x + 0.165}] [expr {$y + 0.165}]
-    trim_gates_rect li [expr {$x - 0.165}] [expr {$y - 0.085}] [expr {$x + 0.165}] [expr {$y + 0.085}]
-    trim_gates_rect metal1 [expr {$x - 0.145}] [expr {$y - 0.115}] [expr {$x + 0.145}] [expr {$y + 0.115}]
-    trim_gates_rect pc [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
-    trim_gates_rect viali [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
-}
-
-# a generated MOS centred on (x, y), with no gate contacts of its own
-proc trim_gates_mos {device w l nf x y} {
-    box ${x}um ${y}um ${x}um ${y}um
-    set name [magic::gencell_create $device sky130 \
-        [dict create w $w l $l nf $nf guard 0 topc 0 botc 0]]
-    select cell $name
-    lassign [box values] x0 y0 x1 y1
-    move to [expr {$x - ($x1 - $x0) / 2.0}]um [expr {$y - ($y1 - $y0) / 2.0}]um
-    select clear
-    return $name
-}
-
 proc draw_trim_gates {} {
     set units_saved [lindex [units] 0]
     load trim_gates
@@ -74,54 +41,54 @@ proc draw_trim_gates {} {
         }
 
         # input inverter, minimum NMOS
-        trim_gates_mos sky130_fd_pr__nfet_01v8 0.42 0.15 1 $in_x $nmos_y
-        trim_gates_mos sky130_fd_pr__pfet_01v8 0.84 0.25 1 $in_x $pmos_y
-        trim_gates_rect poly [expr {$in_x - 0.125}] [expr {$nmos_y + 0.31}] \
+        shape_mos sky130_fd_pr__nfet_01v8 0.42 0.15 1 $in_x $nmos_y
+        shape_mos sky130_fd_pr__pfet_01v8 0.84 0.25 1 $in_x $pmos_y
+        shape_rect poly [expr {$in_x - 0.125}] [expr {$nmos_y + 0.31}] \
             [expr {$in_x + 0.125}] [expr {$pmos_y - 0.52}]
-        trim_gates_rect metal1 [expr {$in_x - 0.335}] 0.3 [expr {$in_x - 0.105}] $nmos_y
-        trim_gates_rect metal1 [expr {$in_x - 0.385}] $pmos_y [expr {$in_x - 0.155}] [lindex $rail 1]
-        trim_gates_via1 [expr {$in_x + 0.22}] $nmos_y
-        trim_gates_via1 [expr {$in_x + 0.27}] $pmos_y
-        trim_gates_via1 [expr {$in_x + 0.22}] $track_b
-        trim_gates_rect metal2 [expr {$in_x + 0.09}] $nmos_y [expr {$in_x + 0.40}] $pmos_y
+        shape_rect metal1 [expr {$in_x - 0.335}] 0.3 [expr {$in_x - 0.105}] $nmos_y
+        shape_rect metal1 [expr {$in_x - 0.385}] $pmos_y [expr {$in_x - 0.155}] [lindex $rail 1]
+        shape_via1 [expr {$in_x + 0.22}] $nmos_y
+        shape_via1 [expr {$in_x + 0.27}] $pmos_y
+        shape_via1 [expr {$in_x + 0.22}] $track_b
+        shape_rect metal2 [expr {$in_x + 0.09}] $nmos_y [expr {$in_x + 0.40}] $pmos_y
 
         # pull-down and pull-up
         set up_finger [expr {double($up_w) / $up_nf}]
         set up_x [expr {$up_nf == 1 ? $gate_x : $gate_x + 0.27}]
-        trim_gates_mos sky130_fd_pr__nfet_01v8 0.42 $length 1 $down_x $nmos_y
-        trim_gates_mos sky130_fd_pr__pfet_01v8 $up_finger 0.25 $up_nf $up_x $pmos_y
-        trim_gates_rect poly [expr {$gate_x - 0.125}] [expr {$nmos_y + 0.31}] \
+        shape_mos sky130_fd_pr__nfet_01v8 0.42 $length 1 $down_x $nmos_y
+        shape_mos sky130_fd_pr__pfet_01v8 $up_finger 0.25 $up_nf $up_x $pmos_y
+        shape_rect poly [expr {$gate_x - 0.125}] [expr {$nmos_y + 0.31}] \
             [expr {$gate_x + 0.125}] [expr {$pmos_y - $up_finger / 2.0 - 0.1}]
         set source_x [expr {$down_x - $length / 2.0 - 0.145}]
-        trim_gates_rect metal1 [expr {$source_x - 0.115}] 0.3 [expr {$source_x + 0.115}] $nmos_y
+        shape_rect metal1 [expr {$source_x - 0.115}] 0.3 [expr {$source_x + 0.115}] $nmos_y
         set up_top [expr {$pmos_y + $up_finger / 2.0 - 0.1}]
-        trim_gates_rect metal1 [expr {$gate_x - 0.385}] $up_top [expr {$gate_x - 0.155}] [lindex $rail 1]
+        shape_rect metal1 [expr {$gate_x - 0.385}] $up_top [expr {$gate_x - 0.155}] [lindex $rail 1]
         if {$up_nf == 2} {
             # Right strip up in metal2, because the generator puts the second finger's gate
             # contact on top and a metal1 loop round the right side joins it to the first's.
             set right_x [expr {$up_x + 0.54}]
-            trim_gates_via1 $right_x [expr {$up_top - 0.3}]
-            trim_gates_via1 $right_x [expr {[::tcl::mathop::+ {*}$rail] / 2.0}]
-            trim_gates_rect metal2 [expr {$right_x - 0.16}] [expr {$up_top - 0.3}] \
+            shape_via1 $right_x [expr {$up_top - 0.3}]
+            shape_via1 $right_x [expr {[::tcl::mathop::+ {*}$rail] / 2.0}]
+            shape_rect metal2 [expr {$right_x - 0.16}] [expr {$up_top - 0.3}] \
                 [expr {$right_x + 0.16}] [lindex $rail 1]
             set pad_low [expr {$pmos_y - $up_finger / 2.0 - 0.435}]
             set pad_high [expr {$pmos_y + $up_finger / 2.0 + 0.435}]
-            trim_gates_rect metal1 [expr {$up_x - 0.415}] $pad_low [expr {$up_x + 1.08}] [expr {$pad_low + 0.23}]
-            trim_gates_rect metal1 [expr {$up_x + 0.125}] [expr {$pad_high - 0.23}] [expr {$up_x + 1.08}] $pad_high
-            trim_gates_rect metal1 [expr {$up_x + 0.85}] $pad_low [expr {$up_x + 1.08}] $pad_high
+            shape_rect metal1 [expr {$up_x - 0.415}] $pad_low [expr {$up_x + 1.08}] [expr {$pad_low + 0.23}]
+            shape_rect metal1 [expr {$up_x + 0.125}] [expr {$pad_high - 0.23}] [expr {$up_x + 1.08}] $pad_high
+            shape_rect metal1 [expr {$up_x + 0.85}] $pad_low [expr {$up_x + 1.08}] $pad_high
         }
-        trim_gates_via1 $out_x $nmos_y
-        trim_gates_via1 $out_x $pmos_y
+        shape_via1 $out_x $nmos_y
+        shape_via1 $out_x $pmos_y
 
         # gate contacts and their tracks
-        trim_gates_gate_contact $in_x $track_a
-        trim_gates_gate_contact $gate_x $track_b
-        trim_gates_rect metal1 [expr {$input_x($bit) - 0.16}] [expr {$track_a - 0.15}] \
+        shape_gate_contact $in_x $track_a
+        shape_gate_contact $gate_x $track_b
+        shape_rect metal1 [expr {$input_x($bit) - 0.16}] [expr {$track_a - 0.15}] \
             [expr {$in_x + 0.16}] [expr {$track_a + 0.15}]
-        trim_gates_rect metal1 [expr {$in_x + 0.06}] [expr {$track_b - 0.15}] \
+        shape_rect metal1 [expr {$in_x + 0.06}] [expr {$track_b - 0.15}] \
             [expr {$gate_x + 0.16}] [expr {$track_b + 0.15}]
-        trim_gates_via1 $input_x($bit) $track_a
-        trim_gates_rect metal2 [expr {$input_x($bit) - 0.15}] 0 [expr {$input_x($bit) + 0.15}] $track_a
+        shape_via1 $input_x($bit) $track_a
+        shape_rect metal2 [expr {$input_x($bit) - 0.15}] 0 [expr {$input_x($bit) + 0.15}] $track_a
 
         # Bypass right of the output line, its top plate brought down to the strap row
         if {$mim > 0} {
@@ -133,13 +100,13 @@ proc draw_trim_gates {} {
             set mim_right [expr {$mim_x + $mim + 1.86}]
             set pad_x0 [expr {$mim_x + 1.0}]
             set pad_x1 [expr {$mim_x + 3.0}]
-            trim_gates_rect metal4 $pad_x0 [expr {$strap_y - 0.7}] $pad_x1 [expr {$mim_y + 1.0}]
-            trim_gates_rect metal3 $pad_x0 [expr {$strap_y - 0.7}] $pad_x1 [expr {$strap_y + 0.7}]
-            trim_gates_rect via3 [expr {$pad_x0 + 0.2}] [expr {$strap_y - 0.5}] \
+            shape_rect metal4 $pad_x0 [expr {$strap_y - 0.7}] $pad_x1 [expr {$mim_y + 1.0}]
+            shape_rect metal3 $pad_x0 [expr {$strap_y - 0.7}] $pad_x1 [expr {$strap_y + 0.7}]
+            shape_rect via3 [expr {$pad_x0 + 0.2}] [expr {$strap_y - 0.5}] \
                 [expr {$pad_x1 - 0.2}] [expr {$strap_y + 0.5}]
-            trim_gates_rect metal2 [expr {$out_x - 0.16}] [expr {$strap_y - 0.7}] $pad_x1 \
+            shape_rect metal2 [expr {$out_x - 0.16}] [expr {$strap_y - 0.7}] $pad_x1 \
                 [expr {$strap_y + 0.7}]
-            trim_gates_rect via2 [expr {$pad_x0 + 0.2}] [expr {$strap_y - 0.5}] \
+            shape_rect via2 [expr {$pad_x0 + 0.2}] [expr {$strap_y - 0.5}] \
                 [expr {$pad_x1 - 0.2}] [expr {$strap_y + 0.5}]
         }
 
@@ -155,18 +122,18 @@ proc draw_trim_gates {} {
 
     # n-well, its VDD rail and the substrate ring
     lassign $rail rail_low rail_high
-    trim_gates_rect nwell $well_left 6.3 $well_right 12.8
+    shape_rect nwell $well_left 6.3 $well_right 12.8
     set rail_x0 [expr {$well_left + 0.4}]
     set rail_x1 [expr {$well_right - 0.4}]
     foreach layer {nsd li metal1} {
-        trim_gates_rect $layer $rail_x0 $rail_low $rail_x1 $rail_high
+        shape_rect $layer $rail_x0 $rail_low $rail_x1 $rail_high
     }
     foreach contact {nsc viali} {
-        trim_gates_rect $contact [expr {$rail_x0 + 0.3}] [expr {$rail_low + 0.165}] \
+        shape_rect $contact [expr {$rail_x0 + 0.3}] [expr {$rail_low + 0.165}] \
             [expr {$rail_x1 - 0.3}] [expr {$rail_low + 0.335}]
     }
-    trim_gates_rect metal2 $vdd_x0 0 $vdd_x1 $rail_high
-    trim_gates_rect via1 [expr {$vdd_x0 + 0.1}] [expr {$rail_low + 0.12}] [expr {$vdd_x1 - 0.1}] \
+    shape_rect metal2 $vdd_x0 0 $vdd_x1 $rail_high
+    shape_rect via1 [expr {$vdd_x0 + 0.1}] [expr {$rail_low + 0.12}] [expr {$vdd_x1 - 0.1}] \
         [expr {$rail_high - 0.12}]
 
     set top_ring [expr {$height - $ring}]
@@ -174,16 +141,16 @@ proc draw_trim_gates {} {
     foreach side [list [list 0 0 $width $ring] [list 0 $top_ring $width $height] \
                       [list 0 0 $ring $height] [list $right_ring 0 $width $height]] {
         foreach layer {psd li metal1} {
-            trim_gates_rect $layer {*}$side
+            shape_rect $layer {*}$side
         }
     }
     set c0 0.165
     set c1 0.335
     foreach contact {psc viali} {
-        trim_gates_rect $contact 0.8 $c0 [expr {$width - 0.8}] $c1
-        trim_gates_rect $contact 0.8 [expr {$top_ring + $c0}] [expr {$width - 0.8}] [expr {$top_ring + $c1}]
-        trim_gates_rect $contact $c0 0.8 $c1 [expr {$height - 0.8}]
-        trim_gates_rect $contact [expr {$right_ring + $c0}] 0.8 [expr {$right_ring + $c1}] [expr {$height - 0.8}]
+        shape_rect $contact 0.8 $c0 [expr {$width - 0.8}] $c1
+        shape_rect $contact 0.8 [expr {$top_ring + $c0}] [expr {$width - 0.8}] [expr {$top_ring + $c1}]
+        shape_rect $contact $c0 0.8 $c1 [expr {$height - 0.8}]
+        shape_rect $contact [expr {$right_ring + $c0}] 0.8 [expr {$right_ring + $c1}] [expr {$height - 0.8}]
     }
 
     # Bypass bottom plates up to the top side of the ring, which is also the VSS pad
@@ -191,18 +158,18 @@ proc draw_trim_gates {} {
         set x0 [expr {$mim_left($bit) + 1.0}]
         set x1 [expr {$x0 + 2.0}]
         set plate_top [expr {$mim_y + $mim_size($bit) + 0.4}]
-        trim_gates_rect metal3 $x0 [expr {$plate_top - 0.9}] $x1 [expr {$height - 0.3}]
-        trim_gates_rect metal2 $x0 [expr {$height - 2.0}] $x1 $height
-        trim_gates_rect via2 [expr {$x0 + 0.2}] [expr {$height - 1.9}] [expr {$x1 - 0.2}] \
+        shape_rect metal3 $x0 [expr {$plate_top - 0.9}] $x1 [expr {$height - 0.3}]
+        shape_rect metal2 $x0 [expr {$height - 2.0}] $x1 $height
+        shape_rect via2 [expr {$x0 + 0.2}] [expr {$height - 1.9}] [expr {$x1 - 0.2}] \
             [expr {$height - 1.3}]
-        trim_gates_rect via1 [expr {$x0 + 0.2}] [expr {$top_ring + 0.12}] [expr {$x1 - 0.2}] \
+        shape_rect via1 [expr {$x0 + 0.2}] [expr {$top_ring + 0.12}] [expr {$x1 - 0.2}] \
             [expr {$height - 0.12}]
         set vss_pad [list $x0 [expr {$height - 2.0}] $x1 $height]
     }
 
     # GATE lines up to the top edge
     foreach bit {3 2 1 0} {
-        trim_gates_rect metal2 [expr {$output_x($bit) - 0.16}] $nmos_y \
+        shape_rect metal2 [expr {$output_x($bit) - 0.16}] $nmos_y \
             [expr {$output_x($bit) + 0.16}] $height
     }
 
