@@ -5,7 +5,9 @@
 VPD PDS 0 0
 RPD PDS PD 1k
 
-.tran 40p {tstart+16*tbit+20n} 0 40p
+* An 80 ps step puts the carrier some 1.4 MHz low (the trapezoidal rule's phase error grows
+* with the square of the step), which moves no envelope edge, level or bit of this run.
+.tran 80p {tstart+16*tbit+20n} 0 80p
 
 .control
 set wr_singlescale

@@ -66,7 +66,9 @@ if sleep_vpu_error > 0.01 | v(vdd) < 1.55
   echo "error: the power-down operating point is not the clamped state"
   quit 1
 end
-tran 40p 2.45u 0 40p
+* The step's frequency error, about 1.4 MHz low at 80 ps, is the same before and after the
+* supply step, so it drops out of the pushing.
+tran 80p 2.45u 0 80p
 
 * carrier over 50 periods before the step and after it
 * A failed measure keeps its old value, so every crossing must lie inside its window.

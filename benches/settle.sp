@@ -66,7 +66,9 @@ while start_kind < 2
       quit 1
     end
   end
-  tran 40p 4.4u 0 40p
+  * Every figure here compares the carrier with itself later in the same run, so the 80 ps
+  * step's frequency error, about 1.4 MHz low and the same throughout, drops out.
+  tran 80p 4.4u 0 80p
 
   * carrier at 400 ns and near 3 us, code 1000b, over 50 periods
   * A measure that fails keeps its last value, so every crossing must lie after its start.

@@ -454,7 +454,7 @@ def document(results: dict, carriers: dict, failures: list[str], runs: dict) -> 
         "A 1023-bit pattern takes 205 us at 5 Mb/s, far longer than a transistor-level run "
         "can take in CI, so these records are made on the envelope model instead. At each "
         "signed corner the model takes its parameters from the model bench, which fits them "
-        "to block runs on the extracted core, and a PRBS-10 pattern keys it at 5 Mb/s and at "
+        "to block runs on the extracted macro, and a PRBS-10 pattern keys it at 5 Mb/s and at "
         "10 Mb/s. V(AMP) of the model is the carrier amplitude at the antenna, so every "
         "figure below is read from it directly.")
 

@@ -26,9 +26,10 @@ Short-range WSN* (Sections II and III, and the Appendix for the series-parallel 
 start-up sized from the exact admittance of the core rather than from Gm R n(1-n) alone, because
 the device's Gm here is comparable to w (C1 + C2).
 
-The core (`colpitts`, `tail`, `trim_bank` and `match`) is drawn by a Magic script from the kit's
-device generators and is simulated as its extracted layout in every bench. The bias, the driver
-and the coil stay schematic.
+The whole macro (the core of `colpitts`, `tail`, `trim_bank` and `match`, and the bias, the
+driver and the trim gates) is drawn by Magic scripts from the kit's device generators and is
+simulated as its extracted layout in every bench. The tank coil is off the macro, between VDD
+and LX, and every bench places it there as a lumped model.
 
 ## Results
 
@@ -242,11 +243,10 @@ for each size beside it.
 | bias | `cells/bias.spice` | PMOS reference mirror, M1 replica with a poly resistor for VG, wake boost of two replica copies, VPU follower over a replica stack, clamps |
 | driver | `cells/driver.spice` | KEY = DATA and not PD, SLEEP and SLEEP_B buffers |
 | trim_gates | `cells/trim_gates.spice` | a stage for each TRIM bit: fast rise and a fall of about 60 ns on the switch gate, gate bypasses for bits 0 and 1 |
-| coil | `cells/coil.spice` | 45.6 nH with 23.2 ohm in series (Q 5 at 405 MHz), a lumped model off the core |
-| liaison | `cells/liaison.spice` | the macro: core, bias, driver, trim gates and coil |
+| coil | `cells/coil.spice` | 45.6 nH with 23.2 ohm in series (Q 5 at 405 MHz), a lumped model off the macro |
+| liaison | `cells/liaison.spice` | the macro as drawn: core, bias, driver and trim gates |
 
-The estimated wire loads between the blocks of `liaison` stay as named capacitors. Inside the
-core the extraction gives the real ones.
+The schematics carry no wire loads. The extraction of the drawn macro gives the real ones.
 
 ## Layout
 
@@ -268,14 +268,20 @@ strap and the core.
 | Block | Cell | x (um) | y (um) |
 |---|---|---|---|
 | core | `core` | 12 to 240.9 | 100 to 227.4 |
-| bias | `bias` | 14 to 130 | 10 to 92 |
-| driver | `driver` | 134 to 160 | 10 to 92 |
-| trim gates | `trim_gates` | 164 to 238 | 10 to 92 |
+| bias | `bias` | 18.4 to 130 | 16 to 92 |
+| driver | `driver` | 134 to 158 | 10 to 24 |
+| trim gates | `trim_gates` | 164 to 212.7 | 10 to 38.2 |
 | VDD strap | metal4 | 0 to 6 | full height |
 | VSS strap | metal4 | 244 to 250 | full height |
 
-The core's position is exact and the row's blocks are drawn within the areas given. The
-signal pins are on metal2 along the bottom edge, from the left: IREF between two VSS shields
+The bias keeps the matching of its mirror in one row of 49 units of 4/1 with a dummy at each
+end, every unit with its source on the left, and each device's units spread evenly over the
+left half of the row and mirrored into the right, so that every centroid lies on the row's
+centre. The M1 replica with its two boost copies sits at the bias's top right, the side nearest
+M1, and the IREF line leaves the bias between two VSS shields. The driver has its own substrate
+ring, which keeps its logic edges away from the VG, NB and VPU lines of the bias beside it.
+
+The signal pins are on metal2 along the bottom edge, from the left: IREF between two VSS shields
 under the bias, then a free stretch of at least 20 um, DATA and PD under the driver, and TRIM3
 to TRIM0 under the trim gates. The free stretch is kept for the frequency calibration's CAL_EN
 and DIV pins, and the region left of the match and above the colpitts cell (core x 0 to 85 um,
@@ -323,8 +329,8 @@ there is no OpenROAD flow.
 |---|---|---|
 | `tests/faults/tail_mirror_ratio.patch` | the tail's output row drawn with 5 units in place of 56 (rebuilt by `make layout`) | `startup_condition` in `signoff/liaison.toml`, at every corner (loop gain -0.018 to -0.014 in the CI run) |
 | `tests/faults/bank_plate_via.patch` | the via3 cut between each bank switch's drain stack and its plate line left out | `lvs` in `signoff/core.toml` |
-| `tests/faults/tail_feed_fingers.patch` | the tail diode's feed in the bias schematic given 8 fingers (16 uA) in place of 12 (24 uA), so the tail runs at 0.87 mA | `model_power` in `signoff/liaison.toml`: the model's `model.pout_dbm` falls from -16.8 to -22.5 dBm at tt and from -16.8 to -23.2 dBm at fast_hot |
-| `tests/faults/driver_gate_polarity.patch` | the driver's NAND takes PD where it should take PD_B, so KEY is DATA and PD and the tail never opens while the macro is active | `startup_condition` in `signoff/liaison.toml` (loop gain -0.023 at tt) |
+| `tests/faults/tail_feed_fingers.patch` | the tail diode's feed in the drawn bias given 8 units of the mirror row (16 uA) in place of 12 (24 uA), so the tail runs at about 0.87 mA (rebuilt by `make layout`) | `model_power` in `signoff/liaison.toml`: the model's `model.pout_dbm` falls from -16.8 to -22.5 dBm at tt and from -16.8 to -23.2 dBm at fast_hot |
+| `tests/faults/driver_gate_polarity.patch` | the drawn driver's NAND takes its PD_B gate from the PD track, so KEY is DATA and PD and the tail never opens while the macro is active (rebuilt by `make layout`) | `startup_condition` in `signoff/liaison.toml` (loop gain -0.023 at tt) |
 
 The figures of the last two come from `signoff sim signoff/liaison.toml model --corner tt,fast_hot`
 and `signoff sim signoff/liaison.toml startup --corner tt`, each on a copy of the project with the
@@ -339,8 +345,8 @@ are listed in `requirements.txt`.
 
 | Command | What it does |
 |---|---|
-| `make` | draws the core, then runs the whole transmitter at the typical corner (carrier and 5 Mb/s OOK benches) and prints its figures |
-| `make test` | draws the core, runs the Python tests, then `signoff run` on each configuration in `signoff/`, and prints `signoff/pending` |
+| `make` | draws the macro, then runs the whole transmitter at the typical corner (carrier and 5 Mb/s OOK benches) and prints its figures |
+| `make test` | draws the macro, runs the Python tests, then `signoff run` on each configuration in `signoff/`, and prints `signoff/pending` |
 
 The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off.
 `make sim BENCH=trim CORNER=slow_cold` runs one bench at one corner while designing (the block

@@ -28,9 +28,10 @@ it comes from. The prose around them is kept by hand.
   tail: 1:56 mirror, keep-alive unit, data switch <---- KEY <---- driver <---- DATA, PD
 ```
 
-The core (colpitts, tail, trim_bank and match) is drawn and is simulated as its extracted
-layout in every bench. The bias, the driver and the coil are schematics. The coil is a lumped
-45.6 nH inductor with 23.2 ohm in series, off the core.
+The whole macro (the core of colpitts, tail, trim_bank and match, with the bias, the driver and
+the trim gates) is drawn and is simulated as its extracted layout in every bench. The coil is
+off the macro, between VDD and LX, and is simulated as a lumped 45.6 nH inductor with 23.2 ohm in
+series.
 
 ## Pins
 
@@ -48,9 +49,9 @@ layout in every bench. The bias, the driver and the coil are schematics. The coi
 
 The signed corners are tt (tt process, 1.8 V, 27 C), slow_cold (ss, 1.6 V, -40 C, high
 resistors and capacitors) and fast_hot (ff, 1.95 V, 105 C, low resistors and capacitors).
-"Extracted core" means that the core is the extracted layout with its capacitances while the
-bias, the driver and the coil are schematics in the same simulation. signoff's own table calls
-every such row "met on the schematic" for that reason. Every bench drives the pins through
+"Extracted" means that the whole macro is the extracted layout with its capacitances, and the
+coil outside it a lumped model in the same simulation. signoff's own table calls every such row
+"met on the schematic" because of that coil. Every bench drives the pins through
 1 kohm with 0.2 ns edges, loads ANT with 50 ohm and starts the oscillator from a supply ramp or
 a PD edge.
 
@@ -376,8 +377,10 @@ are in [Long records](long.rst).
 - The antenna is a 50 ohm resistor in every signed bench. The load-pull sweep covers 100, 25,
   50 + j35 and 50 - j35 ohm at tt and fast_hot only. Bond wires and the package are not
   simulated.
-- The coil is a lumped model, and the bias, the driver, the trim gates and the coil are not drawn.
+- The coil is a lumped model off the macro. The macro's extraction has capacitance only, with
+  no wire resistance.
 - The IREF ends (9 and 11 uA) are run without mismatch, and the settling at fast_hot, slow_cold
   and ss, 105 C, 1.6 V only.
 - The trim window without the MIM overlap comes from our own bench on signoff's extraction,
-  not from a signed extraction, because signoff refuses the corrected netlist.
+  not from a signed extraction. signoff refused the corrected netlist of the core alone, and
+  the signed rows have not been moved onto a corrected netlist of the whole macro.
