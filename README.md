@@ -252,7 +252,7 @@ The schematics carry no wire loads. The extraction of the drawn macro gives the 
 
 ![Drawn macro](doc/macro_layout.png)
 
-The picture is rendered by `make picture` from the layout of commit c6222c3.
+The picture is rendered by `make picture` from the layout of commit 012b43c.
 
 The macro is drawn whole by `layout/liaison.tcl` in Magic, with its origin at its lower-left
 corner. The core sits at the top, so that LX and ANT leave on metal4 pads at least 6 um wide on
