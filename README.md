@@ -254,8 +254,9 @@ The schematics carry no wire loads. The extraction of the drawn macro gives the 
 
 The picture is rendered by `make picture` from the layout of commit 012b43c.
 
-The macro is drawn whole by `layout/liaison.tcl` in Magic, with its origin at its lower-left
-corner. The core sits at the top, so that LX and ANT leave on metal4 pads at least 6 um wide on
+The macro measures 250 x 230 um (57,500 um², `liaison.area_um2` of `signoff run
+signoff/macro.toml` in `make test` on commit d21dfeb). It is drawn whole by `layout/liaison.tcl`
+in Magic, with its origin at its lower-left corner. The core sits at the top, so that LX and ANT leave on metal4 pads at least 6 um wide on
 the top edge, close to the match. The bias, the driver and the trim gates are placed in one row
 under the core, each drawn as its own cell with its own substrate ring and n-well taps, so that
 each block can be checked by DRC and LVS alone. VDD runs up the left side and VSS up the right side on
