@@ -47,10 +47,11 @@ rows with ``at`` move each crossing's temperature as they do at the signed corne
 Results
 -------
 
-The extracted core was run again once the bias (the VPU follower and the doubled wake boost) and
-the tank (the 45.6 nH coil) had settled, with the trim window without the MIM overlap and the
-settle bench added to the benches. Every row that the specification or our own rows set at the
-signed corners held at every crossing, also at the rows' IREF of 9 uA. The figures that come
+The whole macro was run again once it was drawn, with the bias, the driver and the trim gates
+extracted beside the core, the coil outside it, and the settle and OOK benches at an
+80 ps step (``make crossings`` on commit 012b43c). Every row that the specification or our own
+rows set at the signed corners held at every crossing, also at the rows' IREF of 9 uA, except
+the lowest open plate after a supply ramp at ff_hot_high_cap (below). The figures that come
 closest to their limits are these:
 
 .. list-table::
@@ -60,26 +61,29 @@ closest to their limits are these:
      - Worst at a crossing
      - Where
    * - start-up loop gain, worst of 16 codes
-     - 1.21 (1.12 at IREF 9 uA)
-     - ff_hot_high_cap and ss_hot (ss_hot)
+     - 1.22 (1.13 at IREF 9 uA)
+     - ss_hot
    * - best trim code, codes to spare
-     - 0010b, 2 codes
+     - 2 codes
      - ss_hot
    * - output power, untrimmed code
-     - -18.11 dBm (-19.75 dBm at IREF 9 uA)
+     - -17.97 dBm (-19.59 dBm at IREF 9 uA)
      - ff_hot_high_cap
    * - envelope rise, 5 Mb/s
-     - 22.5 ns (30.8 ns at IREF 9 uA)
+     - 23.2 ns (31.6 ns at IREF 9 uA)
      - ss_hot
    * - first one 100 ns after a settled power-down, rise
-     - 39.8 ns
+     - 47.0 ns
      - ss_hot
    * - carrier drift after a supply ramp
-     - 0.081 MHz
+     - 0.069 MHz
      - ss_hot
    * - trim change with the carrier on, settling
-     - 474 ns
+     - 549 ns
      - ss_cold_low_cap
+   * - lowest open plate after a supply ramp
+     - -0.103 V (our own limit -0.1 V)
+     - ff_hot_high_cap
    * - power-down current
      - 0.35 uA
      - ff_hot_high_cap
@@ -87,31 +91,40 @@ closest to their limits are these:
      - 1.957 V
      - ff_hot_high_cap
 
-A few things are worth noting. The closed bit-3 switch still exceeds 1.95 V from gate to drain at
-both crossings with a 1.95 V supply (1.953 V at ff_cold and 1.957 V at ff_hot_high_cap), which
-stays listed in ``signoff/pending``. The row ``iref_high_active_current`` holds the
-specification's 1.5 mA at tt only; at the crossings the supply current at 11 uA reaches
-1.528 mA (ff_hot_high_cap), which no limit covers, and signoff sim reports that row as missed
-there, so ``make crossings`` ends with status 1 on it. The wake bench's ``bias_settle_ns`` is
-927 ns at ss_cold_low_cap, where the VPU replica runs short of headroom and VPU creeps to its
-final value; it is a shown figure, and the carrier is on and in band within 160 ns at every
-crossing. The trim window without the MIM overlap is in the ``trim_no_overlap`` table below.
+A few things are worth noting. The lowest open plate after a supply ramp reads -0.1026 V at
+ff_hot_high_cap, against -0.092 V at fast_hot and -0.090 V at ss, 105 C, 1.6 V. The dip comes
+about 87 ns into the ramp, before the carrier starts: the tail turns on and S falls while the
+open plates of bits 1 and 2 are still charging toward VPU, and they follow S through their
+units. With the core alone extracted the same case read about -0.08 V, so the drawn bias and
+trim gates moved it. It is listed in ``signoff/pending`` as ``settle_plate_crossing``. After a
+release from a settled power-down the lowest plate is -0.087 V at worst (ss_cold_low_cap).
 
-The schematic core was not run again with the 45.6 nH coil. Its table below is from the 44 nH
-coil, where every row that was run held except the trim window at ff_hot_low_supply, ff_cold and
-ss_cold_low_cap (best code 1111b), because the schematic carries about 0.3 pF less than the
-extraction. The schematic is kept for block work and is not what is signed off.
+The closed bit-3 switch still exceeds 1.95 V from gate to drain at both crossings with a 1.95 V
+supply (1.953 V at ff_cold and 1.957 V at ff_hot_high_cap), which stays listed in
+``signoff/pending``. The row ``iref_high_active_current`` holds the specification's 1.5 mA at tt
+only; at the crossings the supply current at 11 uA reaches 1.522 mA (ff_hot_high_cap), which no
+limit covers, and signoff sim reports that row as missed there, so ``make crossings`` ends with
+status 1 on it and on the plate. The wake bench's ``bias_settle_ns`` is 942 ns at
+ss_cold_low_cap, where the VPU replica runs short of headroom and VPU creeps to its final value;
+it is a shown figure, and the carrier is on and in band within 175 ns at every crossing. The
+trim window without the MIM overlap is in the ``trim_no_overlap`` table below.
 
-Extracted core
---------------
+The schematic was not run again with the 45.6 nH coil or the drawn macro. Its table below is
+from the 44 nH coil, where every row that was run held except the trim window at
+ff_hot_low_supply, ff_cold and ss_cold_low_cap (best code 1111b), because the schematic carries
+about 0.3 pF less than the extraction. The schematic is kept for block work and is not what is
+signed off.
 
-The run ``make crossings`` on the drawn core, with the bias, the driver and the coil as
-schematics. The tables below are generated from its logs.
+Extracted macro
+---------------
+
+The run ``make crossings`` on the whole drawn macro, with the coil outside it. The tables below
+are generated from its logs.
 
 .. include:: crossings/extracted.rst
 
-Schematic core
---------------
+Schematic
+---------
 
 The run ``make crossings NETLIST=--schematic`` with the benches startup, trim, carrier, wake,
 bias_block and trim_block, after the repairs of the first cut. The ook and powerdown benches were

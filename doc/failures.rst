@@ -366,14 +366,17 @@ Drawn tail feed fault that shorted the bias
 
 CI over 30 minutes with the macro extracted
    The first ``make test`` with every row on the whole extracted macro took 30 min 5 s wall
-   and 174 minutes of CPU, against 18 minutes and 106 minutes with the core alone extracted
-   (commit d21dfeb, alone on the machine). The extraction draws the bias mirror as 51 separate
-   units and adds its wiring, and the same OOK run took 1.29 times the CPU of the old netlist
-   when both ran side by side. The settle, pushing and OOK benches (ook, ook10 and ook20) now
-   step at 80 ps in place of 40 ps. Each of their figures compares the carrier with itself in
-   the same run or reads the envelope, where the trapezoidal rule's frequency error, about
-   1.4 MHz low at 80 ps, drops out. Against the 40 ps run of d21dfeb the settle figures at
-   fast_hot moved by at most 0.001 MHz in drift, 0.5 mV in the lowest plate and 2 ns in the
+   and 174 minutes of CPU (commit d21dfeb), against 18 minutes and 106 minutes before with the
+   core alone extracted. The extraction draws the bias mirror as 51 separate units and adds
+   its wiring, and the same OOK runs took 1.29 times the CPU of the earlier netlist when both
+   ran side by side. Short bias runs of a helper shared the machine for part of that run, and
+   its benches that nothing changed since ran about 1.5 times slower than in the next run, so
+   part of the excess was the machine's. The settle, pushing and OOK benches (ook, ook10 and
+   ook20) now step at 80 ps in place of 40 ps. Each of their figures compares the carrier with
+   itself in the same run or reads the envelope, where the trapezoidal rule's frequency error,
+   about 1.4 MHz low at 80 ps, drops out. Against the 40 ps run of d21dfeb the settle figures
+   at fast_hot moved by at most 0.001 MHz in drift, 0.5 mV in the lowest plate and 2 ns in the
    trim change, the pushing at tt by 0.023 MHz/V, the envelope edges by at most 0.8 ns, the
    energy per bit by under 0.01%, and the largest M1 drain voltage at fast_hot by 68 mV
-   (``signoff sim`` at the named corner, ``--samples 0``).
+   (``signoff sim`` at the named corner, ``--samples 0``). The next ``make test``, alone on the
+   machine, took 14 min 42 s and 84 minutes of CPU (commit 27ad46e).
