@@ -187,11 +187,7 @@ proc draw_driver {} {
         SLEEP_B [list 0 [expr {$sleep_b_y - 0.15}] 0.5 [expr {$sleep_b_y + 0.15}]] \
         VDD [list $vdd_x0 0 $vdd_x1 2.0] \
         VSS [list $vss_x0 [expr {$height - 2.0}] $vss_x1 $height]]
-    foreach {name rect} $ports {
-        box {*}[lmap value $rect {set value ${value}um}]
-        label $name FreeSans 0.5 0 0 0 c metal2
-        port make
-    }
+    shape_ports $ports
 
     box values 0 0 0 0
     units $units_saved

@@ -34,3 +34,12 @@ proc shape_mos {device w l nf x y} {
     select clear
     return $name
 }
+
+# port labels on metal2, one rectangle a name
+proc shape_ports {ports} {
+    foreach {name rect} $ports {
+        box {*}[lmap value $rect {set value ${value}um}]
+        label $name FreeSans 0.5 0 0 0 c metal2
+        port make
+    }
+}

@@ -184,11 +184,7 @@ proc draw_trim_gates {} {
         lappend ports GATE$bit [list [expr {$x - 0.16}] [expr {$height - 0.5}] [expr {$x + 0.16}] $height]
     }
     lappend ports VDD [list $vdd_x0 0 $vdd_x1 2.0] VSS $vss_pad
-    foreach {name rect} $ports {
-        box {*}[lmap value $rect {set value ${value}um}]
-        label $name FreeSans 0.5 0 0 0 c metal2
-        port make
-    }
+    shape_ports $ports
 
     box values 0 0 0 0
     units $units_saved

@@ -103,8 +103,6 @@ def test_hand_written_lef_agrees(tmp_path):
     (VERILOG, "views_no_pin.lef", "no PIN"),
     (VERILOG, "views_signal_supply.lef", "VSS has USE SIGNAL"),
     (VERILOG, "views_absent.lef", "no LEF"),
-    (CASES / "views_renamed_port.v", "views_macro.lef", "TRIM_0"),
-    (CASES / "views_refused.v", "views_macro.lef", "refuses"),
 ])
 def test_one_port_difference_fails(tmp_path, verilog, lef, message):
     with pytest.raises(Mismatch, match=message):
@@ -116,3 +114,24 @@ def test_renamed_subckt_port_fails(tmp_path):
     spice.write_text(SPICE.read_text().replace(" TRIM3 TRIM2 ", " TRIM2 TRIM3 "))
     with pytest.raises(Mismatch, match="SPICE ports"):
         check_views(spice, VERILOG, CASES / "views_macro.lef", tmp_path)
+
+
+def changed_view(tmp_path, old, new):
+    """A copy of the black box with one deliberate difference."""
+    text = VERILOG.read_text()
+    assert old in text
+    path = tmp_path / "changed.v"
+    path.write_text(re.sub(rf"\b{re.escape(old)}", new, text))
+    return path
+
+
+def test_renamed_verilog_port_fails(tmp_path):
+    verilog = changed_view(tmp_path, "TRIM0", "TRIM_0")
+    with pytest.raises(Mismatch, match="TRIM_0"):
+        check_views(SPICE, verilog, CASES / "views_macro.lef", tmp_path)
+
+
+def test_verilog_that_icarus_refuses_fails(tmp_path):
+    verilog = changed_view(tmp_path, "input  wire PD;", "input  wire PD")
+    with pytest.raises(Mismatch, match="refuses"):
+        check_views(SPICE, verilog, CASES / "views_macro.lef", tmp_path)

@@ -350,7 +350,7 @@ also breaks the macro's LVS, which `signoff/liaison.toml` does not check.
 ## Using the project
 
 The project needs the `signoff` command of this machine image, which is the project's sign-off,
-with ngspice 45, OpenVAF, Magic, Netgen and KLayout, and the sky130A kit under `PDK_ROOT`. Python packages
+with ngspice 45, OpenVAF, Magic, Netgen, KLayout and Icarus Verilog, and the sky130A kit under `PDK_ROOT`. Python packages
 are listed in `requirements.txt`.
 
 | Command | What it does |
@@ -475,3 +475,5 @@ carrier also shows in the model.
 - `doc/failures.rst`: design failures met on the way, with cause and fix.
 - `doc/crossings.rst`: every block's shortest bench at the crossings of the specification's ranges.
 - `liaison/README.md`: the waveform measures and their definitions.
+- `views/liaison.v`: the macro's Verilog black box for an SoC's netlist; its LEF abstract is
+  built by `make layout` as `build/layout/liaison.lef`.

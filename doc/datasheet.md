@@ -361,7 +361,7 @@ optimistic close to the carrier.
 
 Pseudo-random patterns and the spectrum of the keyed carrier need records far longer than a
 transistor run can afford, so they are run on the envelope model by `make long`. Their results
-are in [Long records](long.rst).
+are in [Long records](long.rst), from `make long` on commit 87cc27f.
 
 ## What was not run
 
@@ -377,8 +377,6 @@ are in [Long records](long.rst).
   no wire resistance.
 - The IREF ends (9 and 11 uA) are run without mismatch, and the settling at fast_hot, slow_cold
   and ss, 105 C, 1.6 V only.
-- `make long` was not run again on the drawn macro. [Long records](long.rst) names the run
-  that its model parameters come from.
 - The trim window without the MIM overlap comes from our own bench on signoff's extraction,
   not from a signed extraction. signoff refused the corrected netlist of the core alone, and
   the signed rows have not been moved onto a corrected netlist of the whole macro.
