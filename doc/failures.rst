@@ -380,3 +380,26 @@ CI over 30 minutes with the macro extracted
    energy per bit by under 0.01%, and the largest M1 drain voltage at fast_hot by 68 mV
    (``signoff sim`` at the named corner, ``--samples 0``). The next ``make test``, alone on the
    machine, took 14 min 42 s and 84 minutes of CPU (commit 27ad46e).
+
+Bias outputs off their risers in the macro
+   After the last revision of the drawn bias the macro's LVS found nb and vpu unmatched. The
+   bias had moved its NB and VPU pins to x 46.87 and 61.21 um of its cell, and the top level
+   still brought its metal2 risers down at the places of the first passing bias. The risers in
+   ``layout/liaison.tcl`` now land on the final pins, and the macro matches again.
+
+Coil listed as a cell of the macro's configuration
+   The first ``signoff run signoff/macro.toml`` failed ``macro_output_power`` with "coil has no
+   layout yet", because a configuration of kind analog holds every listed cell to its layout and
+   the coil is off the macro. The coil now comes in through ``[spice] include``, and the row is
+   met on the extracted macro at every corner.
+
+Open plate below -0.1 V at one crossing on the extracted macro
+   ``make crossings`` on the whole extracted macro (commit 012b43c) read -0.1026 V on the lowest
+   open plate after a supply ramp at ff, 105 C, 1.95 V with low resistors and high capacitors,
+   against our own -0.1 V, where the same case read about -0.08 V with the core alone
+   extracted. The dip comes about 87 ns into the ramp, before the carrier starts: the tail turns
+   on and S falls while the open plates of bits 1 and 2 are still charging toward VPU (0.85 V
+   then), and they follow S through their units. The drawn bias differs from its schematic in
+   its wiring and in a wake window some 30 ns longer (its timer carries 46 fF more); which of
+   them moves the dip was not separated. It is not repaired yet and stands in
+   ``signoff/pending`` as ``settle_plate_crossing``.

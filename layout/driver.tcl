@@ -57,23 +57,10 @@ proc draw_driver {} {
     foreach contact {nsc viali} {
         shape_rect $contact 2.3 [expr {$rail_low + 0.165}] 22.1 [expr {$rail_low + 0.335}]
     }
+
+    # substrate ring
+    shape_ring $width $height $ring
     set top_ring [expr {$height - $ring}]
-    set right_ring [expr {$width - $ring}]
-    foreach side [list [list 0 0 $width $ring] [list 0 $top_ring $width $height] \
-                      [list 0 0 $ring $height] [list $right_ring 0 $width $height]] {
-        lassign $side x0 y0 x1 y1
-        shape_rect psd $x0 $y0 $x1 $y1
-        shape_rect li $x0 $y0 $x1 $y1
-        shape_rect metal1 $x0 $y0 $x1 $y1
-    }
-    set c0 0.165
-    set c1 0.335
-    foreach contact {psc viali} {
-        shape_rect $contact 0.8 $c0 [expr {$width - 0.8}] $c1
-        shape_rect $contact 0.8 [expr {$top_ring + $c0}] [expr {$width - 0.8}] [expr {$top_ring + $c1}]
-        shape_rect $contact $c0 0.8 $c1 [expr {$height - 0.8}]
-        shape_rect $contact [expr {$right_ring + $c0}] 0.8 [expr {$right_ring + $c1}] [expr {$height - 0.8}]
-    }
 
     # Sources to the rails. Every left strip is a source except in the NAND's upper NMOS,
     # whose left strip is the stack node.

@@ -43,3 +43,23 @@ proc shape_ports {ports} {
         port make
     }
 }
+
+# substrate ring on VSS round the cell's edge, with its contact rows
+proc shape_ring {width height ring} {
+    set top_ring [expr {$height - $ring}]
+    set right_ring [expr {$width - $ring}]
+    foreach side [list [list 0 0 $width $ring] [list 0 $top_ring $width $height] \
+                      [list 0 0 $ring $height] [list $right_ring 0 $width $height]] {
+        foreach layer {psd li metal1} {
+            shape_rect $layer {*}$side
+        }
+    }
+    set c0 0.165
+    set c1 0.335
+    foreach contact {psc viali} {
+        shape_rect $contact 0.8 $c0 [expr {$width - 0.8}] $c1
+        shape_rect $contact 0.8 [expr {$top_ring + $c0}] [expr {$width - 0.8}] [expr {$top_ring + $c1}]
+        shape_rect $contact $c0 0.8 $c1 [expr {$height - 0.8}]
+        shape_rect $contact [expr {$right_ring + $c0}] 0.8 [expr {$right_ring + $c1}] [expr {$height - 0.8}]
+    }
+}

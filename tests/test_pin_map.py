@@ -2,16 +2,28 @@ from pathlib import Path
 
 import pytest
 
+from lef_text import write_lef
 from liaison import pin_map
 from liaison.pin_map import PinMapError
 
 CASES = Path(__file__).parent / "cases"
-LEF = CASES / "pin_map_three.lef"
 PAGE = CASES / "pin_map_page.md"
 
+# three pins of a macro offset by its ORIGIN; ANT has no DIRECTION or USE
+THREE_PINS = [
+    ("DATA", "INPUT", "SIGNAL", [("met2", (40, 20, 41.2, 22)), ("met2", (40, 22, 41.2, 30))]),
+    ("VDD", "INOUT", "POWER", [("met4", (10, 20, 16, 100))]),
+    ("ANT", None, None, [("met4", (60, 94, 66, 100)), ("met4", (60, 50, 66, 60))]),
+]
 
-def test_outline_and_shapes_from_the_origin():
-    macro = pin_map.read_lef(LEF)
+
+@pytest.fixture
+def lef(tmp_path):
+    return write_lef(tmp_path / "demo.lef", "demo", (100, 80), THREE_PINS, origin=(-10, -20))
+
+
+def test_outline_and_shapes_from_the_origin(lef):
+    macro = pin_map.read_lef(lef)
     assert (macro.name, macro.width, macro.height) == ("demo", 100.0, 80.0)
 
     rows = [(s.pin.name, s.side, s.layer, s.x, s.y, s.width, s.height, s.pin.direction, s.pin.use)
@@ -23,10 +35,10 @@ def test_outline_and_shapes_from_the_origin():
     ]
 
 
-def test_datasheet_block_is_replaced(tmp_path):
+def test_datasheet_block_is_replaced(tmp_path, lef):
     page = tmp_path / "datasheet.md"
     page.write_text(PAGE.read_text())
-    assert pin_map.main(["--lef", str(LEF), "--datasheet", str(page), "--commit", "abc1234"]) == 0
+    assert pin_map.main(["--lef", str(lef), "--datasheet", str(page), "--commit", "abc1234"]) == 0
 
     text = page.read_text()
     assert "An old map." not in text
@@ -39,8 +51,8 @@ def test_datasheet_block_is_replaced(tmp_path):
     assert text.count("\n| ") == 4
 
 
-def test_notes_name_what_the_lef_lacks():
-    macro = pin_map.read_lef(LEF)
+def test_notes_name_what_the_lef_lacks(lef):
+    macro = pin_map.read_lef(lef)
     ports = pin_map.subckt_ports(CASES / "pin_map_three.spice", "demo")
     assert ports == ["DATA", "VDD", "ANT", "IREF"]
 
@@ -56,22 +68,25 @@ def test_missing_subcircuit_fails():
         pin_map.subckt_ports(CASES / "pin_map_three.spice", "liaison")
 
 
-@pytest.mark.parametrize("lef", ["pin_map_absent.lef", "views_no_pin.lef"])
-def test_missing_lef_or_pins_fail_and_leave_the_page(tmp_path, lef):
+@pytest.mark.parametrize("pins", [None, []])
+def test_missing_lef_or_pins_fail_and_leave_the_page(tmp_path, pins):
+    lef = tmp_path / "demo.lef"
+    if pins is not None:
+        write_lef(lef, "demo", (100, 80), pins)
     page = tmp_path / "datasheet.md"
     page.write_text(PAGE.read_text())
-    assert pin_map.main(["--lef", str(CASES / lef), "--datasheet", str(page)]) == 1
+    assert pin_map.main(["--lef", str(lef), "--datasheet", str(page)]) == 1
     assert page.read_text() == PAGE.read_text()
 
 
-def test_page_without_markers_fails(tmp_path):
+def test_page_without_markers_fails(tmp_path, lef):
     page = tmp_path / "datasheet.md"
     page.write_text(PAGE.read_text().replace("<!-- pin_map: end -->", ""))
-    assert pin_map.main(["--lef", str(LEF), "--datasheet", str(page)]) == 1
+    assert pin_map.main(["--lef", str(lef), "--datasheet", str(page)]) == 1
 
 
-def test_rect_without_layer_fails(tmp_path):
-    lef = tmp_path / "bad.lef"
-    lef.write_text(LEF.read_text().replace("      LAYER met2 ;\n", ""))
+def test_rect_without_layer_fails(tmp_path, lef):
+    bad = tmp_path / "bad.lef"
+    bad.write_text(lef.read_text().replace("      LAYER met2 ;\n", ""))
     with pytest.raises(PinMapError, match="RECT before any LAYER"):
-        pin_map.read_lef(lef)
+        pin_map.read_lef(bad)

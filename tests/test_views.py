@@ -6,12 +6,30 @@ from pathlib import Path
 
 import pytest
 
+from lef_text import write_lef
+
 ROOT = Path(__file__).parent.parent
-CASES = Path(__file__).parent / "cases"
 SPICE = ROOT / "cells" / "liaison.spice"
 VERILOG = ROOT / "views" / "liaison.v"
 LEF = ROOT / "build" / "layout" / "liaison.lef"
 SUPPLIES = {"VDD": "POWER", "VSS": "GROUND"}
+
+# a hand-written abstract of the macro, which its test variants change in one pin each
+MACRO_PINS = [
+    (name, "INPUT", "SIGNAL", [("met2", (x, 0, x + 1, 2))])
+    for name, x in (("DATA", 140), ("PD", 150), ("TRIM3", 170), ("TRIM2", 185), ("TRIM1", 200),
+                    ("TRIM0", 215))
+] + [
+    ("IREF", "INOUT", "ANALOG", [("met2", (40, 0, 41, 2))]),
+    ("ANT", "INOUT", "ANALOG", [("met4", (107, 224, 113, 230))]),
+    ("LX", "INOUT", "ANALOG", [("met4", (130, 224, 136, 230))]),
+    ("VDD", "INOUT", "POWER", [("met4", (0, 0, 6, 230))]),
+    ("VSS", "INOUT", "GROUND", [("met4", (244, 0, 250, 230))]),
+]
+
+
+def macro_lef(tmp_path, pins=MACRO_PINS):
+    return write_lef(tmp_path / "macro.lef", "liaison", (250, 230), pins)
 
 
 class Mismatch(Exception):
@@ -95,25 +113,27 @@ def test_synthesis_sees_a_black_box():
 
 
 def test_hand_written_lef_agrees(tmp_path):
-    check_views(SPICE, VERILOG, CASES / "views_macro.lef", tmp_path)
+    check_views(SPICE, VERILOG, macro_lef(tmp_path), tmp_path)
 
 
-@pytest.mark.parametrize("verilog, lef, message", [
-    (VERILOG, "views_missing_pin.lef", r"missing \['PD'\]"),
-    (VERILOG, "views_no_pin.lef", "no PIN"),
-    (VERILOG, "views_signal_supply.lef", "VSS has USE SIGNAL"),
-    (VERILOG, "views_absent.lef", "no LEF"),
+@pytest.mark.parametrize("pins, message", [
+    ([pin for pin in MACRO_PINS if pin[0] != "PD"], r"missing \['PD'\]"),
+    ([], "no PIN"),
+    ([pin if pin[0] != "VSS" else ("VSS", "INOUT", "SIGNAL", pin[3]) for pin in MACRO_PINS],
+     "VSS has USE SIGNAL"),
+    (None, "no LEF"),
 ])
-def test_one_port_difference_fails(tmp_path, verilog, lef, message):
+def test_one_port_difference_fails(tmp_path, pins, message):
+    lef = tmp_path / "absent.lef" if pins is None else macro_lef(tmp_path, pins)
     with pytest.raises(Mismatch, match=message):
-        check_views(SPICE, verilog, CASES / lef, tmp_path)
+        check_views(SPICE, VERILOG, lef, tmp_path)
 
 
 def test_renamed_subckt_port_fails(tmp_path):
     spice = tmp_path / "liaison.spice"
     spice.write_text(SPICE.read_text().replace(" TRIM3 TRIM2 ", " TRIM2 TRIM3 "))
     with pytest.raises(Mismatch, match="SPICE ports"):
-        check_views(spice, VERILOG, CASES / "views_macro.lef", tmp_path)
+        check_views(spice, VERILOG, macro_lef(tmp_path), tmp_path)
 
 
 def changed_view(tmp_path, old, new):
@@ -128,10 +148,10 @@ def changed_view(tmp_path, old, new):
 def test_renamed_verilog_port_fails(tmp_path):
     verilog = changed_view(tmp_path, "TRIM0", "TRIM_0")
     with pytest.raises(Mismatch, match="TRIM_0"):
-        check_views(SPICE, verilog, CASES / "views_macro.lef", tmp_path)
+        check_views(SPICE, verilog, macro_lef(tmp_path), tmp_path)
 
 
 def test_verilog_that_icarus_refuses_fails(tmp_path):
     verilog = changed_view(tmp_path, "input  wire PD;", "input  wire PD")
     with pytest.raises(Mismatch, match="refuses"):
-        check_views(SPICE, verilog, CASES / "views_macro.lef", tmp_path)
+        check_views(SPICE, verilog, macro_lef(tmp_path), tmp_path)

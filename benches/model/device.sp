@@ -10,7 +10,13 @@ VSUP VDD 0 {vdd}
 VLX LX 0 {vdd}
 VDATA DATA 0 {vdd}
 VPD PD 0 0
-IREFIN IREF 0 10u
+
+* reference sink, as in the fixture
+VBENCH BENCH 0 1.8
+IREFIN BENCH SINK 10u
+XSINK0 SINK SINK 0 0 sky130_fd_pr__nfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XSINK1 IREF SINK 0 0 sky130_fd_pr__nfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
 VGATE VG 0 {vg_operating}
 VPULL VPU 0 {vpu_operating}
 VNB NB 0 {nb_operating}

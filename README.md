@@ -123,9 +123,10 @@ settled power-down, and a trim change with the carrier on settles well within 1 
 bench holds both at fast_hot, at slow_cold and at ss, 105 C, 1.6 V, from both starts.
 
 The thinnest margin is the active current at IREF 11 uA, 1.4986 mA at tt on the extracted
-macro (`make test` on commit 27ad46e), which is 0.09% inside the specification's 1.5 mA. At tt with 1.95 V and IREF 11 uA it is 1.518 mA, a case that
-the limit does not cover (`signoff sim signoff/liaison.toml carrier --corner tt --at
-iref=11e-6 --at vdd=1.95 --samples 0` on commit 268ba82).
+macro (`make test` on commit 27ad46e), which is 0.09% inside the specification's 1.5 mA. At
+tt with 1.95 V and IREF 11 uA it is 1.518 mA on the extracted macro, a case that the limit does
+not cover (`signoff sim signoff/liaison.toml carrier --corner tt --at iref=11e-6 --at vdd=1.95
+--samples 0`, with the layout of commit e0692ae).
 
 Each bank switch gate is driven by a stage of `cells/trim_gates.spice` that lets it rise in a
 few nanoseconds and fall over about 60 ns. A switch that opens then lets go while its pull-up
@@ -309,7 +310,7 @@ datasheet from the LEF (`liaison/pin_map.py`).
 
 ![Drawn core](doc/core_layout.png)
 
-The core measures 228.9 x 127.4 um (29,148 um², `core.area_um2`). `layout/core.tcl` draws it in
+The core measures 228.9 x 127.4 um (29,148 um², `core.area_um2` of `signoff/core.toml` in `make test` on commit 27ad46e). `layout/core.tcl` draws it in
 Magic from one script per block (`layout/colpitts.tcl`, `tail.tcl`, `trim_bank.tcl`,
 `match.tcl`), each placing the kit's generated devices by its own coordinates. Colpitts sits in
 the middle with C1 along its top, the gate bypass to the left and C2 to the right of M1. The

@@ -247,6 +247,10 @@ carrier on settles to within 0.1 MHz in 180 to 530 ns, and the carrier 400 ns af
 ramp or a release from a settled power-down is within 0.1 MHz of its value 3 us later, at
 fast_hot, slow_cold and ss, 105 C, 1.6 V. Each bank switch gate rises in a few nanoseconds and
 falls over about 60 ns, so an open plate stays above -0.08 V through a trim change.
+Early in a supply ramp, before the carrier starts, the open plates dip further as the tail
+turns on: to -0.092 V at fast_hot (`make test` on commit 27ad46e) and to -0.103 V at ff,
+105 C, 1.95 V with low resistors and high capacitors (`make crossings` on commit 012b43c),
+below our own aim of -0.1 V, on the extracted macro.
 
 The carrier moves with the supply: 1.33, 5.16 and 1.64 MHz/V at tt, slow_cold and fast_hot for
 a step from 1.6 to 1.95 V (pushing bench on the extracted macro, `make test` on commit
@@ -328,7 +332,7 @@ Outline of `liaison`: 250.000 x 230.000 um (57,500 um²).
 
 ![Drawn core](core_layout.png)
 
-The core measures 228.9 x 127.4 um (29,148 um²). Colpitts sits in the middle with C1 along its
+The core measures 228.9 x 127.4 um (29,148 um², `signoff/core.toml` in `make test` on commit 27ad46e). Colpitts sits in the middle with C1 along its
 top, the tail's mirror row below it, the trim bank to its right and the match on top. M1's 70
 fingers form one device symmetric about its middle drain strip, the tail's 60 units lie in one
 row with a dummy at each end, and the bank's 15 units and a dummy form a 4 x 4 common-centroid
