@@ -15,7 +15,7 @@ CROSSING_BENCHES := startup trim trim_no_overlap carrier ook wake powerdown sett
 # NETLIST=--schematic runs the crossings on the core's schematic in place of its layout
 NETLIST ?=
 
-.PHONY: all transmitter layout model picture pin-map lone-mim sim crossings long sweeps plots test pytest signoff \
+.PHONY: all transmitter layout model fcal-flow picture pin-map lone-mim sim crossings long sweeps plots test pytest signoff \
 	pending bench-times spiceinit clean
 
 all: transmitter
@@ -46,6 +46,10 @@ model: build/model/liaison.osdi
 build/model/liaison.osdi: model/liaison.va
 	mkdir -p build/model
 	openvaf $< -o $@
+
+# calibration logic through the stock OpenROAD flow, with its slack at the slow and fast corners
+fcal-flow:
+	$(PYTHON) -m liaison.fcal_flow
 
 # layout picture for the documents
 picture: layout

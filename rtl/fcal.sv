@@ -40,10 +40,8 @@ module fcal (
     logic [1:0]  bit_index;
     logic [3:0]  trial;
     logic [3:0]  result;
-    logic        last_kept;
     logic [7:0]  timer;
-    logic [17:0] count_high;
-    logic [17:0] count_low;
+    logic [17:0] last_count;
 
     logic        calibrated;
     logic [3:0]  code;
@@ -93,25 +91,21 @@ module fcal (
     assign timer_end  = (timer == timer_last);
 
     // decision at the end of each count
-    logic [17:0] high_count;
-    logic [17:0] low_count;
-    logic [17:0] high_distance;
-    logic [17:0] low_distance;
+    // The result's count is above TARGET and its neighbour's is not, so the result is the nearer
+    // code when the two counts add up to no more than twice TARGET. The last count of the bit
+    // search is always one of the two, so only that one is kept.
     logic        evaluate;
     logic        keep;
     logic        finish;
     logic [3:0]  final_code;
     logic        final_error;
+    logic [18:0] pair_sum;
 
     assign evaluate = (state == CLOSE) && (timer == 8'd2);
     assign keep     = (div_count > target);
+    assign pair_sum = {1'b0, last_count} + {1'b0, div_count};
 
     always_comb begin
-        high_count    = last_kept ? count_high : div_count;
-        low_count     = last_kept ? div_count : count_low;
-        high_distance = (high_count >= target) ? high_count - target : target - high_count;
-        low_distance  = (low_count >= target) ? low_count - target : target - low_count;
-
         finish      = 1'b0;
         final_code  = result;
         final_error = 1'b0;
@@ -122,12 +116,12 @@ module fcal (
             final_error = 1'b1;
         end else if (evaluate && last_step) begin
             finish = 1'b1;
-            if (result == 4'b0000 && !last_kept && div_count < target) begin
+            if (result == 4'b0000 && div_count < target) begin
                 // carrier below target at the first code
                 final_code  = 4'b0000;
                 final_error = 1'b1;
-            end else begin
-                final_code = (high_distance <= low_distance) ? result : result + 4'd1;
+            end else if (pair_sum > {target, 1'b0}) begin
+                final_code = result + 4'd1;
             end
         end
     end
@@ -142,10 +136,8 @@ module fcal (
             bit_index  <= 2'd3;
             trial      <= 4'b1000;
             result     <= 4'b0000;
-            last_kept  <= 1'b0;
             timer      <= '0;
-            count_high <= '0;
-            count_low  <= '0;
+            last_count <= '0;
         end else if (timeout_error && state != IDLE) begin
             state  <= IDLE;
             active <= 1'b0;
@@ -159,7 +151,6 @@ module fcal (
                         bit_index <= 2'd3;
                         trial     <= 4'b1000;
                         result    <= 4'b0000;
-                        last_kept <= 1'b0;
                         timer     <= '0;
                         state     <= SETTLE;
                     end
@@ -192,13 +183,8 @@ module fcal (
                             active <= 1'b0;
                             state  <= IDLE;
                         end else if (!last_step) begin
-                            last_kept <= keep;
-                            if (keep) begin
-                                result     <= trial;
-                                count_high <= div_count;
-                            end else begin
-                                count_low <= div_count;
-                            end
+                            last_count <= div_count;
+                            if (keep) result <= trial;
 
                             // next bit, or a last count at the code above the result
                             if (bit_index != 2'd0) begin
@@ -237,13 +223,12 @@ module fcal (
         end
     end
 
-    // Set at once by a saturated count, because REFCLK may be the clock that stopped. It takes
-    // CAL_EN down, which resets the DIV side and ends the set pulse, so the loop settles with the
-    // flag held and the count cleared.
-    always_ff @(posedge refclk or posedge saturated or negedge reset_released)
-        if (!reset_released) timeout_error <= 1'b0;
-        else if (saturated)  timeout_error <= 1'b1;
-        else if (start)      timeout_error <= 1'b0;
+    // Set at once by a saturated count, because REFCLK may be the clock that stopped. The flag
+    // takes CAL_EN down, which resets the DIV side and ends the set pulse, so the loop settles
+    // with the flag held and the count cleared. It clears on REFCLK, so ERROR masks it in reset.
+    always_ff @(posedge refclk or posedge saturated)
+        if (saturated)                     timeout_error <= 1'b1;
+        else if (!reset_released || start) timeout_error <= 1'b0;
 
     assign running = active && !timeout_error;
 
@@ -281,7 +266,7 @@ module fcal (
     assign busy   = running;
     assign data   = running ? 1'b1 : data_in;
     assign pd     = pd_in;
-    assign error  = search_error || timeout_error;
+    assign error  = search_error || (timeout_error && reset_released);
     assign trim   = running ? trial : (calibrated ? code : trim_in);
 
 endmodule
