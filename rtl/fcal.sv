@@ -101,7 +101,7 @@ module fcal (
     logic        final_error;
     logic [18:0] pair_sum;
 
-    assign evaluate = (state == CLOSE) && (timer == 8'd2);
+    assign evaluate = (state == CLOSE) && (timer == 8'd1);
     assign keep     = (div_count > target);
     assign pair_sum = {1'b0, last_count} + {1'b0, div_count};
 
