@@ -34,6 +34,13 @@ proc liaison_via2 {x y} {
     liaison_rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
 }
 
+# via3 centred on (x, y) with its metal3 and metal4 landing
+proc liaison_via3 {x y} {
+    liaison_rect metal3 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
+    liaison_rect metal4 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
+    liaison_rect via3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+}
+
 # via array over a rectangle where both metals are already drawn
 proc liaison_vias {via x0 y0 x1 y1} {
     liaison_rect $via [expr {$x0 + 0.2}] [expr {$y0 + 0.2}] [expr {$x1 - 0.2}] [expr {$y1 - 0.2}]
@@ -156,6 +163,66 @@ proc draw_liaison {} {
         liaison_rect metal2 [expr {$x - 0.2}] [expr {$y0 - 0.15}] [expr {$driver_x + 0.3}] [expr {$y0 + 0.15}]
     }
 
+    # Calibration lines to the top left
+    # CAL_EN and DIV cross the IREF pin and its shields on metal4 over the VDD rail, which
+    # screens them from IREF, and climb the left channel on metal2 under the VDD strap. A VSS
+    # shield runs between them and VG, 4 um to its right. The sleep line joins them on metal3
+    # under the bias, where it crosses IREF unscreened; it moves only with PD.
+    set cal_pin 26.5
+    set div_pin 30.0
+    set cal_track 5.4
+    set div_track 6.6
+    set cal_turn 7.4
+    set div_turn 8.8
+    set cal_column 1.4
+    set div_column 2.8
+    set sleep_column 4.2
+    set shield_column 6.6
+    set sleep_track 12.8
+    set top_tracks {206.0 207.0 208.0}
+    set block_left 16.0
+    foreach {pin track turn riser column top} [list \
+            $cal_pin $cal_track $cal_turn 9.9 $cal_column [lindex $top_tracks 0] \
+            $div_pin $div_track $div_turn 11.3 $div_column [lindex $top_tracks 1]] {
+        liaison_rect metal2 [expr {$pin - 0.25}] 0 [expr {$pin + 0.25}] 1.8
+        liaison_via2 $pin 1.6
+        liaison_via3 $pin 2.6
+        liaison_rect metal3 [expr {$pin - 0.25}] 1.35 [expr {$pin + 0.25}] 2.9
+        liaison_rect metal4 [expr {$pin - 0.3}] 2.3 [expr {$pin + 0.3}] [expr {$track + 0.3}]
+        liaison_rect metal4 $turn [expr {$track - 0.3}] $pin [expr {$track + 0.3}]
+        liaison_rect metal4 [expr {$turn - 0.3}] [expr {$track - 0.3}] [expr {$turn + 0.3}] \
+            [expr {$riser - 0.85}]
+        liaison_via3 $turn [expr {$riser - 1.15}]
+        liaison_rect metal3 [expr {$turn - 0.25}] [expr {$riser - 1.15}] [expr {$turn + 0.25}] $riser
+        liaison_via2 $turn $riser
+        liaison_rect metal2 [expr {$column - 0.2}] [expr {$riser - 0.2}] $turn [expr {$riser + 0.2}]
+        liaison_rect metal2 [expr {$column - 0.2}] [expr {$riser - 0.2}] [expr {$column + 0.2}] $top
+        liaison_via2 $column $top
+        liaison_rect metal3 [expr {$column - 0.25}] [expr {$top - 0.25}] $block_left \
+            [expr {$top + 0.25}]
+    }
+
+    # sleep line off the driver's SLEEP riser
+    set sleep_x 131.0
+    set sleep_top [lindex $top_tracks 2]
+    liaison_rect metal2 [expr {$sleep_x - 0.2}] [expr {$sleep_track - 0.2}] [expr {$sleep_x + 0.2}] \
+        [expr {$row_y + 5.0}]
+    liaison_via2 $sleep_x $sleep_track
+    liaison_rect metal3 [expr {$sleep_column - 0.25}] [expr {$sleep_track - 0.2}] \
+        [expr {$sleep_x + 0.25}] [expr {$sleep_track + 0.2}]
+    liaison_via2 $sleep_column $sleep_track
+    liaison_rect metal2 [expr {$sleep_column - 0.2}] $sleep_track [expr {$sleep_column + 0.2}] \
+        $sleep_top
+    liaison_via2 $sleep_column $sleep_top
+    liaison_rect metal3 [expr {$sleep_column - 0.25}] [expr {$sleep_top - 0.25}] $block_left \
+        [expr {$sleep_top + 0.25}]
+
+    # VSS shield beside VG, tied to the core's VSS branch to the match
+    set branch_low [expr {$core_y + 101.9}]
+    set branch_high [expr {$core_y + 104.7}]
+    liaison_rect metal2 [expr {$shield_column - 0.2}] 12.0 [expr {$shield_column + 0.2}] $branch_high
+    liaison_rect metal2 [expr {$shield_column - 0.2}] $branch_low [expr {$core_x + 0.5}] $branch_high
+
     # LX from the top plate of Cc, ANT from the match's pad, both up to the top edge on metal4
     set lx {100.0 106.0}
     set ant {107.1 113.1}
@@ -192,13 +259,15 @@ proc draw_liaison {} {
     }
 
     # ports in the order of the schematic
-    foreach name {DATA PD TRIM3 TRIM2 TRIM1 TRIM0} {
+    set pin_x(CAL_EN) $cal_pin
+    foreach name {DATA PD TRIM3 TRIM2 TRIM1 TRIM0 CAL_EN} {
         set x $pin_x($name)
         liaison_port $name metal2 [expr {$x - 0.25}] 0 [expr {$x + 0.25}] 1.0 input signal
     }
     liaison_port IREF metal2 [expr {$iref_x - 0.2}] 0 [expr {$iref_x + 0.2}] 1.0 inout analog
     liaison_port ANT metal4 $ant_x0 [expr {$height - 1.0}] $ant_x1 $height inout analog
     liaison_port LX metal4 $lx_x0 [expr {$height - 1.0}] $lx_x1 $height inout analog
+    liaison_port DIV metal2 [expr {$div_pin - 0.25}] 0 [expr {$div_pin + 0.25}] 1.0 output signal
     liaison_port VDD metal4 0 0 6.0 $height inout power
     liaison_port VSS metal4 [expr {$width - 6.0}] 0 $width $height inout ground
     foreach x $shields {

@@ -18,11 +18,12 @@ SUPPLIES = {"VDD": "POWER", "VSS": "GROUND"}
 MACRO_PINS = [
     (name, "INPUT", "SIGNAL", [("met2", (x, 0, x + 1, 2))])
     for name, x in (("DATA", 140), ("PD", 150), ("TRIM3", 170), ("TRIM2", 185), ("TRIM1", 200),
-                    ("TRIM0", 215))
+                    ("TRIM0", 215), ("CAL_EN", 26))
 ] + [
     ("IREF", "INOUT", "ANALOG", [("met2", (40, 0, 41, 2))]),
     ("ANT", "INOUT", "ANALOG", [("met4", (107, 224, 113, 230))]),
     ("LX", "INOUT", "ANALOG", [("met4", (130, 224, 136, 230))]),
+    ("DIV", "OUTPUT", "SIGNAL", [("met2", (30, 0, 31, 2))]),
     ("VDD", "INOUT", "POWER", [("met4", (0, 0, 6, 230))]),
     ("VSS", "INOUT", "GROUND", [("met4", (244, 0, 250, 230))]),
 ]

@@ -10,9 +10,11 @@ module liaison (
     TRIM2,
     TRIM1,
     TRIM0,
+    CAL_EN,
     IREF,
     ANT,
-    LX
+    LX,
+    DIV
 `ifdef USE_POWER_PINS
     ,
     VDD,
@@ -27,6 +29,10 @@ module liaison (
     input  wire TRIM2;
     input  wire TRIM1;
     input  wire TRIM0;
+
+    // frequency calibration, 1.8 V CMOS
+    input  wire CAL_EN;
+    output wire DIV;
 
     // analog
     inout  wire IREF;
