@@ -34,7 +34,8 @@ build/layout/core.gds: $(CORE_SCRIPTS)
 	$(MAGIC) layout/core.tcl < /dev/null
 	test -s $@
 
-build/layout/liaison.gds: layout/liaison.tcl layout/shapes.tcl layout/bias.tcl layout/driver.tcl layout/trim_gates.tcl $(CORE_SCRIPTS)
+build/layout/liaison.gds: layout/liaison.tcl layout/shapes.tcl layout/bias.tcl layout/driver.tcl layout/trim_gates.tcl \
+  layout/prescaler.tcl layout/tap.tcl $(CORE_SCRIPTS)
 	mkdir -p build/layout
 	$(MAGIC) layout/liaison.tcl < /dev/null
 	test -s $@

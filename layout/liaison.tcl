@@ -1,9 +1,10 @@
-# Liaison macro: the core over a row of bias, driver and trim gates, supply straps at the sides
+# Liaison macro: the core over a row of bias, driver and trim gates, the calibration tap and
+# prescaler beside the match, supply straps at the sides
 
 set liaison_top 1
 source layout/core.tcl
 source layout/shapes.tcl
-foreach block {bias driver trim_gates} {
+foreach block {bias driver trim_gates prescaler tap} {
     source layout/$block.tcl
 }
 
@@ -41,6 +42,15 @@ proc liaison_via3 {x y} {
     liaison_rect via3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
 }
 
+# Metal2 column at x up to y, then on metal3 to step_x and on metal2 again to a block's edge.
+# The metal3 is 0.3 um wide, so that lines 0.7 um apart keep their spacing.
+proc liaison_step {x step_x y edge_x} {
+    liaison_via2 $x $y
+    liaison_rect metal3 $x [expr {$y - 0.15}] $step_x [expr {$y + 0.15}]
+    liaison_via2 $step_x $y
+    liaison_rect metal2 [expr {$step_x - 0.2}] [expr {$y - 0.2}] $edge_x [expr {$y + 0.2}]
+}
+
 # via array over a rectangle where both metals are already drawn
 proc liaison_vias {via x0 y0 x1 y1} {
     liaison_rect $via [expr {$x0 + 0.2}] [expr {$y0 + 0.2}] [expr {$x1 - 0.2}] [expr {$y1 - 0.2}]
@@ -62,6 +72,8 @@ proc draw_liaison {} {
     draw_bias
     draw_driver
     draw_trim_gates
+    draw_prescaler
+    draw_tap
     load liaison
     units microns
 
@@ -84,6 +96,14 @@ proc draw_liaison {} {
     liaison_place bias $bias_x $bias_y
     liaison_place driver $driver_x $row_y
     liaison_place trim_gates $gates_x $row_y
+    # The tap sits left of the match with its MIM's metal3 1.34 um from the capm of Cc
+    # (capm.11), the prescaler abutted on its left so that CLK, ENABLE_B and the supplies meet
+    # at the shared edge. The tap's bias resistor lies over the prescaler.
+    set tap_x 79.8
+    set calibration_y [expr {$core_y + 105.4}]
+    set prescaler_x [expr {$tap_x - 60.8}]
+    liaison_place prescaler $prescaler_x $calibration_y
+    liaison_place tap [expr {$tap_x + $::tap_left}] $calibration_y
     set bias_top [expr {$bias_y + 76.0}]
     set driver_top [expr {$row_y + 14.0}]
     set gates_top [expr {$row_y + 28.2}]
@@ -179,11 +199,15 @@ proc draw_liaison {} {
     set sleep_column 4.2
     set shield_column 6.6
     set sleep_track 12.8
-    set top_tracks {206.0 207.0 208.0}
-    set block_left 16.0
+    # heights of the prescaler's CAL_EN, DIV and SLEEP_B tracks at its left edge
+    set cal_top [expr {$calibration_y + 10.1}]
+    set div_top [expr {$calibration_y + 2.0}]
+    set sleep_top [expr {$calibration_y + 10.8}]
+    set block_left [expr {$prescaler_x + 0.25}]
+    set step_x [expr {$prescaler_x - 1.5}]
     foreach {pin track turn riser column top} [list \
-            $cal_pin $cal_track $cal_turn 9.9 $cal_column [lindex $top_tracks 0] \
-            $div_pin $div_track $div_turn 11.3 $div_column [lindex $top_tracks 1]] {
+            $cal_pin $cal_track $cal_turn 9.9 $cal_column $cal_top \
+            $div_pin $div_track $div_turn 11.3 $div_column $div_top] {
         liaison_rect metal2 [expr {$pin - 0.25}] 0 [expr {$pin + 0.25}] 1.8
         liaison_via2 $pin 1.6
         liaison_via3 $pin 2.6
@@ -197,25 +221,39 @@ proc draw_liaison {} {
         liaison_via2 $turn $riser
         liaison_rect metal2 [expr {$column - 0.2}] [expr {$riser - 0.2}] $turn [expr {$riser + 0.2}]
         liaison_rect metal2 [expr {$column - 0.2}] [expr {$riser - 0.2}] [expr {$column + 0.2}] $top
-        liaison_via2 $column $top
-        liaison_rect metal3 [expr {$column - 0.25}] [expr {$top - 0.25}] $block_left \
-            [expr {$top + 0.25}]
+        liaison_step $column [expr {$step_x + 1.0}] $top $block_left
     }
 
-    # sleep line off the driver's SLEEP riser
-    set sleep_x 131.0
-    set sleep_top [lindex $top_tracks 2]
-    liaison_rect metal2 [expr {$sleep_x - 0.2}] [expr {$sleep_track - 0.2}] [expr {$sleep_x + 0.2}] \
-        [expr {$row_y + 5.0}]
-    liaison_via2 $sleep_x $sleep_track
+    # SLEEP_B off the driver's riser, under the bias on metal3
+    set sleep_x 132.5
+    set sleep_via [expr {$bias_y + 1.2}]
+    liaison_via2 $sleep_x $sleep_via
+    liaison_rect metal3 [expr {$sleep_x - 0.25}] [expr {$sleep_track - 0.2}] \
+        [expr {$sleep_x + 0.25}] $sleep_via
     liaison_rect metal3 [expr {$sleep_column - 0.25}] [expr {$sleep_track - 0.2}] \
         [expr {$sleep_x + 0.25}] [expr {$sleep_track + 0.2}]
     liaison_via2 $sleep_column $sleep_track
     liaison_rect metal2 [expr {$sleep_column - 0.2}] $sleep_track [expr {$sleep_column + 0.2}] \
         $sleep_top
-    liaison_via2 $sleep_column $sleep_top
-    liaison_rect metal3 [expr {$sleep_column - 0.25}] [expr {$sleep_top - 0.25}] $block_left \
-        [expr {$sleep_top + 0.25}]
+    liaison_step $sleep_column $step_x $sleep_top $block_left
+
+    # calibration supplies: VDD from the strap to the prescaler's track, VSS up from the
+    # core's branch to the ring
+    set vdd_y [expr {$calibration_y + 18.2}]
+    liaison_rect metal2 3.0 [expr {$vdd_y - 0.25}] $block_left [expr {$vdd_y + 0.25}]
+    liaison_via2 3.5 $vdd_y
+    liaison_via3 4.5 $vdd_y
+    liaison_rect metal3 3.25 [expr {$vdd_y - 0.25}] 4.8 [expr {$vdd_y + 0.25}]
+    set ring_x [expr {$prescaler_x + 8.0}]
+    liaison_rect metal2 $ring_x [expr {$core_y + 104.0}] [expr {$ring_x + 3.0}] \
+        [expr {$calibration_y + 0.5}]
+    liaison_rect via1 [expr {$ring_x + 0.2}] [expr {$calibration_y + 0.12}] [expr {$ring_x + 2.8}] \
+        [expr {$calibration_y + 0.38}]
+
+    # LX from the top plate of Cc along metal4 onto the strip of the tap's MIM plate
+    set lx_low [expr {$calibration_y + 8.96}]
+    set lx_high [expr {$calibration_y + 11.84}]
+    liaison_rect metal4 [expr {$tap_x + 17.56}] $lx_low [expr {$core_x + 87.6}] $lx_high
 
     # VSS shield beside VG, tied to the core's VSS branch to the match
     set branch_low [expr {$core_y + 101.9}]
