@@ -403,3 +403,22 @@ Open plate below -0.1 V at one crossing on the extracted macro
    its wiring and in a wake window some 30 ns longer (its timer carries 46 fF more); which of
    them moves the dip was not separated. It is not repaired yet and stands in
    ``signoff/pending`` as ``settle_plate_crossing``.
+
+Series stack drawn as one device with two fingers
+   The first halver drew each series pair of the prescaler as one kit device with two fingers
+   and unjoined gates, so that the shared strip would be the stack node. With its gate contacts
+   on one side only, the generator contacts every other finger, and the column to the first
+   finger's gate landed on a source strip (Magic DRC, met1.2). Every transistor of the tap and
+   the prescaler is now a single finger, and each stack node has a short track of its own.
+
+Gate columns of the two rows on one line
+   In the first tap, the gate column of an NMOS rose to its track where the gate column of the
+   PMOS above came down to another, at the same x. DRC passed, because the two columns merged,
+   and the block's LVS found TAP_OUT joined to ENABLE_B and TAP_IN to TAP_BIAS. The tap's PMOS
+   row now starts half a device to the right, so no two gate columns share a line.
+
+Tap placed by its resistor's corner
+   The tap's bias resistor lies over the prescaler, 31.8 um left of the tap's origin, and Magic
+   moves a placed cell by the corner of its bounding box. The first macro therefore put the tap
+   over the match, and DRC found its wiring against Cp. ``draw_tap`` now hands its left reach to
+   ``layout/liaison.tcl``, which adds it to the placement.
