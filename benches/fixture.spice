@@ -1,8 +1,8 @@
-* Bench fixture around the macro: supply ramp, reference sink, antenna and trim pins
+* Bench fixture around the macro: supply ramp, reference sink, antenna, trim and calibration pins
 .include ../cells/liaison.spice
 .include ../cells/coil.spice
 
-.param tramp=20n powered=0 iref=10u
+.param tramp=20n powered=0 iref=10u cal_en=0
 .param bit3={floor(code/8)} bit2={floor(code/4)-2*floor(code/8)}
 .param bit1={floor(code/2)-2*floor(code/4)} bit0={code-2*floor(code/2)}
 
@@ -29,6 +29,12 @@ RT2 T2S TRIM2 1k
 RT1 T1S TRIM1 1k
 RT0 T0S TRIM0 1k
 
+* calibration enable, rising with the supply like the trim pins, and DIV's load
+* 20 fF stands for the calibration logic's input and its wire.
+VCALEN CALS 0 dc {vdd*cal_en} pwl(0 {vdd*cal_en*powered} {tramp} {vdd*cal_en})
+RCALEN CALS CAL_EN 1k
+CDIV DIV 0 20f
+
 * antenna: resistance rant behind a series reactance xant, set at fant
 * One of the two reactive parts is a nominal 1 fH or 1 milliohm when xant holds the other sign,
 * which leaves the default a plain 50 ohm. The macro holds no DC path to ANT, so a damped 1 uH
@@ -45,7 +51,7 @@ RANT ANTR 0 {rant}
 
 XANTENNA ANT ANTR antenna
 
-XDUT DATA PD TRIM3 TRIM2 TRIM1 TRIM0 IREF ANT LX VDD 0 liaison
+XDUT DATA PD TRIM3 TRIM2 TRIM1 TRIM0 CAL_EN IREF ANT LX DIV VDD 0 liaison
 
 * tank coil, off the macro between the supply and LX
 XCOIL VDD LX coil
