@@ -11,7 +11,7 @@ RUN ?= build/signoff/liaison
 KIT_MODELS := $(PDK_ROOT)/sky130A/libs.tech/combined
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CROSSINGS := ss_hot,ff_hot_low_supply,ff_cold,ss_cold_low_cap,ff_hot_high_cap
-CROSSING_BENCHES := startup trim trim_no_overlap carrier ook wake powerdown settle bias_block trim_block
+CROSSING_BENCHES := startup trim trim_no_overlap carrier ook wake powerdown settle bias_block trim_block prescaler
 # NETLIST=--schematic runs the crossings on the core's schematic in place of its layout
 NETLIST ?=
 

@@ -1,4 +1,4 @@
-Liaison power-down: supply current with PD high and DATA toggling, codes 0000b and 1111b
+Liaison power-down: supply current with PD high and DATA toggling, codes 0000b and 1111b, and CAL_EN high
 .lib sky130.lib.spice tt
 .param vdd=1.8 code=0
 .include fixture.spice
@@ -38,5 +38,16 @@ while code_now <= 15
   end
   let code_now = code_now + 15
 end
+
+* CAL_EN held high through the power-down, code 1111b
+* SLEEP alone must keep the tap and the prescaler off.
+alterparam cal_en = 1
+alterparam code = 15
+reset
+tran 100p 2u 0 1n
+let isup = 1
+meas tran isup avg i(vsup) from=1u to=2u
+let idd_ua = -isup*1e6
+print idd_ua
 .endc
 .end
