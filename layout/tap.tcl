@@ -1,10 +1,11 @@
 # Calibration tap: LX through a small MIM into a self-biased inverter, on the prescaler's frame
 
-# Tracks as in the prescaler, so that CLK, VDD and the rings meet it at the shared edge
+# Tracks as in the prescaler, so that CLK, VDD and the rings meet it at the shared edge.
+# CLK and ENABLE_B share a height, CLK left of the ENABLE_B riser and ENABLE_B right of it.
 set tap_tracks [dict create \
-    VSS 1.2 clk_low 2.0 out_low 2.8 bias_low 3.6 \
-    TAP_BIAS 7.2 TAP_OUT 8.0 ENABLE_B 8.8 CLK 9.6 TAP_IN 10.4 \
-    VTAP 14.2 clk_high 15.0 out_high 15.8 bias_high 16.6 VDD 18.2]
+    VSS 1.2 clk_low 2.0 out_low 2.8 bias_low 3.6 gain_low 4.4 \
+    TAP_BIAS 7.2 TAP_OUT 8.0 TAP_GAIN 8.8 ENABLE_B 9.6 CLK 9.6 TAP_IN 10.4 \
+    VTAP 14.2 clk_high 15.0 out_high 15.8 bias_high 16.6 gain_high 17.4 VDD 18.2]
 set tap_width 18.6
 set tap_rows {5.1 11.1}
 
@@ -19,27 +20,35 @@ proc draw_tap {} {
     set width $tap_width
     set height $halver_height
 
-    # clock inverter by the prescaler, input inverter and bias replica by the MIM
+    # Clock inverter by the prescaler, input inverter and bias replica by the MIM. CLKOFF
+    # stands right of CKN, so that ENABLE_B's gate track starts right of the short CLK track.
     shape_row 0.8 $nmos_y top {
-        {CLKOFF n 0.42 0.15 1} {CKN n 0.84 0.15 1} {INN n 0.42 0.15 1} {REPN n 0.42 0.15 1}
-        {BIASOFF n 0.42 0.15 1}
+        {CKN n 0.84 0.15 1} {CLKOFF n 0.42 0.15 1} {GAINN n 0.42 0.15 1} {INN n 0.42 0.15 1}
+        {REPN n 0.42 0.15 1} {BIASOFF n 0.42 0.15 1}
     }
     # The PMOS row is offset by half a device, so that no gate column meets another from
     # the other row.
     shape_row 1.85 $pmos_y bottom {
-        {CKP p 1.68 0.15 1} {INP p 0.84 0.15 1} {REPP p 0.84 0.15 1}
+        {CKP p 1.68 0.15 1} {GAINP p 0.84 0.15 1} {INP p 0.84 0.15 1} {REPP p 0.84 0.15 1}
         {HEAD_A p 2 0.25 1} {HEAD_B p 2 0.25 1}
     }
 
     shape_gate CLKOFF 0 ENABLE_B $ENABLE_B
     shape_strip CLKOFF 0 CLK $clk_low
     shape_strip_ring CLKOFF 1
-    shape_gate CKN 0 TAP_OUT $TAP_OUT
+    shape_gate CKN 0 TAP_GAIN $TAP_GAIN
     shape_strip CKN 0 CLK $clk_low
     shape_strip_ring CKN 1
-    shape_gate CKP 0 TAP_OUT $TAP_OUT
+    shape_gate CKP 0 TAP_GAIN $TAP_GAIN
     shape_strip CKP 0 CLK $clk_high
     shape_strip CKP 1 VTAP $VTAP
+
+    shape_gate GAINN 0 TAP_OUT $TAP_OUT
+    shape_strip GAINN 0 TAP_GAIN $gain_low
+    shape_strip_ring GAINN 1
+    shape_gate GAINP 0 TAP_OUT $TAP_OUT
+    shape_strip GAINP 0 TAP_GAIN $gain_high
+    shape_strip GAINP 1 VTAP $VTAP
 
     shape_gate INN 0 TAP_IN $TAP_IN
     shape_strip INN 0 TAP_OUT $out_low
@@ -64,10 +73,10 @@ proc draw_tap {} {
         shape_strip $name 1 VTAP $VTAP
     }
 
-    foreach name {CLKOFF CKN INN REPN BIASOFF} {
+    foreach name {CKN CLKOFF GAINN INN REPN BIASOFF} {
         shape_tie $name VSS $VSS
     }
-    foreach name {CKP INP REPP HEAD_A HEAD_B} {
+    foreach name {CKP GAINP INP REPP HEAD_A HEAD_B} {
         shape_tie $name VDD $VDD
     }
 
@@ -83,6 +92,22 @@ proc draw_tap {} {
         [expr {$TAP_IN + 0.5}]
     shape_rect via3 [expr {$input_x - 0.2}] [expr {$TAP_IN - 0.2}] [expr {$input_x + 0.2}] \
         [expr {$TAP_IN + 0.2}]
+
+    # Fixed MIM from TAP_IN to VSS under the rows' left half, 1.34 um clear of the risers
+    # (capm.11): its plate sits on the VSS track, and its top plate climbs on metal4 to the
+    # coupling MIM's.
+    set fixed_x 6.0
+    set fixed_y 0.6
+    box values ${fixed_x}um ${fixed_y}um ${fixed_x}um ${fixed_y}um
+    magic::gencell_create sky130_fd_pr__cap_mim_m3_1 sky130 [dict create w 1.85 l 1.85]
+    set via_x [expr {$fixed_x + 2.63}]
+    shape_rect via2 [expr {$via_x - 0.14}] [expr {$VSS - 0.14}] [expr {$via_x + 0.14}] \
+        [expr {$VSS + 0.14}]
+    shape_reach VSS $via_x $VSS
+    shape_rect metal4 [expr {$fixed_x + 0.5}] [expr {$fixed_y + 1.0}] [expr {$fixed_x + 1.1}] \
+        [expr {$TAP_IN + 0.5}]
+    shape_rect metal4 [expr {$fixed_x + 0.5}] [expr {$TAP_IN - 0.5}] [expr {$input_x + 0.3}] \
+        [expr {$TAP_IN + 0.5}]
 
     # Bias resistor laid along the top, over the prescaler, its TAP_IN end above the MIM
     set resistor_y [expr {$height + 0.2}]
@@ -133,6 +158,7 @@ proc draw_tap {} {
     # risers, and ENABLE_B in on metal3 under them from the prescaler
     shape_riser CLK 2.0 [list $clk_low $CLK $clk_high]
     shape_riser TAP_OUT 2.8 [list $out_low $TAP_OUT $out_high]
+    shape_riser TAP_GAIN 10.8 [list $gain_low $TAP_GAIN $gain_high]
     set enable_y 0.85
     shape_rect metal3 0 [expr {$enable_y - 0.25}] 3.85 [expr {$enable_y + 0.25}]
     shape_riser ENABLE_B 3.6 [list $ENABLE_B]
