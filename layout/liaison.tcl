@@ -101,7 +101,7 @@ proc draw_liaison {} {
     # at the shared edge. The tap's bias resistor lies over the prescaler.
     set tap_x 79.8
     set calibration_y [expr {$core_y + 105.4}]
-    set prescaler_x [expr {$tap_x - 60.8}]
+    set prescaler_x [expr {$tap_x - $::prescaler_width}]
     liaison_place prescaler $prescaler_x $calibration_y
     liaison_place tap [expr {$tap_x + $::tap_left}] $calibration_y
     set bias_top [expr {$bias_y + 76.0}]
@@ -185,9 +185,10 @@ proc draw_liaison {} {
 
     # Calibration lines to the top left
     # CAL_EN and DIV cross the IREF pin and its shields on metal4 over the VDD rail, which
-    # screens them from IREF, and climb the left channel on metal2 under the VDD strap. A VSS
-    # shield runs between them and VG, 4 um to its right. The sleep line joins them on metal3
-    # under the bias, where it crosses IREF unscreened; it moves only with PD.
+    # screens them from IREF, and climb the left channel on metal2 under the VDD strap. There
+    # DIV runs 5.7 um left of VG's riser, with a VSS shield between them, and far from NB and
+    # VPU. SLEEP_B joins them on metal3 under the bias, where it crosses IREF unscreened,
+    # because it moves only with PD.
     set cal_pin 26.5
     set div_pin 30.0
     set cal_track 5.4
@@ -200,9 +201,9 @@ proc draw_liaison {} {
     set shield_column 6.6
     set sleep_track 12.8
     # heights of the prescaler's CAL_EN, DIV and SLEEP_B tracks at its left edge
-    set cal_top [expr {$calibration_y + 10.1}]
-    set div_top [expr {$calibration_y + 2.0}]
-    set sleep_top [expr {$calibration_y + 10.8}]
+    set cal_top [expr {$calibration_y + [dict get $::gate_tracks CAL_EN]}]
+    set div_top [expr {$calibration_y + [dict get $::gate_tracks low_a]}]
+    set sleep_top [expr {$calibration_y + [dict get $::gate_tracks SLEEP_B]}]
     set block_left [expr {$prescaler_x + 0.25}]
     set step_x [expr {$prescaler_x - 1.5}]
     foreach {pin track turn riser column top} [list \
@@ -239,7 +240,7 @@ proc draw_liaison {} {
 
     # calibration supplies: VDD from the strap to the prescaler's track, VSS up from the
     # core's branch to the ring
-    set vdd_y [expr {$calibration_y + 18.2}]
+    set vdd_y [expr {$calibration_y + [dict get $::gate_tracks VDD]}]
     liaison_rect metal2 3.0 [expr {$vdd_y - 0.25}] $block_left [expr {$vdd_y + 0.25}]
     liaison_via2 3.5 $vdd_y
     liaison_via3 4.5 $vdd_y
@@ -251,9 +252,9 @@ proc draw_liaison {} {
         [expr {$calibration_y + 0.38}]
 
     # LX from the top plate of Cc along metal4 onto the strip of the tap's MIM plate
-    set lx_low [expr {$calibration_y + 8.96}]
-    set lx_high [expr {$calibration_y + 11.84}]
-    liaison_rect metal4 [expr {$tap_x + 17.56}] $lx_low [expr {$core_x + 87.6}] $lx_high
+    lassign $::tap_lx strip_x strip_low strip_high
+    liaison_rect metal4 [expr {$tap_x + $strip_x}] [expr {$calibration_y + $strip_low}] \
+        [expr {$core_x + 87.6}] [expr {$calibration_y + $strip_high}]
 
     # VSS shield beside VG, tied to the core's VSS branch to the match
     set branch_low [expr {$core_y + 101.9}]

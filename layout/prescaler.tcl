@@ -76,8 +76,8 @@ proc draw_halver {} {
     shape_riser PRE 10.4 [list $pre_low $PRE $pre_high]
     shape_riser HOLD 11.2 [list $hold_low $HOLD $hold_high]
 
-    # Supplies across both edges, so that abutted halvers share them; CLK in on the left, OUT
-    # out on the right
+    # Supplies run across both edges, so that abutted halvers share them. CLK comes in on the
+    # left and OUT leaves on the right.
     set right [expr {$width - 0.25}]
     foreach {net y} [list VSUP $VSUP VDD $VDD] {
         shape_reach $net 0.25 $y
@@ -121,8 +121,8 @@ proc draw_prescaler {} {
     lassign $gate_rows nmos_y pmos_y
     set height $halver_height
 
-    # Output side on the left, where DIV leaves for its pin; the enable gate and the supply
-    # switch next to the halvers they feed
+    # The output side is on the left, where DIV leaves for its pin, and the enable gate and
+    # the supply switch sit next to the halvers they feed.
     shape_row 0.8 $nmos_y top {
         {BUFN_A n 1 0.15 1} {BUFN_B n 1 0.15 1} {OGN2 n 0.84 0.15 1} {OGN1 n 0.84 0.15 1}
         {ENIN n 0.42 0.15 1} {ENN2 n 0.42 0.15 1} {ENN1 n 0.42 0.15 1}
@@ -224,6 +224,7 @@ proc draw_prescaler {} {
         }
     }
     set width $x
+    set ::prescaler_width $width
 
     # ENABLE_B on metal3 under the halvers' risers, out to the tap on the right
     set enable_y 0.85

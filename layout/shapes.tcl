@@ -116,7 +116,8 @@ proc shape_riser {net x heights} {
     }
 }
 
-# side top: gate contacts above the channel, strips out below; side bottom the reverse
+# With side top the gate contacts are above the channel and the strips leave below it, and
+# side bottom is the reverse.
 proc shape_guarded_mos {name kind w l nf x y side} {
     global shape_dev
     set device [dict get {n sky130_fd_pr__nfet_01v8 p sky130_fd_pr__pfet_01v8} $kind]

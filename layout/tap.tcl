@@ -185,10 +185,12 @@ proc draw_tap {} {
     shape_ports [list VDD [list 0 [expr {$VDD - 0.25}] 0.5 [expr {$VDD + 0.25}]] \
         VSS [list [expr {$width - 0.5}] [expr {$VSS - 0.25}] $width [expr {$VSS + 0.25}]]]
 
-    # the resistor reaches left of the origin, and a placement moves the cell's corner
+    # The resistor reaches left of the origin, and a placement moves the cell's corner. The
+    # macro also needs the strip that LX lands on.
     select top cell
     set ::tap_left [lindex [box values] 0]
     select clear
+    set ::tap_lx [list [expr {$mim_x + 3.96}] [expr {$mim_y + 0.06}] [expr {$mim_y + 2.94}]]
 
     box values 0 0 0 0
     units $units_saved
