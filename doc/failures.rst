@@ -407,7 +407,7 @@ Open plate below -0.1 V at one crossing on the extracted macro
 Tap pull read through the 80 ps step
    The first prescaler bench stepped at 80 ps like the settle and pushing benches and read a
    pull of 0.60 MHz at code 0000b at tt on the schematic (``signoff sim signoff/liaison.toml
-   prescaler --corner tt --samples 0 -j 1 --schematic``, commit 91f8bda's parent). The same
+   prescaler --corner tt --samples 0 -j 1 --schematic``, netlists of commit 073f739). The same
    deck with the step at 40, 20 and 10 ps read 0.046, 0.016 and 0.018 MHz. The trapezoidal
    rule's frequency error at 80 ps is smaller while the dividers' edges force short steps, so
    it no longer drops out between CAL_EN low and high. The bench steps at 20 ps, and its windows
@@ -416,7 +416,7 @@ Tap pull read through the 80 ps step
 
 Tap pull over the limit at slow_cold
    With the 15 fF MIM straight into the input inverter the pull was 0.202 MHz at code 0000b at
-   slow_cold on the schematic (same command at slow_cold). The inverter's input capacitance
+   slow_cold on the schematic (same command at slow_cold, commit 91f8bda). The inverter's input capacitance
    grows when it switches, and LX sees that change through the divider that the MIM forms
    with the input node. A fixed 8 fF MIM from the input node to VSS lowers the ratio from 0.83
    to 0.58, and the pull fell to 0.123 MHz. The lower swing at the input then missed counts at
