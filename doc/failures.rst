@@ -450,3 +450,14 @@ CLK and ENABLE_B on one height in the tap
    ENABLE_B, stood at the left end of the NMOS row, so ENABLE_B's track reached back over CLK's
    and the block's LVS found the two ports shorted. CLKOFF now stands right of CKN, and
    ENABLE_B's track starts right of the CLK riser.
+
+Tap pull from the drawn wiring
+   The first drawn tap pulled the carrier by 0.061 and 0.189 MHz at codes 1111b and 0000b at tt
+   on the extracted macro, where the schematic gave 0.018 and 0.019 MHz (``signoff sim
+   signoff/liaison.toml prescaler --corner tt --samples 0 -j 1``, with and without
+   ``--schematic``, on the tap of commit c3fe924). Nodes that swing rail to rail with the carrier
+   coupled into the input: the fixed MIM's metal4 to TAP_IN crossed TAP_GAIN's riser (1.0 fF
+   from TAP_GAIN to TAP_IN), and the TAP_BIAS riser ran beside it (2.0 fF from TAP_GAIN, which
+   reaches TAP_IN through the bias resistor). The fixed MIM now sits over the coupling MIM, and
+   the TAP_GAIN and TAP_BIAS risers changed places, which left 0.1 fF and 0.2 fF. The pull
+   is 0.017 and 0.022 MHz on the extracted macro at tt.

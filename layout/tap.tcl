@@ -93,21 +93,24 @@ proc draw_tap {} {
     shape_rect via3 [expr {$input_x - 0.2}] [expr {$TAP_IN - 0.2}] [expr {$input_x + 0.2}] \
         [expr {$TAP_IN + 0.2}]
 
-    # Fixed MIM from TAP_IN to VSS under the rows' left half, 1.34 um clear of the risers
-    # (capm.11): its plate sits on the VSS track, and its top plate climbs on metal4 to the
-    # coupling MIM's.
-    set fixed_x 6.0
-    set fixed_y 0.6
-    box values ${fixed_x}um ${fixed_y}um ${fixed_x}um ${fixed_y}um
-    magic::gencell_create sky130_fd_pr__cap_mim_m3_1 sky130 [dict create w 1.85 l 1.85]
-    set via_x [expr {$fixed_x + 2.63}]
-    shape_rect via2 [expr {$via_x - 0.14}] [expr {$VSS - 0.14}] [expr {$via_x + 0.14}] \
-        [expr {$VSS + 0.14}]
-    shape_reach VSS $via_x $VSS
-    shape_rect metal4 [expr {$fixed_x + 0.5}] [expr {$fixed_y + 1.0}] [expr {$fixed_x + 1.1}] \
-        [expr {$TAP_IN + 0.5}]
-    shape_rect metal4 [expr {$fixed_x + 0.5}] [expr {$TAP_IN - 0.5}] [expr {$input_x + 0.3}] \
-        [expr {$TAP_IN + 0.5}]
+    # Fixed MIM from TAP_IN to VSS over the coupling MIM, 1.34 um clear of its plate
+    # (capm.11), so that TAP_IN stays short and clear of TAP_OUT and TAP_GAIN. It is drawn at
+    # 2 x 2 um, the generator's smallest. Its plate reaches right to the ring, and stops 1.34 um
+    # short of Cc's capm.
+    set fixed_y [expr {$mim_y + 4.2}]
+    box values ${mim_x}um ${fixed_y}um ${mim_x}um ${fixed_y}um
+    magic::gencell_create sky130_fd_pr__cap_mim_m3_1 sky130 [dict create w 2 l 2]
+    shape_rect metal4 [expr {$mim_x + 0.6}] [expr {$mim_y + 2.5}] [expr {$mim_x + 1.4}] \
+        [expr {$fixed_y + 0.5}]
+    set ground_y [expr {$fixed_y + 1.0}]
+    shape_rect metal3 [expr {$mim_x + 3.5}] [expr {$ground_y - 0.5}] [expr {$width - 0.5}] \
+        [expr {$ground_y + 0.5}]
+    shape_rect via2 [expr {$width - 0.9}] [expr {$ground_y - 0.14}] [expr {$width - 0.62}] \
+        [expr {$ground_y + 0.14}]
+    shape_rect metal2 [expr {$width - 1.0}] [expr {$ground_y - 0.25}] $width \
+        [expr {$ground_y + 0.25}]
+    shape_rect via1 [expr {$width - 0.38}] [expr {$ground_y - 0.13}] [expr {$width - 0.12}] \
+        [expr {$ground_y + 0.13}]
 
     # Bias resistor laid along the top, over the prescaler, its TAP_IN end above the MIM
     set resistor_y [expr {$height + 0.2}]
@@ -139,7 +142,7 @@ proc draw_tap {} {
 
     # TAP_BIAS back from the far end of the resistor over it on metal2
     set bias_line [expr {$resistor_y + 2.4}]
-    set bias_riser 4.4
+    set bias_riser 6.4
     shape_rect metal2 [expr {$bias_x - 0.8}] [expr {$terminal_y - 0.2}] [expr {$bias_x - 0.2}] \
         [expr {$bias_line + 0.25}]
     shape_rect metal2 [expr {$bias_x - 0.8}] [expr {$bias_line - 0.25}] [expr {$bias_riser + 0.25}] \
@@ -158,7 +161,7 @@ proc draw_tap {} {
     # risers, and ENABLE_B in on metal3 under them from the prescaler
     shape_riser CLK 2.0 [list $clk_low $CLK $clk_high]
     shape_riser TAP_OUT 2.8 [list $out_low $TAP_OUT $out_high]
-    shape_riser TAP_GAIN 10.8 [list $gain_low $TAP_GAIN $gain_high]
+    shape_riser TAP_GAIN 4.4 [list $gain_low $TAP_GAIN $gain_high]
     set enable_y 0.85
     shape_rect metal3 0 [expr {$enable_y - 0.25}] 3.85 [expr {$enable_y + 0.25}]
     shape_riser ENABLE_B 3.6 [list $ENABLE_B]
