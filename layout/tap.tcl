@@ -2,10 +2,12 @@
 
 # Tracks as in the prescaler, so that CLK, VDD and the rings meet it at the shared edge.
 # CLK and ENABLE_B share a height, CLK left of the ENABLE_B riser and ENABLE_B right of it.
+# TAP_OUT takes the tracks next to the rows and a riser between its inverters, because its
+# load sets the input inverter's gain at the carrier.
 set tap_tracks [dict create \
-    VSS 1.2 clk_low 2.0 out_low 2.8 bias_low 3.6 gain_low 4.4 \
+    VSS 1.2 clk_low 2.0 bias_low 2.8 gain_low 3.6 out_low 4.4 \
     TAP_BIAS 7.2 TAP_OUT 8.0 TAP_GAIN 8.8 ENABLE_B 9.6 CLK 9.6 TAP_IN 10.4 \
-    VTAP 14.2 clk_high 15.0 out_high 15.8 bias_high 16.6 gain_high 17.4 VDD 18.2]
+    out_high 14.2 VTAP 15.0 clk_high 15.8 gain_high 16.6 bias_high 17.4 VDD 18.2]
 set tap_width 18.6
 set tap_rows {5.1 11.1}
 
@@ -142,7 +144,7 @@ proc draw_tap {} {
 
     # TAP_BIAS back from the far end of the resistor over it on metal2
     set bias_line [expr {$resistor_y + 2.4}]
-    set bias_riser 6.4
+    set bias_riser 9.6
     shape_rect metal2 [expr {$bias_x - 0.8}] [expr {$terminal_y - 0.2}] [expr {$bias_x - 0.2}] \
         [expr {$bias_line + 0.25}]
     shape_rect metal2 [expr {$bias_x - 0.8}] [expr {$bias_line - 0.25}] [expr {$bias_riser + 0.25}] \
@@ -160,7 +162,7 @@ proc draw_tap {} {
 
     # risers, and ENABLE_B in on metal3 under them from the prescaler
     shape_riser CLK 2.0 [list $clk_low $CLK $clk_high]
-    shape_riser TAP_OUT 2.8 [list $out_low $TAP_OUT $out_high]
+    shape_riser TAP_OUT 7.0 [list $out_low $TAP_OUT $out_high]
     shape_riser TAP_GAIN 4.4 [list $gain_low $TAP_GAIN $gain_high]
     set enable_y 0.85
     shape_rect metal3 0 [expr {$enable_y - 0.25}] 3.85 [expr {$enable_y + 0.25}]
