@@ -461,3 +461,15 @@ Tap pull from the drawn wiring
    reaches TAP_IN through the bias resistor). The fixed MIM now sits over the coupling MIM, and
    the TAP_GAIN and TAP_BIAS risers changed places, which left 0.1 fF and 0.2 fF. The pull
    is 0.017 and 0.022 MHz on the extracted macro at tt.
+
+Tap silent at slow_cold on the extracted macro
+   The prescaler bench counts exactly on the extracted macro at tt and fast_hot, but at
+   slow_cold and code 0000b DIV rose once in the window and the bench stopped (``signoff sim
+   signoff/liaison.toml prescaler --corner slow_cold --samples 0 -j 1``, commit 0b69265). LX
+   swung 0.57 V, TAP_IN 0.27 V and TAP_OUT 0.30 V, so the two minimum inverters had a gain
+   near one at 430 MHz, and TAP_GAIN and CLK stayed put. On the schematic TAP_IN swung 0.34 V
+   and TAP_OUT 0.84 V. The drawn wiring puts 6.8, 4.1 and 5.9 fF on TAP_IN, TAP_OUT and
+   TAP_GAIN (the fixed MIM is drawn at 2 x 2 um, the kit's smallest, where the netlist has
+   1.85 x 1.85 um). The schematic with those loads added miscounts by 5 at the same corner and
+   code, so the tap needs more gain at the carrier than its netlist gives. It is not repaired
+   yet.
