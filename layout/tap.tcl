@@ -1,9 +1,9 @@
-# Calibration tap: LX through a small MIM into a self-biased inverter, on the prescaler's frame
+# Calibration tap: LX through a small MIM into two common-source stages, on the prescaler's frame
 
 # Tracks as in the prescaler, so that CLK, VDD and the rings meet it at the shared edge.
 # CLK and ENABLE_B share a height, CLK left of the ENABLE_B riser and ENABLE_B right of it.
-# TAP_OUT takes the tracks next to the rows and a riser between its inverters, because its
-# load sets the input inverter's gain at the carrier.
+# TAP_OUT takes the tracks next to the rows and a riser between its stages, because its
+# load sets the input stage's gain at the carrier.
 set tap_tracks [dict create \
     VSS 1.2 clk_low 2.0 bias_low 2.8 gain_low 3.6 out_low 4.4 \
     TAP_BIAS 7.2 TAP_OUT 8.0 TAP_GAIN 8.8 ENABLE_B 9.6 CLK 9.6 TAP_IN 10.4 \
@@ -22,16 +22,18 @@ proc draw_tap {} {
     set width $tap_width
     set height $halver_height
 
-    # Clock inverter by the prescaler, input inverter and bias replica by the MIM. CLKOFF
+    # Clock inverter by the prescaler, input stage and bias replica by the MIM. CLKOFF
     # stands right of CKN, so that ENABLE_B's gate track starts right of the short CLK track.
+    # INN stands right of REPN, where its TAP_IN column clears the PMOS columns down to
+    # ENABLE_B.
     shape_row 0.8 $nmos_y top {
-        {CKN n 0.84 0.15 1} {CLKOFF n 0.42 0.15 1} {GAINN n 0.42 0.15 1} {INN n 0.42 0.15 1}
-        {REPN n 0.42 0.15 1} {BIASOFF n 0.42 0.15 1}
+        {CKN n 0.84 0.15 1} {CLKOFF n 0.42 0.15 1} {GAINN n 0.84 0.15 1} {REPN n 0.84 0.15 1}
+        {INN n 0.84 0.15 1} {BIASOFF n 0.42 0.15 1}
     }
     # The PMOS row is offset by half a device, so that no gate column meets another from
     # the other row.
     shape_row 1.85 $pmos_y bottom {
-        {CKP p 1.68 0.15 1} {GAINP p 0.84 0.15 1} {INP p 0.84 0.15 1} {REPP p 0.84 0.15 1}
+        {CKP p 1.68 0.15 1} {GAINP p 0.84 1 1} {INP p 0.84 1 1} {REPP p 0.84 1 1}
         {HEAD_A p 2 0.25 1} {HEAD_B p 2 0.25 1}
     }
 
@@ -48,23 +50,23 @@ proc draw_tap {} {
     shape_gate GAINN 0 TAP_OUT $TAP_OUT
     shape_strip GAINN 0 TAP_GAIN $gain_low
     shape_strip_ring GAINN 1
-    shape_gate GAINP 0 TAP_OUT $TAP_OUT
+    shape_gate GAINP 0 ENABLE_B $ENABLE_B
     shape_strip GAINP 0 TAP_GAIN $gain_high
-    shape_strip GAINP 1 VTAP $VTAP
+    shape_strip GAINP 1 VDD $VDD
 
     shape_gate INN 0 TAP_IN $TAP_IN
     shape_strip INN 0 TAP_OUT $out_low
     shape_strip_ring INN 1
-    shape_gate INP 0 TAP_IN $TAP_IN
+    shape_gate INP 0 ENABLE_B $ENABLE_B
     shape_strip INP 0 TAP_OUT $out_high
-    shape_strip INP 1 VTAP $VTAP
+    shape_strip INP 1 VDD $VDD
 
     shape_gate REPN 0 TAP_BIAS $TAP_BIAS
     shape_strip REPN 0 TAP_BIAS $bias_low
     shape_strip_ring REPN 1
-    shape_gate REPP 0 TAP_BIAS $TAP_BIAS
+    shape_gate REPP 0 ENABLE_B $ENABLE_B
     shape_strip REPP 0 TAP_BIAS $bias_high
-    shape_strip REPP 1 VTAP $VTAP
+    shape_strip REPP 1 VDD $VDD
     shape_gate BIASOFF 0 ENABLE_B $ENABLE_B
     shape_strip BIASOFF 0 TAP_BIAS $bias_low
     shape_strip_ring BIASOFF 1
