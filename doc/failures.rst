@@ -473,3 +473,38 @@ Tap silent at slow_cold on the extracted macro
    1.85 x 1.85 um). The schematic with those loads added miscounts by 5 at the same corner and
    code, so the tap needs more gain at the carrier than its netlist gives. It is not repaired
    yet.
+
+Self-biased inverters without gain at ss, -40 C
+   Wider inverters did not repair the silent tap at slow_cold. In a block run of the tap and
+   prescaler at ss, -40 C, 1.6 V with the drawn wiring added as 6.8, 4.1 and 5.9 fF and LX at
+   0.4 V peak to peak, the input inverter gave a gain of 0.8 at 500 MHz at twice its width and
+   the chain still did not clock. The two thresholds nearly fill the 1.6 V supply there
+   (0.84 and 0.89 V in a 1/2 um pair), so an inverter at its trip point runs in weak
+   inversion on about 0.8 uA. Its transit frequency is then near the carrier, and width adds
+   capacitance as fast as it adds gain. Stages of different width also rest at different trip
+   points, because the kit's models are binned by width, and the gain stage after them sat at a
+   rail.
+
+   Each stage is now an NMOS under a PMOS current source (0.84 um at 0.15 um under 0.84 um at
+   1 um, gate on ENABLE_B), so the stage needs only the NMOS threshold and its source is also
+   its switch. A replica of the pair biases the input through the same resistor, and the gain
+   stage copies the input stage, so each output rests at the replica's level. The same block
+   run counts exactly at 340 and 500 MHz at ss, -40 C and at ss, 105 C, and at half the
+   smallest swing (0.28 V peak to peak at 500 MHz, ss, -40 C). On the extracted macro the
+   prescaler bench counts exactly at slow_cold, tt and fast_hot (``signoff sim
+   signoff/liaison.toml prescaler --corner C --samples 0 -j 1``, commit 5c848c0), with a pull of
+   at most 0.019 MHz and a tap current of 0.066 to 0.152 mA.
+
+First halver marginal at ss, -40 C with low capacitors
+   With the tap clocking, the crossings run counts exactly at ss_hot, ff_hot_low_supply,
+   ff_cold and ff_hot_high_cap but fails at ss_cold_low_cap, code 0000b (about 467 MHz), where
+   five DIV rises spanned 103 ns against the 68.5 ns of 32 carrier cycles (``signoff sim
+   crossings/crossings.toml prescaler --corner ss_hot,ff_hot_low_supply,ff_cold,ss_cold_low_cap,ff_hot_high_cap
+   --samples 0 -j 2``, commit 5c848c0). A copy of that run's deck with CLK and the first
+   halver's output saved shows CLK rail to rail and exactly one rise per carrier cycle (TAP_IN
+   at 0.35 V peak to peak for 0.75 V at LX). The first halver's output rises slowly and only to
+   about 1.1 V on some cycles, so its rising edges alternate 3.4 and 5.1 ns apart where they
+   should be 4.3 ns. That copy happened to count exactly, so the first halver is at its limit
+   at this corner rather than plainly too slow. The first halver's output stage and the
+   dividers' supply switch (4 um at 0.25 um, about 2 kohm at ss, -40 C) are the suspects. It is
+   not repaired yet.
