@@ -33,10 +33,14 @@ RDATA DATAS DATA 1k
 VPD PDS 0 dc {vdd*powered} pwl(0 {vdd*powered} {tramp} {vdd*powered} {tramp+0.2n} 0)
 RPD PDS PD 1k
 
+* calibration pins: tap and prescaler off, DIV loaded as in the fixture
+RCALEN CAL_EN 0 1k
+CDIV DIV 0 20f
+
 * antenna
 RANT ANT 0 50
 
-XDUT DATA PD TRIM3 TRIM2 TRIM1 TRIM0 IREF ANT LX VDD 0 liaison
+XDUT DATA PD TRIM3 TRIM2 TRIM1 TRIM0 CAL_EN IREF ANT LX DIV VDD 0 liaison
 
 * tank coil, off the macro between the supply and LX
 XCOIL VDD LX coil

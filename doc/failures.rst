@@ -403,3 +403,108 @@ Open plate below -0.1 V at one crossing on the extracted macro
    its wiring and in a wake window some 30 ns longer (its timer carries 46 fF more); which of
    them moves the dip was not separated. It is not repaired yet and stands in
    ``signoff/pending`` as ``settle_plate_crossing``.
+
+Tap pull read through the 80 ps step
+   The first prescaler bench stepped at 80 ps like the settle and pushing benches and read a
+   pull of 0.60 MHz at code 0000b at tt on the schematic (``signoff sim signoff/liaison.toml
+   prescaler --corner tt --samples 0 -j 1 --schematic``, netlists of commit 073f739). The same
+   deck with the step at 40, 20 and 10 ps read 0.046, 0.016 and 0.018 MHz. The trapezoidal
+   rule's frequency error at 80 ps is smaller while the dividers' edges force short steps, so
+   it no longer drops out between CAL_EN low and high. The bench steps at 20 ps, and its windows
+   with CAL_EN low lie before and after the one with CAL_EN high, because the carrier still
+   drifts by about 0.09 MHz between 130 and 430 ns after start-up at tt.
+
+Tap pull over the limit at slow_cold
+   With the 15 fF MIM straight into the input inverter the pull was 0.202 MHz at code 0000b at
+   slow_cold on the schematic (same command at slow_cold, commit 91f8bda). The inverter's input capacitance
+   grows when it switches, and LX sees that change through the divider that the MIM forms
+   with the input node. A fixed 8 fF MIM from the input node to VSS lowers the ratio from 0.83
+   to 0.58, and the pull fell to 0.123 MHz. The lower swing at the input then missed counts at
+   half the smallest LX swing, so a second inverter at the input's trip point was added before
+   the clock inverter (commit 364feb5). At 340 MHz and ss, -40 C, 1.6 V with half the swing the
+   divider still miscounts (ratio 8.36 in a block run of the tap and prescaler), while it
+   counts exactly at the full swing. That margin is open.
+
+Series stack drawn as one device with two fingers
+   The first halver drew each series pair of the prescaler as one kit device with two fingers
+   and unjoined gates, so that the shared strip would be the stack node. With its gate contacts
+   on one side only, the generator contacts every other finger, and the column to the first
+   finger's gate landed on a source strip (Magic DRC, met1.2). Every transistor of the tap and
+   the prescaler is now a single finger, and each stack node has a short track of its own.
+
+Gate columns of the two rows on one line
+   In the first tap, the gate column of an NMOS rose to its track where the gate column of the
+   PMOS above came down to another, at the same x. DRC passed, because the two columns merged,
+   and the block's LVS found TAP_OUT joined to ENABLE_B and TAP_IN to TAP_BIAS. The tap's PMOS
+   row now starts half a device to the right, so no two gate columns share a line.
+
+Tap placed by its resistor's corner
+   The tap's bias resistor lies over the prescaler, 31.8 um left of the tap's origin, and Magic
+   moves a placed cell by the corner of its bounding box. The first macro therefore put the tap
+   over the match, and DRC found its wiring against Cp. ``draw_tap`` now hands its left reach to
+   ``layout/liaison.tcl``, which adds it to the placement.
+
+CLK and ENABLE_B on one height in the tap
+   When the gain inverter came in, the tap's middle channel had one track too few, so CLK and
+   ENABLE_B were given one height, CLK only at the prescaler's edge. CLKOFF, whose gate is on
+   ENABLE_B, stood at the left end of the NMOS row, so ENABLE_B's track reached back over CLK's
+   and the block's LVS found the two ports shorted. CLKOFF now stands right of CKN, and
+   ENABLE_B's track starts right of the CLK riser.
+
+Tap pull from the drawn wiring
+   The first drawn tap pulled the carrier by 0.061 and 0.189 MHz at codes 1111b and 0000b at tt
+   on the extracted macro, where the schematic gave 0.018 and 0.019 MHz (``signoff sim
+   signoff/liaison.toml prescaler --corner tt --samples 0 -j 1``, with and without
+   ``--schematic``, on the tap of commit c3fe924). Nodes that swing rail to rail with the carrier
+   coupled into the input: the fixed MIM's metal4 to TAP_IN crossed TAP_GAIN's riser (1.0 fF
+   from TAP_GAIN to TAP_IN), and the TAP_BIAS riser ran beside it (2.0 fF from TAP_GAIN, which
+   reaches TAP_IN through the bias resistor). The fixed MIM now sits over the coupling MIM, and
+   the TAP_GAIN and TAP_BIAS risers changed places, which left 0.1 fF and 0.2 fF. The pull
+   is 0.017 and 0.022 MHz on the extracted macro at tt.
+
+Tap silent at slow_cold on the extracted macro
+   The prescaler bench counts exactly on the extracted macro at tt and fast_hot, but at
+   slow_cold and code 0000b DIV rose once in the window and the bench stopped (``signoff sim
+   signoff/liaison.toml prescaler --corner slow_cold --samples 0 -j 1``, commit 0b69265). LX
+   swung 0.57 V, TAP_IN 0.27 V and TAP_OUT 0.30 V, so the two minimum inverters had a gain
+   near one at 430 MHz, and TAP_GAIN and CLK stayed put. On the schematic TAP_IN swung 0.34 V
+   and TAP_OUT 0.84 V. The drawn wiring puts 6.8, 4.1 and 5.9 fF on TAP_IN, TAP_OUT and
+   TAP_GAIN (the fixed MIM is drawn at 2 x 2 um, the kit's smallest, where the netlist has
+   1.85 x 1.85 um). The schematic with those loads added miscounts by 5 at the same corner and
+   code, so the tap needs more gain at the carrier than its netlist gives. It is not repaired
+   yet.
+
+Self-biased inverters without gain at ss, -40 C
+   Wider inverters did not repair the silent tap at slow_cold. In a block run of the tap and
+   prescaler at ss, -40 C, 1.6 V with the drawn wiring added as 6.8, 4.1 and 5.9 fF and LX at
+   0.4 V peak to peak, the input inverter gave a gain of 0.8 at 500 MHz at twice its width and
+   the chain still did not clock. The two thresholds nearly fill the 1.6 V supply there
+   (0.84 and 0.89 V in a 1/2 um pair), so an inverter at its trip point runs in weak
+   inversion on about 0.8 uA. Its transit frequency is then near the carrier, and width adds
+   capacitance as fast as it adds gain. Stages of different width also rest at different trip
+   points, because the kit's models are binned by width, and the gain stage after them sat at a
+   rail.
+
+   Each stage is now an NMOS under a PMOS current source (0.84 um at 0.15 um under 0.84 um at
+   1 um, gate on ENABLE_B), so the stage needs only the NMOS threshold and its source is also
+   its switch. A replica of the pair biases the input through the same resistor, and the gain
+   stage copies the input stage, so each output rests at the replica's level. The same block
+   run counts exactly at 340 and 500 MHz at ss, -40 C and at ss, 105 C, and at half the
+   smallest swing (0.28 V peak to peak at 500 MHz, ss, -40 C). On the extracted macro the
+   prescaler bench counts exactly at slow_cold, tt and fast_hot (``signoff sim
+   signoff/liaison.toml prescaler --corner C --samples 0 -j 1``, commit 5c848c0), with a pull of
+   at most 0.019 MHz and a tap current of 0.066 to 0.152 mA.
+
+First halver marginal at ss, -40 C with low capacitors
+   With the tap clocking, the crossings run counts exactly at ss_hot, ff_hot_low_supply,
+   ff_cold and ff_hot_high_cap but fails at ss_cold_low_cap, code 0000b (about 467 MHz), where
+   five DIV rises spanned 103 ns against the 68.5 ns of 32 carrier cycles (``signoff sim
+   crossings/crossings.toml prescaler --corner ss_hot,ff_hot_low_supply,ff_cold,ss_cold_low_cap,ff_hot_high_cap
+   --samples 0 -j 2``, commit 5c848c0). A copy of that run's deck with CLK and the first
+   halver's output saved shows CLK rail to rail and exactly one rise per carrier cycle (TAP_IN
+   at 0.35 V peak to peak for 0.75 V at LX). The first halver's output rises slowly and only to
+   about 1.1 V on some cycles, so its rising edges alternate 3.4 and 5.1 ns apart where they
+   should be 4.3 ns. That copy happened to count exactly, so the first halver is at its limit
+   at this corner rather than plainly too slow. The first halver's output stage and the
+   dividers' supply switch (4 um at 0.25 um, about 2 kohm at ss, -40 C) are the suspects. It is
+   not repaired yet.

@@ -1,9 +1,10 @@
-# Liaison macro: the core over a row of bias, driver and trim gates, supply straps at the sides
+# Liaison macro: the core over a row of bias, driver and trim gates, the calibration tap and
+# prescaler beside the match, supply straps at the sides
 
 set liaison_top 1
 source layout/core.tcl
 source layout/shapes.tcl
-foreach block {bias driver trim_gates} {
+foreach block {bias driver trim_gates prescaler tap} {
     source layout/$block.tcl
 }
 
@@ -34,6 +35,22 @@ proc liaison_via2 {x y} {
     liaison_rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
 }
 
+# via3 centred on (x, y) with its metal3 and metal4 landing
+proc liaison_via3 {x y} {
+    liaison_rect metal3 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
+    liaison_rect metal4 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
+    liaison_rect via3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+}
+
+# Metal2 column at x up to y, then on metal3 to step_x and on metal2 again to a block's edge.
+# The metal3 is 0.3 um wide, so that lines 0.7 um apart keep their spacing.
+proc liaison_step {x step_x y edge_x} {
+    liaison_via2 $x $y
+    liaison_rect metal3 $x [expr {$y - 0.15}] $step_x [expr {$y + 0.15}]
+    liaison_via2 $step_x $y
+    liaison_rect metal2 [expr {$step_x - 0.2}] [expr {$y - 0.2}] $edge_x [expr {$y + 0.2}]
+}
+
 # via array over a rectangle where both metals are already drawn
 proc liaison_vias {via x0 y0 x1 y1} {
     liaison_rect $via [expr {$x0 + 0.2}] [expr {$y0 + 0.2}] [expr {$x1 - 0.2}] [expr {$y1 - 0.2}]
@@ -55,6 +72,8 @@ proc draw_liaison {} {
     draw_bias
     draw_driver
     draw_trim_gates
+    draw_prescaler
+    draw_tap
     load liaison
     units microns
 
@@ -77,6 +96,14 @@ proc draw_liaison {} {
     liaison_place bias $bias_x $bias_y
     liaison_place driver $driver_x $row_y
     liaison_place trim_gates $gates_x $row_y
+    # The tap sits left of the match with its MIM's metal3 1.34 um from the capm of Cc
+    # (capm.11), the prescaler abutted on its left so that CLK, ENABLE_B and the supplies meet
+    # at the shared edge. The tap's bias resistor lies over the prescaler.
+    set tap_x 79.8
+    set calibration_y [expr {$core_y + 105.4}]
+    set prescaler_x [expr {$tap_x - $::prescaler_width}]
+    liaison_place prescaler $prescaler_x $calibration_y
+    liaison_place tap [expr {$tap_x + $::tap_left}] $calibration_y
     set bias_top [expr {$bias_y + 76.0}]
     set driver_top [expr {$row_y + 14.0}]
     set gates_top [expr {$row_y + 28.2}]
@@ -156,6 +183,85 @@ proc draw_liaison {} {
         liaison_rect metal2 [expr {$x - 0.2}] [expr {$y0 - 0.15}] [expr {$driver_x + 0.3}] [expr {$y0 + 0.15}]
     }
 
+    # Calibration lines to the top left
+    # CAL_EN and DIV cross the IREF pin and its shields on metal4 over the VDD rail, which
+    # screens them from IREF, and climb the left channel on metal2 under the VDD strap. There
+    # DIV runs 5.7 um left of VG's riser, with a VSS shield between them, and far from NB and
+    # VPU. SLEEP_B joins them on metal3 under the bias, where it crosses IREF unscreened,
+    # because it moves only with PD.
+    set cal_pin 26.5
+    set div_pin 30.0
+    set cal_track 5.4
+    set div_track 6.6
+    set cal_turn 7.4
+    set div_turn 8.8
+    set cal_column 1.4
+    set div_column 2.8
+    set sleep_column 4.2
+    set shield_column 6.6
+    set sleep_track 12.8
+    # heights of the prescaler's CAL_EN, DIV and SLEEP_B tracks at its left edge
+    set cal_top [expr {$calibration_y + [dict get $::gate_tracks CAL_EN]}]
+    set div_top [expr {$calibration_y + [dict get $::gate_tracks low_a]}]
+    set sleep_top [expr {$calibration_y + [dict get $::gate_tracks SLEEP_B]}]
+    set block_left [expr {$prescaler_x + 0.25}]
+    set step_x [expr {$prescaler_x - 1.5}]
+    foreach {pin track turn riser column top} [list \
+            $cal_pin $cal_track $cal_turn 9.9 $cal_column $cal_top \
+            $div_pin $div_track $div_turn 11.3 $div_column $div_top] {
+        liaison_rect metal2 [expr {$pin - 0.25}] 0 [expr {$pin + 0.25}] 1.8
+        liaison_via2 $pin 1.6
+        liaison_via3 $pin 2.6
+        liaison_rect metal3 [expr {$pin - 0.25}] 1.35 [expr {$pin + 0.25}] 2.9
+        liaison_rect metal4 [expr {$pin - 0.3}] 2.3 [expr {$pin + 0.3}] [expr {$track + 0.3}]
+        liaison_rect metal4 $turn [expr {$track - 0.3}] $pin [expr {$track + 0.3}]
+        liaison_rect metal4 [expr {$turn - 0.3}] [expr {$track - 0.3}] [expr {$turn + 0.3}] \
+            [expr {$riser - 0.85}]
+        liaison_via3 $turn [expr {$riser - 1.15}]
+        liaison_rect metal3 [expr {$turn - 0.25}] [expr {$riser - 1.15}] [expr {$turn + 0.25}] $riser
+        liaison_via2 $turn $riser
+        liaison_rect metal2 [expr {$column - 0.2}] [expr {$riser - 0.2}] $turn [expr {$riser + 0.2}]
+        liaison_rect metal2 [expr {$column - 0.2}] [expr {$riser - 0.2}] [expr {$column + 0.2}] $top
+        liaison_step $column [expr {$step_x + 1.0}] $top $block_left
+    }
+
+    # SLEEP_B off the driver's riser, under the bias on metal3
+    set sleep_x 132.5
+    set sleep_via [expr {$bias_y + 1.2}]
+    liaison_via2 $sleep_x $sleep_via
+    liaison_rect metal3 [expr {$sleep_x - 0.25}] [expr {$sleep_track - 0.2}] \
+        [expr {$sleep_x + 0.25}] $sleep_via
+    liaison_rect metal3 [expr {$sleep_column - 0.25}] [expr {$sleep_track - 0.2}] \
+        [expr {$sleep_x + 0.25}] [expr {$sleep_track + 0.2}]
+    liaison_via2 $sleep_column $sleep_track
+    liaison_rect metal2 [expr {$sleep_column - 0.2}] $sleep_track [expr {$sleep_column + 0.2}] \
+        $sleep_top
+    liaison_step $sleep_column $step_x $sleep_top $block_left
+
+    # calibration supplies: VDD from the strap to the prescaler's track, VSS up from the
+    # core's branch to the ring
+    set vdd_y [expr {$calibration_y + [dict get $::gate_tracks VDD]}]
+    liaison_rect metal2 3.0 [expr {$vdd_y - 0.25}] $block_left [expr {$vdd_y + 0.25}]
+    liaison_via2 3.5 $vdd_y
+    liaison_via3 4.5 $vdd_y
+    liaison_rect metal3 3.25 [expr {$vdd_y - 0.25}] 4.8 [expr {$vdd_y + 0.25}]
+    set ring_x [expr {$prescaler_x + 8.0}]
+    liaison_rect metal2 $ring_x [expr {$core_y + 104.0}] [expr {$ring_x + 3.0}] \
+        [expr {$calibration_y + 0.5}]
+    liaison_rect via1 [expr {$ring_x + 0.2}] [expr {$calibration_y + 0.12}] [expr {$ring_x + 2.8}] \
+        [expr {$calibration_y + 0.38}]
+
+    # LX from the top plate of Cc along metal4 onto the strip of the tap's MIM plate
+    lassign $::tap_lx strip_x strip_low strip_high
+    liaison_rect metal4 [expr {$tap_x + $strip_x}] [expr {$calibration_y + $strip_low}] \
+        [expr {$core_x + 87.6}] [expr {$calibration_y + $strip_high}]
+
+    # VSS shield beside VG, tied to the core's VSS branch to the match
+    set branch_low [expr {$core_y + 101.9}]
+    set branch_high [expr {$core_y + 104.7}]
+    liaison_rect metal2 [expr {$shield_column - 0.2}] 12.0 [expr {$shield_column + 0.2}] $branch_high
+    liaison_rect metal2 [expr {$shield_column - 0.2}] $branch_low [expr {$core_x + 0.5}] $branch_high
+
     # LX from the top plate of Cc, ANT from the match's pad, both up to the top edge on metal4
     set lx {100.0 106.0}
     set ant {107.1 113.1}
@@ -192,13 +298,15 @@ proc draw_liaison {} {
     }
 
     # ports in the order of the schematic
-    foreach name {DATA PD TRIM3 TRIM2 TRIM1 TRIM0} {
+    set pin_x(CAL_EN) $cal_pin
+    foreach name {DATA PD TRIM3 TRIM2 TRIM1 TRIM0 CAL_EN} {
         set x $pin_x($name)
         liaison_port $name metal2 [expr {$x - 0.25}] 0 [expr {$x + 0.25}] 1.0 input signal
     }
     liaison_port IREF metal2 [expr {$iref_x - 0.2}] 0 [expr {$iref_x + 0.2}] 1.0 inout analog
     liaison_port ANT metal4 $ant_x0 [expr {$height - 1.0}] $ant_x1 $height inout analog
     liaison_port LX metal4 $lx_x0 [expr {$height - 1.0}] $lx_x1 $height inout analog
+    liaison_port DIV metal2 [expr {$div_pin - 0.25}] 0 [expr {$div_pin + 0.25}] 1.0 output signal
     liaison_port VDD metal4 0 0 6.0 $height inout power
     liaison_port VSS metal4 [expr {$width - 6.0}] 0 $width $height inout ground
     foreach x $shields {
