@@ -35,6 +35,43 @@ XN9 STACK3 PRE VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1
 
 .ends halver
 
+* First divide-by-2, on the tap's clock
+* The halver's circuit with every device but XN3 at twice its width or more. At ss, -40 C, 1.6 V
+* the tap's clock is high for three quarters of a carrier period, so HOLD and PRE must settle in
+* a low phase of about 0.5 ns, and OUT must cross in the high phase into 12 fF of wiring.
+.subckt first_halver CLK OUT VSUP VDD VSS
+
+* input stage
+* 2 um series PMOS: HOLD charges in the short low phase
+XP1 STACK1 OUT VSUP VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
+XP2 HOLD CLK STACK1 VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
+* minimum NMOS, HOLD falls in the long high phase
+XN3 HOLD OUT VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* precharge stage
+* 2 um PMOS: PRE recharges in the short low phase
+XP4 PRE CLK VSUP VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
+* 1.68 um series NMOS: PRE falls early in the high phase, while HOLD is still partly charged
+XN5 PRE HOLD STACK2 VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 nf=1
++ ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XN6 STACK2 CLK VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 nf=1
++ ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+
+* output stage
+* 2 and 1.68 um: OUT crosses in the high phase into the next halver and 12 fF of wiring
+XP7 OUT PRE VSUP VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
+XN8 OUT CLK STACK3 VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 nf=1
++ ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XN9 STACK3 PRE VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 nf=1
++ ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+
+.ends first_halver
+
 .subckt prescaler CAL_EN SLEEP_B CLK ENABLE_B DIV VDD VSS
 
 * Every PMOS on VDD has L of 0.25 um, because these stay powered while the block is off.
@@ -56,12 +93,13 @@ XENIP ENABLE ENABLE_B VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 nf=1
 + ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * supply switch of the dividers
-* 4 um at 0.25 um: the divider's peaks sag its supply by under 0.1 V, and it leaks pA when off
-XHEAD VDIV ENABLE_B VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.25 nf=1
-+ ad=1.16 as=1.16 pd=8.58 ps=8.58
+* 6 um at 0.25 um, for the first halver's larger edge currents: VDIV dips by under 0.17 V at
+* ss, -40 C, 1.6 V, and the switch leaks pA when off
+XHEAD VDIV ENABLE_B VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.25 nf=1
++ ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * dividers
-XHALF1 CLK HALF VDIV VDD VSS halver
+XHALF1 CLK HALF VDIV VDD VSS first_halver
 XHALF2 HALF QUARTER VDIV VDD VSS halver
 XHALF3 QUARTER EIGHTH VDIV VDD VSS halver
 

@@ -10,10 +10,18 @@ set halver_width 12.8
 set halver_height 19.4
 set halver_rows {5.1 11.1}
 
-proc draw_halver {} {
-    global halver_tracks halver_width halver_height halver_rows
+# device widths of the two halver cells, as in cells/prescaler.spice
+# The first halver's wider devices grow upward from the same rows, so it keeps the tracks and
+# the outline of the others.
+set halver_sizes {
+    halver {N3 0.42 N5 0.84 N6 0.84 N8 0.84 N9 0.84 P1 1 P2 1 P4 0.84 P7 0.84}
+    first_halver {N3 0.42 N5 1.68 N6 1.68 N8 1.68 N9 1.68 P1 2 P2 2 P4 2 P7 2}
+}
+
+proc draw_halver {cell} {
+    global halver_tracks halver_width halver_height halver_rows halver_sizes
     set units_saved [lindex [units] 0]
-    load halver
+    load $cell
     units microns
     shape_reset
     dict with halver_tracks {}
@@ -22,13 +30,13 @@ proc draw_halver {} {
     set height $halver_height
 
     # each stack's two devices side by side, their shared node on a short track
-    shape_row 1.0 $nmos_y top {
-        {N3 n 0.42 0.15 1} {N5 n 0.84 0.15 1} {N6 n 0.84 0.15 1} {N8 n 0.84 0.15 1}
-        {N9 n 0.84 0.15 1}
-    }
-    shape_row 1.0 $pmos_y bottom {
-        {P1 p 1 0.15 1} {P2 p 1 0.15 1} {P4 p 0.84 0.15 1} {P7 p 0.84 0.15 1}
-    }
+    set sizes [dict get $halver_sizes $cell]
+    shape_row 1.0 $nmos_y top [lmap name {N3 N5 N6 N8 N9} {
+        list $name n [dict get $sizes $name] 0.15 1
+    }]
+    shape_row 1.0 $pmos_y bottom [lmap name {P1 P2 P4 P7} {
+        list $name p [dict get $sizes $name] 0.15 1
+    }]
 
     # input stage
     shape_gate P1 0 OUT $OUT
@@ -112,7 +120,8 @@ set gate_width 22.4
 
 proc draw_prescaler {} {
     global gate_tracks gate_rows gate_width halver_width halver_height
-    draw_halver
+    draw_halver halver
+    draw_halver first_halver
     set units_saved [lindex [units] 0]
     load prescaler
     units microns
@@ -130,7 +139,7 @@ proc draw_prescaler {} {
     shape_row 0.8 $pmos_y bottom {
         {BUFP_A p 2 0.25 1} {BUFP_B p 2 0.25 1} {OGP2 p 0.84 0.25 1} {OGP1 p 0.84 0.25 1}
         {ENIP p 0.84 0.25 1} {ENP2 p 0.84 0.25 1} {ENP1 p 0.84 0.25 1}
-        {HEAD_A p 2 0.25 1} {HEAD_B p 2 0.25 1}
+        {HEAD_A p 3 0.25 1} {HEAD_B p 3 0.25 1}
     }
 
     # enable gate
@@ -207,7 +216,7 @@ proc draw_prescaler {} {
     set clock_heights [list [dict get $::halver_tracks OUT] [dict get $::halver_tracks CLK]]
     foreach stage {3 2 1} {
         box values ${x}um 0um ${x}um 0um
-        getcell halver
+        getcell [expr {$stage == 1 ? "first_halver" : "halver"}]
         sideways
         move to ${x}um 0um
         select clear
