@@ -508,3 +508,31 @@ First halver marginal at ss, -40 C with low capacitors
    at this corner rather than plainly too slow. The first halver's output stage and the
    dividers' supply switch (4 um at 0.25 um, about 2 kohm at ss, -40 C) are the suspects. It is
    not repaired yet.
+
+First halver starved by the tap's short clock low phase
+   The saved waveforms of the failing ss_cold_low_cap run show the tap's CLK high for 1.53 ns
+   of each 2.14 ns carrier period, since TAP_GAIN swings from 0 to 1.23 V and stays below the
+   clock inverter's threshold for most of the period. The first halver must recharge HOLD
+   through its two 1 um series PMOS and PRE through its 0.84 um PMOS in the low phase, and
+   there HOLD reached only 1.0 V. PRE then fell too slowly in the high phase, HALF did not
+   toggle, and the next cycle made up for it. The tap and prescaler cut from the extracted macro
+   of that run, with LX driven by a 0.75 V peak to peak sine at 467 MHz at ss, -40 C, 1.6 V, high
+   resistors and low capacitors, repeats the fault (five DIV rises in 102.8 ns, where 32 cycles
+   are 68.5 ns). A block deck of the prescaler schematic with the extracted wiring taken to
+   ground and a clean CLK with 200 ps edges at the same corner counts exactly at 500 and 550 MHz
+   at an even duty cycle, but not when CLK is high for 75 % of the period at 550 MHz or 80 % at
+   500 MHz.
+
+   The first halver is now a cell of its own, the halver with 2 um PMOS and 1.68 um NMOS (XN3
+   stays minimum), drawn taller on the same rows and tracks. The dividers' supply switch went
+   from 4 to 6 um, because the wider stage's edges dip VDIV further. The block deck now counts
+   exactly at 500 and 550 MHz at 50, 75 and 80 % high, and at 650 MHz at 75 %, with VDIV at
+   1.43 V or more. The cut with the new sizes applied counts exactly at 467 and 500 MHz with LX
+   at 0.75 and 0.5 V peak to peak. Off, tap and prescaler draw 0.27 nA at ff, 105 C, 1.95 V
+   (operating point of the two schematics, CAL_EN low). On the extracted macro the prescaler
+   bench counts exactly at ss_cold_low_cap (``signoff sim crossings/crossings.toml prescaler
+   --corner ss_cold_low_cap --samples 0 -j 1``, commit 378354b), with a pull of at most
+   0.028 MHz and a tap current of at most 0.087 mA, and it counts exactly as well (``signoff sim
+   signoff/liaison.toml prescaler --corner C --samples 0 -j 1``, commit 39a50ac) at slow_cold,
+   tt and fast_hot, with a pull of at most 0.020, 0.015 and 0.018 MHz and a tap current of at
+   most 0.082, 0.121 and 0.161 mA.
