@@ -528,11 +528,14 @@ First halver starved by the tap's short clock low phase
    from 4 to 6 um, because the wider stage's edges dip VDIV further. The block deck now counts
    exactly at 500 and 550 MHz at 50, 75 and 80 % high, and at 650 MHz at 75 %, with VDIV at
    1.43 V or more. The cut with the new sizes applied counts exactly at 467 and 500 MHz with LX
-   at 0.75 and 0.5 V peak to peak. Off, tap and prescaler draw 0.27 nA at ff, 105 C, 1.95 V
+   at 0.75 V peak to peak, and at 500 MHz with 0.5 V. Off, tap and prescaler draw 0.27 nA at ff, 105 C, 1.95 V
    (operating point of the two schematics, CAL_EN low). On the extracted macro the prescaler
    bench counts exactly at ss_cold_low_cap (``signoff sim crossings/crossings.toml prescaler
    --corner ss_cold_low_cap --samples 0 -j 1``, commit 378354b), with a pull of at most
    0.028 MHz and a tap current of at most 0.087 mA, and it counts exactly as well (``signoff sim
    signoff/liaison.toml prescaler --corner C --samples 0 -j 1``, commit 39a50ac) at slow_cold,
    tt and fast_hot, with a pull of at most 0.020, 0.015 and 0.018 MHz and a tap current of at
-   most 0.082, 0.121 and 0.161 mA.
+   most 0.082, 0.121 and 0.161 mA. The other four crossings count exactly too (``signoff sim
+   crossings/crossings.toml prescaler --corner ss_hot,ff_hot_low_supply,ff_cold,ff_hot_high_cap
+   --samples 0 -j 2``, commit 444ceb1), with a pull of at most 0.021 MHz and a tap current of at
+   most 0.155 mA.
