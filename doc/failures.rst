@@ -539,3 +539,15 @@ First halver starved by the tap's short clock low phase
    crossings/crossings.toml prescaler --corner ss_hot,ff_hot_low_supply,ff_cold,ff_hot_high_cap
    --samples 0 -j 2``, commit 444ceb1), with a pull of at most 0.021 MHz and a tap current of at
    most 0.155 mA.
+
+Device sweep of the model bench slowed by the calibration blocks
+   With the tap and prescaler in the macro, the model bench's DC sweep of M1's source
+   (``benches/model/device.sp``, 2,751 points) needed dynamic gmin stepping at every point and
+   took over 8 minutes at tt, where it took 41 s before. With CAL_EN low, the switched supplies
+   of the tap and the dividers and the stages behind them are held by off devices alone, and
+   under ngspice's HSPICE-compatible mode the matrix is near singular there. A shunt of 10 Gohm
+   on every node (``.options rshunt=1e10``, at most 0.2 nA a node against the millamperes
+   swept) settles them: 276 points of the sweep ran in 15 s with no gmin stepping, against 64 s
+   with it, and the whole sweep in 160 s, on a copy of the tt run folder of commit 824460e. A
+   shunt of 1e9 and 1e11 ohm took 26 and 19 s on the short sweep. The transient benches start
+   from one operating point and do not show it.

@@ -19,6 +19,11 @@ macro down to leakage.
               S ---- trim_bank: 1, 2, 4, 8 MIM units with NMOS switches, across C2 <- TRIM[3:0]
               |
     tail: 1:56 mirror, keep-alive unit, data switch <- KEY <- driver <- DATA, PD
+
+    LX --15 fF--> tap: common-source stages, on with CAL_EN and not PD --> prescaler: /2 /2 /2 --> DIV
+                                                                                        |
+    SoC: REFCLK, CAL, TARGET, WINDOW --> fcal (sky130hd block) <--------------------------+
+                                          fcal --> TRIM[3:0], DATA, PD, CAL_EN
 ```
 
 The design follows the Colpitts design flow of *Analysis and Design of Colpitts Oscillator for
@@ -27,8 +32,8 @@ start-up sized from the exact admittance of the core rather than from Gm R n(1-n
 the device's Gm here is comparable to w (C1 + C2).
 
 The whole macro (the core of `colpitts`, `tail`, `trim_bank` and `match`, and the bias, the
-driver and the trim gates) is drawn by Magic scripts from the kit's device generators and is
-simulated as its extracted layout in every bench. The tank coil is off the macro, between VDD
+driver, the trim gates and the calibration tap and prescaler) is drawn by Magic scripts from the
+kit's device generators and is simulated as its extracted layout in every bench. The tank coil is off the macro, between VDD
 and LX, and every bench places it there as a lumped model.
 
 ## Results
@@ -222,6 +227,8 @@ VSWR circle at tt and fast_hot.
 | IREF | input | reference current sunk by the chip's bias generator, 10 uA plus or minus 10% (9 to 11 uA) |
 | ANT | output | to the 50 ohm antenna |
 | LX | analog | tank drain, where the coil meets the core |
+| CAL_EN | input | turns the calibration tap and prescaler on, from fcal; low when no calibration runs |
+| DIV | output | the carrier divided by 8 while CAL_EN is high and PD low, to fcal; held low otherwise |
 
 The bias starts from zero when the supply ramps up with PD low, so a first one shortly after
 the ramp can take longer than 60 ns to reach 90% (case U5 of `doc/design_review.rst`). The ook bench ramps the supply with PD low, starts its pattern
@@ -253,7 +260,10 @@ for each size beside it.
 | driver | `cells/driver.spice` | KEY = DATA and not PD, SLEEP and SLEEP_B buffers |
 | trim_gates | `cells/trim_gates.spice` | a stage for each TRIM bit: fast rise and a fall of about 60 ns on the switch gate, gate bypasses for bits 0 and 1 |
 | coil | `cells/coil.spice` | 45.6 nH with 23.2 ohm in series (Q 5 at 405 MHz), a lumped model off the macro |
-| liaison | `cells/liaison.spice` | the macro as drawn: core, bias, driver and trim gates |
+| tap | `cells/tap.spice` | 15 fF MIM from LX, two NMOS common-source stages biased by a replica, a clock inverter, all switched off with CAL_EN low |
+| prescaler | `cells/prescaler.spice` | enable gate of CAL_EN and SLEEP_B, three true single-phase divide-by-2 stages on a switched supply, and a DIV buffer held low when off |
+| liaison | `cells/liaison.spice` | the macro as drawn: core, bias, driver, trim gates, tap and prescaler |
+| fcal | `rtl/fcal.sv` | the calibration controller in SystemVerilog, hardened as its own sky130hd block by the stock OpenROAD flow |
 
 The schematics carry no wire loads. The extraction of the drawn macro gives the real ones.
 
@@ -331,9 +341,8 @@ start-up row on its extraction.
 
 ## Planted faults
 
-Each fault is a patch that signoff applies to a copy of the project. The driver's few gates are
-the macro's only logic, and they are hand-written transistors rather than synthesised logic, so
-there is no OpenROAD flow.
+Each fault is a patch that signoff applies to a copy of the project. Three sit in the macro's
+layout scripts, one in the core's layout and one in fcal's RTL.
 
 | Patch | What it plants | Caught by |
 |---|---|---|
@@ -351,7 +360,8 @@ also breaks the macro's LVS, which `signoff/liaison.toml` does not check.
 ## Using the project
 
 The project needs the `signoff` command of this machine image, which is the project's sign-off,
-with ngspice 45, OpenVAF, Magic, Netgen, KLayout and Icarus Verilog, and the sky130A kit under `PDK_ROOT`. Python packages
+with ngspice 45, OpenVAF, Magic, Netgen, KLayout, Icarus Verilog, Yosys, OpenROAD and OpenSTA,
+the stock OpenROAD flow under `FLOW_HOME`, and the sky130A kit under `PDK_ROOT`. Python packages
 are listed in `requirements.txt`.
 
 | Command | What it does |
