@@ -546,7 +546,7 @@ Device sweep of the model bench slowed by the calibration blocks
    took over 8 minutes at tt, where it took 41 s before. With CAL_EN low, the switched supplies
    of the tap and the dividers and the stages behind them are held by off devices alone, and
    under ngspice's HSPICE-compatible mode the matrix is near singular there. A shunt of 10 Gohm
-   on every node (``.options rshunt=1e10``, at most 0.2 nA a node against the millamperes
+   on every node (``.options rshunt=1e10``, at most 0.2 nA a node against the milliamperes
    swept) settles them: 276 points of the sweep ran in 15 s with no gmin stepping, against 64 s
    with it, and the whole sweep in 160 s, on a copy of the tt run folder of commit 824460e. A
    shunt of 1e9 and 1e11 ohm took 26 and 19 s on the short sweep. The transient benches start
