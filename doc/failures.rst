@@ -403,3 +403,19 @@ Open plate below -0.1 V at one crossing on the extracted macro
    its wiring and in a wake window some 30 ns longer (its timer carries 46 fF more); which of
    them moves the dip was not separated. It is not repaired yet and stands in
    ``signoff/pending`` as ``settle_plate_crossing``.
+
+Two rising edges from each bridge crossing
+   The first calibration bench never started a search. Its adc_bridge models had thresholds at
+   30% and 70% of the supply, so every edge of REFCLK passed through the bridge's unknown state,
+   and Icarus takes both 0 to x and x to 1 as rising edges, so each flop was clocked twice. The
+   bridges into fcal now have one threshold at half the supply, and fcal runs as in its RTL.
+
+Trim law scaled as a ratio
+   The first law took the small-signal resonance at LX at each code and scaled it by the ratio
+   of one transistor carrier to it. That ratio moves with the code (0.9195 at 0100b, 0.9238 at
+   1000b, 0.9328 at 1100b at tt), so a scale from 0100b left code 1000b 1.8 MHz low and one from
+   1100b 3.8 MHz high. The difference of 1/f^2 between the two, a fixed extra tank capacitance,
+   holds much better next to the compared code: from 0111b it puts 1000b within 0.04 MHz of the
+   transistors at tt (transistor runs at codes 0100b, 0111b, 1001b and 1100b on the extracted
+   macro of commit d1eba8f). The law is now shifted that way, from the run at 0111b, which
+   shares no bit with 1000b.

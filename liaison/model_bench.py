@@ -8,6 +8,7 @@ import re
 import shutil
 import subprocess
 import sys
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -21,6 +22,9 @@ ROOT = Path(__file__).resolve().parent.parent
 DECKS = ROOT / "benches" / "model"
 DECK_TIMEOUT = 1800
 DRIVES = np.linspace(0.01, 0.3, 30)
+
+CODES = 16
+COMPARED_CODE = 8
 
 # inner nets that the device deck holds: the bias lines, the key and the tail's node S
 INNER_NETS = ("vg", "nb", "vpu", "key", "xcore_s")
@@ -259,10 +263,76 @@ def parameters(folder: Path, corner_vdd: float) -> tuple[dict[str, float], dict[
     return model, shown
 
 
+@dataclass(frozen=True)
+class Law:
+    """Carrier against trim code: small-signal resonance, shifted to one transistor run."""
+
+    small_signal: np.ndarray   # Hz, where the susceptance at LX crosses zero, codes 0 to 15
+    scale_code: int            # code of the transistor run
+    scale_carrier: float       # Hz, the transistor carrier at that code
+    shift: float               # 1/Hz^2, added to 1/f^2 at every code
+
+    @property
+    def carriers(self) -> np.ndarray:
+        return 1 / np.sqrt(1 / self.small_signal ** 2 + self.shift)
+
+    def parameters(self) -> dict[str, float]:
+        return {f"carrier{code}": float(value) for code, value in enumerate(self.carriers)}
+
+
+def resonance(path: Path) -> float:
+    """Rising zero of the susceptance at LX nearest the band centre, 1 A injected."""
+    frequency, vectors = envelope.read_ac(path)
+    if "v(lx)" not in vectors:
+        raise BenchError(f"{path} has no v(lx)")
+    if np.any(vectors["v(lx)"] == 0):
+        raise BenchError(f"{path}: v(lx) is zero, so the admittance is undefined")
+    zeros = measure.crossings(frequency, (1 / vectors["v(lx)"]).imag, 0.0, "rising")
+    if not zeros.size:
+        raise BenchError(f"{path}: the susceptance at LX does not cross zero")
+    return float(zeros[np.argmin(np.abs(zeros - envelope.CENTRE))])
+
+
+def scale_code() -> int:
+    found = re.findall(r"^\.param code=(\d+)\s*$", (DECKS / "law_carrier.sp").read_text(),
+                       re.MULTILINE)
+    if len(found) != 1 or not 0 <= int(found[0]) < CODES:
+        raise BenchError("law_carrier.sp does not set one code from 0 to 15")
+    if int(found[0]) == COMPARED_CODE:
+        raise BenchError("the law must be scaled at another code than the compared one")
+    return int(found[0])
+
+
+def trim_law(folder: Path) -> Law:
+    """Block runs of the law: the admittance at every code and one transistor carrier."""
+    ngspice(folder, "law.sp")
+    small = np.array([resonance(folder / f"law_{code}.txt") for code in range(CODES)])
+
+    # The transistor carrier sits below the small-signal one by a nearly fixed amount of
+    # 1/f^2, that is of tank capacitance, so the shift is added there rather than as a ratio.
+    code = scale_code()
+    ngspice(folder, "law_carrier.sp")
+    run = read_wrdata(folder / "law_carrier.txt")
+    rise = measure.crossings(run.time, run["data"], 0.5 * float(np.max(run["data"])), "rising")
+    if rise.size != 1:
+        raise BenchError(f"law_carrier.txt has {rise.size} rising data edges, expected one")
+    carrier = measure.carrier_frequency(run.time, run["ant"], float(rise[0]) + 100e-9,
+                                        pattern()["key_off"])
+    return Law(small, code, carrier, 1 / carrier ** 2 - 1 / small[code] ** 2)
+
+
 def write_parameters(folder: Path, corner_vdd: float, model: dict[str, float]) -> None:
     lines = [f".param vdd={corner_vdd:.6g}", ".model liaison liaison_envelope"]
     lines += [f"+ {name}={value:.6g}" for name, value in model.items()]
     (folder / "parameters.spice").write_text("\n".join(lines) + "\n")
+
+
+def law_figures(law: Law) -> dict[str, float]:
+    figures = {f"law_{code}_mhz": value / 1e6 for code, value in enumerate(law.carriers)}
+    figures["law_scale_code"] = law.scale_code
+    figures["law_scale_carrier_mhz"] = law.scale_carrier / 1e6
+    figures["law_small_signal_scale_code_mhz"] = law.small_signal[law.scale_code] / 1e6
+    return figures
 
 
 def compare(folder: Path) -> dict[str, float]:
@@ -290,6 +360,12 @@ def compare(folder: Path) -> dict[str, float]:
     model_rise, model_fall = timing(model.time, model["amp"], model_amplitude,
                                     model_rise_edge, model_fall_edge, times["key_stop"])
 
+    # model carrier at code 1000b, from its DIV output
+    found = re.findall(r"^model_carrier = (\S+)\s*$", ngspice(folder, "divided.sp"), re.MULTILINE)
+    if len(found) != 1 or not math.isfinite(float(found[0])):
+        raise BenchError("divided.sp gives no finite model_carrier")
+    model_carrier = float(found[0])
+
     pout = measure.power_dbm(model_amplitude)
     pout_transistor = measure.power_dbm(amplitude)
     return {
@@ -298,6 +374,8 @@ def compare(folder: Path) -> dict[str, float]:
         "pout_dbm": pout,
         "pout_transistor_dbm": pout_transistor,
         "carrier_transistor_mhz": carrier / 1e6,
+        "carrier_mhz": model_carrier / 1e6,
+        "carrier_error_mhz": abs(model_carrier - carrier) / 1e6,
         "rise_ns": model_rise * 1e9,
         "rise_transistor_ns": transistor_rise * 1e9,
         "fall_ns": model_fall * 1e9,
@@ -316,8 +394,9 @@ def main() -> int:
         folder = Path(directory)
         prepare(folder)
         model, shown = parameters(folder, corner_vdd)
-        write_parameters(folder, corner_vdd, model)
-        figures = {**shown, **compare(folder)}
+        law = trim_law(folder)
+        write_parameters(folder, corner_vdd, {**model, **law.parameters()})
+        figures = {**shown, **law_figures(law), **compare(folder)}
     except (BenchError, MeasureError, DescribingError, WaveformError, OSError,
             ValueError) as error:
         print(f"model: {error}", file=sys.stderr)

@@ -1,12 +1,12 @@
-// Liaison envelope model: carrier amplitude at the antenna from DATA, PD and the supply
+// Liaison envelope model: carrier amplitude at the antenna from DATA, PD and the supply, and DIV
 
 `include "disciplines.vams"
 `include "constants.vams"
 
-module liaison_envelope(data, pd, vdd, amp, vss);
-    inout data, pd, vdd, amp, vss;
-    electrical data, pd, vdd, amp, vss;
-    electrical bias, key, tank;
+module liaison_envelope(data, pd, vdd, amp, vss, trim3, trim2, trim1, trim0, cal_en, div);
+    inout data, pd, vdd, amp, vss, trim3, trim2, trim1, trim0, cal_en, div;
+    electrical data, pd, vdd, amp, vss, trim3, trim2, trim1, trim0, cal_en, div;
+    electrical bias, key, tank, pair_x, pair_y;
 
     // supply and logic levels
     parameter real vdd_nominal = 1.8 from (0:inf);
@@ -43,6 +43,32 @@ module liaison_envelope(data, pd, vdd, amp, vss);
     parameter real a_kick = 10e-3 from [0:inf);
     parameter real a_floor = 1e-6 from (0:inf);
 
+    // carrier at each trim code, from the admittance at each code and one transient
+    parameter real carrier0 = 485000000 from (0:inf);
+    parameter real carrier1 = 473000000 from (0:inf);
+    parameter real carrier2 = 463000000 from (0:inf);
+    parameter real carrier3 = 454000000 from (0:inf);
+    parameter real carrier4 = 446000000 from (0:inf);
+    parameter real carrier5 = 439000000 from (0:inf);
+    parameter real carrier6 = 432000000 from (0:inf);
+    parameter real carrier7 = 425000000 from (0:inf);
+    parameter real carrier8 = 420000000 from (0:inf);
+    parameter real carrier9 = 414000000 from (0:inf);
+    parameter real carrier10 = 409000000 from (0:inf);
+    parameter real carrier11 = 405000000 from (0:inf);
+    parameter real carrier12 = 400000000 from (0:inf);
+    parameter real carrier13 = 396000000 from (0:inf);
+    parameter real carrier14 = 392000000 from (0:inf);
+    parameter real carrier15 = 389000000 from (0:inf);
+
+    // divided output: prescaler ratio, carrier level that runs it, radius and rest rates
+    parameter real division = 8 from (0:inf);
+    parameter real carrier_on = 0.1 from (0:inf);
+    parameter real carrier_width = 0.02 from (0:inf);
+    parameter real hold_rate = 0.05 from (0:inf);
+    parameter real tau_rest = 10e-9 from (0:inf);
+    parameter real edge_gain = 4 from (0:inf);
+
     // time unit of the state equations, so that their residuals are of order one
     parameter real t_unit = 1e-9 from (0:inf);
 
@@ -50,6 +76,8 @@ module liaison_envelope(data, pd, vdd, amp, vss);
     real tail, gm, omega, c_series, amplitude, source, u, gm_large, g_negative, g_loss;
     real start, passive, device;
     real key_rate, seed;
+    real step0_0, step0_1, step0_2, step0_3, step0_4, step0_5, step0_6, step0_7, step1_0, step1_1, step1_2, step1_3, step2_0, step2_1;
+    real bit3, bit2, bit1, bit0, carrier, omega_pair, enable, radius, held, sine, cosine;
     integer pass;
 
     analog begin
@@ -113,5 +141,49 @@ module liaison_envelope(data, pd, vdd, amp, vss);
 
         // antenna amplitude through the match
         I(amp, vss) <+ V(amp, vss) - match_gain * V(tank);
+
+        // carrier of the trim code, interpolated between codes by each pin's level
+        bit0 = 0.5 * (1 + tanh((V(trim0, vss) - 0.5 * supply) / logic_width));
+        bit1 = 0.5 * (1 + tanh((V(trim1, vss) - 0.5 * supply) / logic_width));
+        bit2 = 0.5 * (1 + tanh((V(trim2, vss) - 0.5 * supply) / logic_width));
+        bit3 = 0.5 * (1 + tanh((V(trim3, vss) - 0.5 * supply) / logic_width));
+        step0_0 = carrier0 + bit0 * (carrier1 - carrier0);
+        step0_1 = carrier2 + bit0 * (carrier3 - carrier2);
+        step0_2 = carrier4 + bit0 * (carrier5 - carrier4);
+        step0_3 = carrier6 + bit0 * (carrier7 - carrier6);
+        step0_4 = carrier8 + bit0 * (carrier9 - carrier8);
+        step0_5 = carrier10 + bit0 * (carrier11 - carrier10);
+        step0_6 = carrier12 + bit0 * (carrier13 - carrier12);
+        step0_7 = carrier14 + bit0 * (carrier15 - carrier14);
+        step1_0 = step0_0 + bit1 * (step0_1 - step0_0);
+        step1_1 = step0_2 + bit1 * (step0_3 - step0_2);
+        step1_2 = step0_4 + bit1 * (step0_5 - step0_4);
+        step1_3 = step0_6 + bit1 * (step0_7 - step0_6);
+        step2_0 = step1_0 + bit2 * (step1_1 - step1_0);
+        step2_1 = step1_2 + bit2 * (step1_3 - step1_2);
+        carrier = step2_0 + bit3 * (step2_1 - step2_0);
+
+        // DIV from a quadrature pair at a quarter of its rate, radius held at one
+        // DIV is the sign of sin(4 theta), so the pair turns at carrier / 32 and the warp of the
+        // trapezoidal rule, about (omega h)^2 / 12, is 16 times smaller for a given step. The pair
+        // rests at theta = -pi/8 (DIV low) while CAL_EN is low or the carrier is off, so a start
+        // needs no seed. Events would be wrong in OpenVAF, so benches bound the step instead.
+        omega_pair = 2 * `M_PI * carrier / (4 * division);
+        enable = 0.5 * (1 + tanh((V(cal_en, vss) - 0.5 * supply) / logic_width))
+                 * 0.5 * (1 + tanh((V(tank) - carrier_on) / carrier_width)) * up;
+        radius = V(pair_x) * V(pair_x) + V(pair_y) * V(pair_y);
+        held = hold_rate * omega_pair * (1 - radius);
+        I(pair_x) <+ t_unit * ddt(V(pair_x));
+        I(pair_x) <+ t_unit * enable * (omega_pair * V(pair_y) - held * V(pair_x));
+        I(pair_x) <+ t_unit * (1 - enable) * (V(pair_x) - cos(`M_PI / 8)) / tau_rest;
+        I(pair_y) <+ t_unit * ddt(V(pair_y));
+        I(pair_y) <+ -t_unit * enable * (omega_pair * V(pair_x) + held * V(pair_y));
+        I(pair_y) <+ t_unit * (1 - enable) * (V(pair_y) + sin(`M_PI / 8)) / tau_rest;
+
+        // rail-to-rail DIV from sin(4 theta) = 4 s c (c^2 - s^2) on the unit circle
+        sine = V(pair_y) / sqrt(radius + 1e-12);
+        cosine = V(pair_x) / sqrt(radius + 1e-12);
+        I(div, vss) <+ V(div, vss) - supply * 0.5
+                       * (1 + tanh(edge_gain * 4 * sine * cosine * (cosine * cosine - sine * sine)));
     end
 endmodule

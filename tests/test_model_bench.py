@@ -103,3 +103,37 @@ def test_open_macro_without_a_net_fails():
 def test_open_macro_with_two_macros_fails():
     with pytest.raises(model_bench.BenchError, match="2 times"):
         model_bench.open_macro(MACRO + MACRO)
+
+
+def ac_table(path, resonance):
+    """Impedance at LX of a parallel tank with 2 mS of loss, resonant at the given frequency."""
+    frequency = np.linspace(300e6, 550e6, 251)
+    omega, centre = 2 * np.pi * frequency, 2 * np.pi * resonance
+    capacitance = 4e-12
+    impedance = 1 / (2e-3 + 1j * capacitance * (omega - centre ** 2 / omega))
+    rows = [" frequency v(lx) v(lx)"]
+    rows += [f" {f:.10e} {z.real:.10e} {z.imag:.10e}" for f, z in zip(frequency, impedance)]
+    path.write_text("\n".join(rows) + "\n")
+
+
+def test_resonance_of_a_known_tank(tmp_path):
+    ac_table(tmp_path / "law_3.txt", 412.3e6)
+    assert model_bench.resonance(tmp_path / "law_3.txt") == pytest.approx(412.3e6, abs=0.05e6)
+
+
+def test_resonance_needs_the_table(tmp_path):
+    with pytest.raises(WaveformError):
+        model_bench.resonance(tmp_path / "law_0.txt")
+    (tmp_path / "law_0.txt").write_text(" frequency v(lx) v(lx)\n 3e8 1 x\n")
+    with pytest.raises(WaveformError):
+        model_bench.resonance(tmp_path / "law_0.txt")
+
+
+def test_law_shift_holds_the_scale_code():
+    small = np.linspace(480e6, 390e6, 16)
+    law = model_bench.Law(small, 7, 392e6, 1 / 392e6 ** 2 - 1 / small[7] ** 2)
+    assert law.carriers[7] == pytest.approx(392e6)
+    # the shift lowers every code, and more where the carrier is higher
+    shift = small - law.carriers
+    assert np.all(shift > 0) and shift[0] > shift[15]
+    assert law.parameters()["carrier7"] == pytest.approx(392e6)

@@ -4,7 +4,9 @@ Liaison model: PRBS-10 pattern keyed on the envelope model
 
 VSUP VDD 0 pwl(0 0 {tramp} {vdd})
 VPD PD 0 0
-NMODEL DATA PD VDD AMP 0 liaison
+* trim code 1000b with CAL_EN low, so DIV rests
+NMODEL DATA PD VDD AMP 0 VDD 0 0 0 0 DIV liaison
+RDIV DIV 0 1meg
 RLOAD AMP 0 1meg
 
 * Output on a fixed 0.5 ns grid, internal steps of at most 50 ps
