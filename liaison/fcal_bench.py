@@ -25,6 +25,9 @@ RTL = ROOT / "rtl" / "fcal.sv"
 DECK_TIMEOUT = 900
 CASES = ("low_reference", "high_reference", "illegal_window", "out_of_range", "refclk_stop")
 ABORT_LIMIT = 5e-9
+DIVISION = 8
+FIRST_TRIAL = 8
+DIV_TOLERANCE = 2e-3
 
 SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9,
             "p": 1e-12, "f": 1e-15}
@@ -75,7 +78,7 @@ class Search:
     @property
     def count(self) -> float:
         """Carrier in Hz of one count."""
-        return 8 * self.reference / 2 ** self.window
+        return DIVISION * self.reference / 2 ** self.window
 
     @property
     def frequency(self) -> float:
@@ -96,6 +99,19 @@ def expected_codes(carriers, search: Search) -> set[int]:
             if abs(search.frequency - midpoint) <= search.count:
                 codes.add(neighbour)
     return codes
+
+
+def span_periods(deck: str, name: str = "div_span") -> int:
+    """DIV periods between the trigger and target edges of a span measure of the deck."""
+    found = re.findall(rf"^meas tran {name} trig v\(div\) val=\S+ rise=(\d+)(?: td=\S+)? "
+                       rf"targ v\(div\) val=\S+ rise=(\d+)", deck, re.MULTILINE)
+    if len(found) != 1:
+        raise BenchError(f"the deck has {len(found)} measures {name} on DIV's rising edges, "
+                         "expected one")
+    periods = int(found[0][1]) - int(found[0][0])
+    if periods < 1:
+        raise BenchError(f"{name} spans no DIV period")
+    return periods
 
 
 class Checks:
@@ -204,6 +220,19 @@ def judge(case: str, text: str, carriers, decks: dict[str, dict[str, float]], su
         checks.level(f"{case}: error", values, "error_end", True, supply)
         checks.level(f"{case}: CAL_EN cleared", values, "cal_en_end", False, supply)
         checks.level(f"{case}: DATA force cleared", values, "data_end", False, supply)
+
+        # DIV's count at the coarse step against the law at the first trial code
+        checks.code(f"{case}: first trial code while stopped", values, "code_stopped",
+                    {FIRST_TRIAL})
+        periods = span_periods((DECKS / f"{case}.sp").read_text())
+        span = values.get("div_span")
+        carrier = DIVISION * periods / span if span and span > 0 else None
+        law = float(np.asarray(carriers)[FIRST_TRIAL])
+        figures[f"{case}_law_mhz"] = law / 1e6
+        if carrier is not None:
+            figures[f"{case}_div_carrier_mhz"] = carrier / 1e6
+        checks.need(f"{case}: DIV follows the law", carrier is not None
+                    and abs(carrier / law - 1) < DIV_TOLERANCE)
     return figures
 
 
@@ -236,6 +265,8 @@ def main() -> int:
         end = resource.getrusage(resource.RUSAGE_CHILDREN)
         figures.update(model_bench.law_figures(law))
         figures["law_cpu_s"] = end.ru_utime + end.ru_stime - start.ru_utime - start.ru_stime
+        # Only the law comes from the corner. The envelope keeps the model's defaults, because
+        # here it only gates DIV.
         model_bench.write_parameters(folder, corner_vdd, law.parameters())
 
         decks = {case: deck_parameters((DECKS / f"{case}.sp").read_text()) for case in CASES}

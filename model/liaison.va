@@ -68,6 +68,7 @@ module liaison_envelope(data, pd, vdd, amp, vss, trim3, trim2, trim1, trim0, cal
     parameter real hold_rate = 0.05 from (0:inf);
     parameter real tau_rest = 10e-9 from (0:inf);
     parameter real edge_gain = 4 from (0:inf);
+    parameter integer pair_doublings = 4 from [1:6];
 
     // time unit of the state equations, so that their residuals are of order one
     parameter real t_unit = 1e-9 from (0:inf);
@@ -77,7 +78,9 @@ module liaison_envelope(data, pd, vdd, amp, vss, trim3, trim2, trim1, trim0, cal
     real start, passive, device;
     real key_rate, seed;
     real step0_0, step0_1, step0_2, step0_3, step0_4, step0_5, step0_6, step0_7, step1_0, step1_1, step1_2, step1_3, step2_0, step2_1;
-    real bit3, bit2, bit1, bit0, carrier, omega_pair, enable, radius, held, sine, cosine;
+    real bit3, bit2, bit1, bit0, carrier;
+    real omega_pair, rest, enable, radius, held, sine, cosine, doubled;
+    integer turns;
     integer pass;
 
     analog begin
@@ -163,27 +166,36 @@ module liaison_envelope(data, pd, vdd, amp, vss, trim3, trim2, trim1, trim0, cal
         step2_1 = step1_2 + bit2 * (step1_3 - step1_2);
         carrier = step2_0 + bit3 * (step2_1 - step2_0);
 
-        // DIV from a quadrature pair at a quarter of its rate, radius held at one
-        // DIV is the sign of sin(4 theta), so the pair turns at carrier / 32 and the warp of the
-        // trapezoidal rule, about (omega h)^2 / 12, is 16 times smaller for a given step. The pair
-        // rests at theta = -pi/8 (DIV low) while CAL_EN is low or the carrier is off, so a start
-        // needs no seed. Events would be wrong in OpenVAF, so benches bound the step instead.
-        omega_pair = 2 * `M_PI * carrier / (4 * division);
+        // DIV from a quadrature pair, radius held at one
+        // DIV is the sign of sin(turns theta) with turns = 2^pair_doublings, so the pair turns at
+        // carrier / (8 turns). The warp of the trapezoidal rule, about (omega h)^2 / 12, falls as
+        // turns^2, and with 16 turns it stays under 0.1 % at a 5 ns step. The pair rests where
+        // DIV is lowest while CAL_EN is low or the carrier is off, so a start needs no seed.
+        // Events would be wrong in OpenVAF, so benches bound the step instead.
+        turns = 1;
+        for (pass = 0; pass < pair_doublings; pass = pass + 1)
+            turns = 2 * turns;
+        omega_pair = 2 * `M_PI * carrier / (turns * division);
+        rest = `M_PI / (2 * turns);
         enable = 0.5 * (1 + tanh((V(cal_en, vss) - 0.5 * supply) / logic_width))
                  * 0.5 * (1 + tanh((V(tank) - carrier_on) / carrier_width)) * up;
         radius = V(pair_x) * V(pair_x) + V(pair_y) * V(pair_y);
         held = hold_rate * omega_pair * (1 - radius);
         I(pair_x) <+ t_unit * ddt(V(pair_x));
         I(pair_x) <+ t_unit * enable * (omega_pair * V(pair_y) - held * V(pair_x));
-        I(pair_x) <+ t_unit * (1 - enable) * (V(pair_x) - cos(`M_PI / 8)) / tau_rest;
+        I(pair_x) <+ t_unit * (1 - enable) * (V(pair_x) - cos(rest)) / tau_rest;
         I(pair_y) <+ t_unit * ddt(V(pair_y));
         I(pair_y) <+ -t_unit * enable * (omega_pair * V(pair_x) + held * V(pair_y));
-        I(pair_y) <+ t_unit * (1 - enable) * (V(pair_y) + sin(`M_PI / 8)) / tau_rest;
+        I(pair_y) <+ t_unit * (1 - enable) * (V(pair_y) + sin(rest)) / tau_rest;
 
-        // rail-to-rail DIV from sin(4 theta) = 4 s c (c^2 - s^2) on the unit circle
+        // rail-to-rail DIV from sin(turns theta), by doubling the angle on the unit circle
         sine = V(pair_y) / sqrt(radius + 1e-12);
         cosine = V(pair_x) / sqrt(radius + 1e-12);
-        I(div, vss) <+ V(div, vss) - supply * 0.5
-                       * (1 + tanh(edge_gain * 4 * sine * cosine * (cosine * cosine - sine * sine)));
+        for (pass = 0; pass < pair_doublings; pass = pass + 1) begin
+            doubled = cosine * cosine - sine * sine;
+            sine = 2 * sine * cosine;
+            cosine = doubled;
+        end
+        I(div, vss) <+ V(div, vss) - supply * 0.5 * (1 + tanh(edge_gain * sine));
     end
 endmodule

@@ -77,3 +77,28 @@ def test_judge_counts_a_failed_measure(tmp_path):
     fcal_bench.judge("illegal_window", text, LAW, decks, 1.8, checks)
     # busy_first is missing: the measure check and the BUSY check fail
     assert checks.failed == ["illegal_window: every measure", "illegal_window: BUSY low after"]
+
+
+def test_span_periods():
+    deck = ("meas tran div_span trig v(div) val=0.9 rise=1 td=100u targ v(div) val=0.9 "
+            "rise=10001 td=100u\n")
+    assert fcal_bench.span_periods(deck) == 10000
+    with pytest.raises(BenchError):
+        fcal_bench.span_periods(deck.replace("rise=10001", "fall=10001"))
+    with pytest.raises(BenchError):
+        fcal_bench.span_periods(deck + deck)
+
+
+def test_stopped_div_is_held_to_the_law():
+    deck = (fcal_bench.DECKS / "refclk_stop.sp").read_text()
+    periods = fcal_bench.span_periods(deck)
+    decks = {"refclk_stop": {"fref": 8e6, "window": 6, "target": 405}}
+    common = "cal_en_counting = 1.8\nerror_at = 5.4e-3\ncal_en_end = 0\ndata_end = 0\n" \
+             "error_end = 1.8\ncode_stopped = 8\n"
+    for span, failed in ((8 * periods / LAW[8], []),
+                         (2 * 8 * periods / LAW[8], ["refclk_stop: DIV follows the law"])):
+        checks = Checks()
+        text = common + f"div_span = {float(span)}\n"
+        figures = fcal_bench.judge("refclk_stop", text, LAW, decks, 1.8, checks)
+        assert checks.failed == failed
+        assert figures["refclk_stop_law_mhz"] == pytest.approx(LAW[8] / 1e6)

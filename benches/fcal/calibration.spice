@@ -9,7 +9,7 @@ NMODEL DATA PD VDD AMP 0 TRIM3 TRIM2 TRIM1 TRIM0 CAL_EN DIV liaison
 RAMP AMP 0 1meg
 
 * DIV load: a sky130hd input and its wire
-CDIV DIV 0 20f
+CDIV DIV 0 {div_load}
 
 * TARGET and WINDOW words, each a set of pins that may change once at {change}
 .subckt word18 B17 B16 B15 B14 B13 B12 B11 B10 B9 B8 B7 B6 B5 B4 B3 B2 B1 B0 first=0 second=0 change=1
@@ -42,7 +42,10 @@ VB0 B0 0 pwl(0 {vdd*bit(first,0)} {change} {vdd*bit(first,0)} {change+1n} {vdd*b
 
 * fcal's pins, through bridges at half the supply
 * Both thresholds are equal, because a bridge reports U between them and Icarus takes 0 to x
-* and x to 1 as two rising edges.
+* and x to 1 as two rising edges. XSPICE limits each Newton step of a bridge input to 0.1 V by
+* default, so every DIV edge took some ten more iterations. The bridges only compare with a
+* threshold, so the limit is lifted.
+.options convabsstep=2 convstep=10
 .model pin_in adc_bridge(in_low={0.5*vdd} in_high={0.5*vdd})
 .model pin_out dac_bridge(out_low=0 out_high={vdd} t_rise=0.3n t_fall=0.3n)
 .model fcal_rtl d_cosim simulation="ivlng" sim_args=["fcal_pins"]

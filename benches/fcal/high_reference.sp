@@ -1,5 +1,5 @@
 Calibration at 8 MHz with WINDOW 6: TRIM and DATA pass-through, an abort by PD_IN, two results
-.param fref=8meg window=6 target=405 target_next=400 target_change=107u
+.param fref=8meg window=6 target=405 target_next=400 target_change=107u div_load=20f
 .param trim_in=5 trim_in_next=10 trim_in_change=1u
 .include calibration.spice
 
@@ -10,7 +10,7 @@ VCAL CAL 0 pwl(0 0 2.5u 0 2.501u {vdd} 3u {vdd} 3.001u 0 90u 0 90.001u {vdd} 90.
 VDATA DATA_IN 0 pwl(0 0 1.6u 0 1.601u {vdd} 2u {vdd} 2.001u 0 88u 0 88.001u {vdd} 89u {vdd} 89.001u 0)
 VPD PD_IN 0 pwl(0 0 104u 0 104.001u {vdd} 106u {vdd} 106.001u 0)
 
-.tran 0.4n 194u 0 0.4n
+.tran 1n 194u 0 1n
 
 .control
 save v(vdd) v(trim3) v(trim2) v(trim1) v(trim0) v(data) v(cal_en) v(busy) v(done) v(error) v(pd_in) v(div)

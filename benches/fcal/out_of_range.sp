@@ -1,5 +1,5 @@
 Calibration at 8 MHz with WINDOW 6 toward 300 MHz, below the lowest code's carrier
-.param fref=8meg window=6 target=300 target_next=300 target_change=1
+.param fref=8meg window=6 target=300 target_next=300 target_change=1 div_load=20f
 .param trim_in=8 trim_in_next=8 trim_in_change=1
 .include calibration.spice
 
@@ -9,7 +9,7 @@ VCAL CAL 0 pwl(0 0 1u 0 1.001u {vdd})
 VDATA DATA_IN 0 0
 VPD PD_IN 0 0
 
-.tran 0.4n 90u 0 0.4n
+.tran 1n 90u 0 1n
 
 .control
 save v(vdd) v(trim3) v(trim2) v(trim1) v(trim0) v(cal_en) v(busy) v(done) v(error)

@@ -10,7 +10,7 @@ RLOAD AMP 0 1meg
 CDIV DIV 0 20f
 
 * step bound of the calibration bench, so that this reads the same integrator warp
-.tran 0.4n 10u 0 0.4n
+.tran 1n 10u 0 1n
 
 .control
 save v(div)
