@@ -15,7 +15,7 @@ CROSSING_BENCHES := startup trim trim_no_overlap carrier ook wake powerdown sett
 # NETLIST=--schematic runs the crossings on the core's schematic in place of its layout
 NETLIST ?=
 
-.PHONY: all transmitter layout model fcal-flow picture pin-map lone-mim sim crossings long sweeps plots test pytest signoff \
+.PHONY: all transmitter layout model fcal-flow picture pin-map lone-mim sim crossings long calibrate sweeps plots test pytest signoff \
 	pending bench-times spiceinit clean
 
 all: transmitter
@@ -81,9 +81,16 @@ crossings: layout model
 	  "make crossings$(if $(NETLIST), NETLIST=$(NETLIST))" || status=1; \
 	exit $$status
 
-# records too long for CI, on the envelope model: pseudo-random patterns and the spectrum
+# records too long for CI, on the envelope model: pseudo-random patterns, the spectrum and
+# calibrations at 32.768 kHz
 long: layout model
 	$(PYTHON) -m liaison.long
+
+# a calibration on the extracted macro at tt with 8 MHz and WINDOW 6, outside CI; its first
+# STEPS decisions of five
+STEPS ?= 2
+calibrate: layout model
+	$(PYTHON) -m liaison.long --macro $(STEPS)
 
 # transistor sweeps for the datasheet: every trim code, power against supply and temperature,
 # and the load pull of the antenna

@@ -419,3 +419,19 @@ Trim law scaled as a ratio
    transistors at tt (transistor runs at codes 0100b, 0111b, 1001b and 1100b on the extracted
    macro of commit d1eba8f). The law is now shifted that way, from the run at 0111b, which
    shares no bit with 1000b.
+
+REFCLK-stop case at eight minutes a corner
+   The first fcal bench took about 11 minutes of one core a corner, 503 s of it in the case
+   whose reference stops, because that case runs 5.4 ms until the DIV counter saturates. Over
+   its first 320 us it took 670,000 timepoints and rejected 209,000 of them (26 s of CPU at
+   tt). Three things held the step down. XSPICE lowers trtol from 7 to 1 in any circuit with an
+   A device, so the quadrature pair behind DIV, which then turned at carrier / 32, was held
+   below 3 ns by its truncation error. The 20 fF load on DIV, charged through the model's
+   1 ohm, cut the step at every edge. XSPICE also limits each Newton step of a code model's
+   analog input to 0.1 V, so every DIV edge at the adc_bridge cost about ten more iterations.
+   The pair now turns once every 16 DIV periods, the bridges' limit is lifted with the options
+   convabsstep and convstep, and the stop case steps at 5 ns with DIV unloaded: 66,000
+   timepoints with 25 rejected and 3.4 s over the same 320 us, and 62 s for the whole case at
+   tt (``signoff sim signoff/liaison.toml fcal --corner tt``, commit 4417910). The deck counts
+   10,000 DIV periods with the reference stopped and reads 387.28 MHz against 387.57 MHz from
+   the law, the trapezoidal rule's warp at that step.

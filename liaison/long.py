@@ -1,10 +1,12 @@
-"""PRBS-10 records and keyed spectra on the envelope model, too long for CI; writes doc/long.rst."""
+"""PRBS-10 records, keyed spectra and calibrations on the envelope model, too long for CI; writes
+doc/long.rst."""
 
 from __future__ import annotations
 
 import argparse
 import json
 import math
+import os
 import re
 import shlex
 import shutil
@@ -19,7 +21,7 @@ from pathlib import Path
 
 import numpy as np
 
-from liaison import measure
+from liaison import fcal_bench, measure, model_bench
 from liaison.measure import MeasureError
 from liaison.prbs import PERIOD, prbs10
 from liaison.waveform import WaveformError, read_wrdata
@@ -384,6 +386,370 @@ def run_one(corner: str, rate: float, bits, frequency: float) -> dict:
     return analyse(folder, bits, rate, frequency)
 
 
+# Calibration
+
+CALIBRATION_DECK = ROOT / "benches" / "long" / "calibration.sp"
+FCAL_DECKS = ROOT / "benches" / "fcal"
+RTL = ROOT / "rtl" / "fcal.sv"
+TRIM_BANK = ROOT / "cells" / "trim_bank.spice"
+HOT_PARAMS = BUILD / "params_hot"
+REFERENCE = 32768.0
+WINDOW = 0
+TARGET = 405e6
+START_CODE = 8
+SAMPLES = 10
+MISMATCH_SEED = 14
+HOT = 105
+BITS = 4
+
+
+def kit_file(name: str) -> Path:
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise LongError("PDK_ROOT is not set, so the kit's MIM mismatch cannot be read")
+    return Path(root) / "sky130A" / "libs.tech" / "combined" / "continuous" / name
+
+
+def kit_mim_mismatch() -> tuple[float, float]:
+    """The kit's MIM mismatch coefficient (relative, times um) and its width bias in um."""
+    found = re.findall(r"sw_mm_cmim\s*=\s*(\S+)", kit_file("models_global.spice").read_text())
+    bias = re.findall(r"sw_cap_mim_dw\s*=\s*\{(\S+?)\+corner_factor",
+                      kit_file("parameters_cap_nom.spice").read_text())
+    if len(found) != 1 or len(bias) != 1:
+        raise LongError("the kit does not give sw_mm_cmim and sw_cap_mim_dw once each")
+    return float(found[0]), float(bias[0]) * 1e6
+
+
+def bit_sigmas(bank: str, coefficient: float, bias: float) -> np.ndarray:
+    """Relative sigma of each trim bit's capacitance, bits 0 to 3, from its MIM units.
+
+    The kit draws each unit with sigma coefficient / sqrt(area), so a bit of several units has
+    coefficient / sqrt(total area).
+    """
+    units = re.findall(r"^XCAP(\d)[A-Z]\s+PLATE(\d)\s+S\s+sky130_fd_pr__cap_mim_m3_1\s+"
+                       r"w=(\S+)\s+l=(\S+)\s*$", bank, re.MULTILINE)
+    areas = np.zeros(BITS)
+    for bit, plate, width, length in units:
+        if bit != plate or int(bit) >= BITS:
+            raise LongError(f"the unit XCAP{bit} sits on PLATE{plate}")
+        areas[int(bit)] += (float(width) + bias) * (float(length) + bias)
+    if not np.all(areas > 0):
+        raise LongError("the trim bank lacks the MIM units of a bit")
+    return coefficient / np.sqrt(areas)
+
+
+def mismatched_law(carriers, deviations) -> np.ndarray:
+    """The law with each bit's capacitance off by a relative deviation.
+
+    A bit's share of 1/f^2 is the mean step that it makes between codes, so a deviation of
+    that bit adds its share times the deviation at every code that sets it, as the law's own
+    shift is added.
+    """
+    carriers = np.asarray(carriers, dtype=float)
+    deviations = np.asarray(deviations, dtype=float)
+    codes = 2 ** BITS
+    if carriers.shape != (codes,) or deviations.shape != (BITS,):
+        raise LongError("the law needs 16 carriers and 4 bit deviations")
+    if not (np.all(np.isfinite(carriers)) and np.all(carriers > 0)
+            and np.all(np.isfinite(deviations))):
+        raise LongError("the law or a deviation is not a finite number")
+    inverse = 1 / carriers ** 2
+    shifted = inverse.copy()
+    for bit in range(BITS):
+        setting = np.array([code for code in range(codes) if code >> bit & 1])
+        share = float(np.mean(inverse[setting] - inverse[setting ^ (1 << bit)]))
+        shifted[setting] += deviations[bit] * share
+    return 1 / np.sqrt(shifted)
+
+
+def law_of(parameters: dict[str, float]) -> np.ndarray:
+    try:
+        return np.array([parameters[f"carrier{code}"] for code in range(2 ** BITS)])
+    except KeyError as missing:
+        raise LongError(f"the model parameters give no {missing}") from None
+
+
+def write_calibration(folder: Path, parameters: dict[str, float], carriers,
+                      start: int) -> None:
+    """A calibration run folder: the model at this law, fcal compiled, the deck."""
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+    model = {name: value for name, value in parameters.items() if name != "vdd"}
+    model.update({f"carrier{code}": float(value) for code, value in enumerate(carriers)})
+    model_bench.write_parameters(folder, parameters["vdd"], model)
+    for name in ("calibration.spice", "controller.spice", "fcal_pins.sv"):
+        shutil.copy(FCAL_DECKS / name, folder / name)
+    shutil.copy(CALIBRATION_DECK, folder / CALIBRATION_DECK.name)
+    search = fcal_bench.Search(REFERENCE, WINDOW, round(TARGET * 2 ** WINDOW
+                                                        / (fcal_bench.DIVISION * REFERENCE)))
+    (folder / "run.spice").write_text(
+        f".param fref={search.reference:g} window={search.window} target={search.target} "
+        f"trim_in={start}\n")
+    (folder / ".spiceinit").write_text(f"set num_threads=1\nset norefvalue\nosdi '{OSDI}'\n")
+    built = subprocess.run(["iverilog", "-g2012", "-o", "fcal_pins", "fcal_pins.sv", str(RTL)],
+                           cwd=folder, capture_output=True, text=True)
+    if built.returncode:
+        raise LongError(f"iverilog failed: {built.stdout}{built.stderr}")
+
+
+def calibrate(folder: Path, carriers) -> dict:
+    """Run one calibration folder and judge its code against the law."""
+    log = folder / "calibration.log"
+    with log.open("w") as out:
+        process = subprocess.Popen(["ngspice", "-b", CALIBRATION_DECK.name], cwd=folder,
+                                   stdout=out, stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(process.pid, 0)
+    process.returncode = os.waitstatus_to_exitcode(status)
+    text = log.read_text(errors="replace")
+    names = ["code_start", "done_first", "code_first", "error_first", "cal_en_first"]
+    values = fcal_bench.read_measures(text, names)
+    search = fcal_bench.Search(REFERENCE, WINDOW, round(TARGET * 2 ** WINDOW
+                                                        / (fcal_bench.DIVISION * REFERENCE)))
+    expected = sorted(fcal_bench.expected_codes(carriers, search))
+    result = {"cpu_s": usage.ru_utime + usage.ru_stime, "expected": expected, "problems": []}
+    if process.returncode:
+        result["problems"].append(f"ngspice exited with {process.returncode}; see "
+                                  f"{log.relative_to(ROOT)}")
+    missing = [name for name in names if name not in values]
+    if missing:
+        result["problems"].append(f"no {', '.join(missing)} in {log.relative_to(ROOT)}")
+    if "code_first" in values:
+        code = int(round(values["code_first"]))
+        result.update(code=code, carrier_mhz=float(carriers[code]) / 1e6,
+                      error_mhz=(float(carriers[code]) - TARGET) / 1e6)
+        if code not in expected:
+            result["problems"].append(f"code {code} found, the law gives {expected}")
+    if "done_first" in values:
+        result["done_us"] = values["done_first"] * 1e6
+    if "code_start" in values:
+        result["start"] = int(round(values["code_start"]))
+    if values.get("error_first", 0.0) > 0.5 * float(parameters_vdd(folder)):
+        result["problems"].append("ERROR is high after the calibration")
+    return result
+
+
+def parameters_vdd(folder: Path) -> float:
+    return read_parameters(folder / "parameters.spice")["vdd"]
+
+
+def hot_params_command() -> list[str]:
+    return ["signoff", "sim", "signoff/liaison.toml", "model", "--corner", "tt", "--at",
+            f"temp={HOT}", "--samples", "0", "-j", "1", "--out", str(HOT_PARAMS.relative_to(ROOT))]
+
+
+def hot_parameters() -> Path:
+    found = sorted(HOT_PARAMS.glob("spec/model/**/parameters.spice"))
+    if len(found) != 1:
+        raise LongError(f"the model bench at {HOT} C left {len(found)} parameters.spice, "
+                        "expected one")
+    return found[0]
+
+
+def calibrations(model_params: dict[str, dict[str, float]], jobs: int,
+                 failures: list[str]) -> dict:
+    """Calibrations at each corner, over mismatch samples of the law at tt, and at 105 C."""
+    out = {"runs": {}, "notes": {}}
+    plans = {}
+    for corner, parameters in model_params.items():
+        plans[corner] = (parameters, law_of(parameters), START_CODE)
+    if "tt" in model_params:
+        coefficient, bias = kit_mim_mismatch()
+        sigmas = bit_sigmas(TRIM_BANK.read_text(), coefficient, bias)
+        draws = np.random.default_rng(MISMATCH_SEED).normal(0.0, sigmas, size=(SAMPLES, BITS))
+        out["notes"].update(sigmas_pct=(100 * sigmas).tolist(), coefficient=coefficient,
+                            bias_um=bias, seed=MISMATCH_SEED)
+        law = law_of(model_params["tt"])
+        for number, deviations in enumerate(draws, start=1):
+            plans[f"tt, sample {number}"] = (model_params["tt"],
+                                             mismatched_law(law, deviations), START_CODE)
+            out["notes"][f"tt, sample {number}"] = (100 * deviations).tolist()
+
+    def run(name: str, plan) -> dict:
+        parameters, carriers, start = plan
+        folder = BUILD / "calibration" / re.sub(r"[^a-z0-9]+", "_", name.lower()).strip("_")
+        write_calibration(folder, parameters, carriers, start)
+        result = calibrate(folder, carriers)
+        result["law_mhz"] = (np.asarray(carriers) / 1e6).tolist()
+        return result
+
+    def collect(name: str, future) -> None:
+        try:
+            out["runs"][name] = future.result()
+        except (LongError, OSError, ValueError) as error:
+            failures.append(f"calibration {name}: {error}")
+            return
+        for problem in out["runs"][name]["problems"]:
+            failures.append(f"calibration {name}: {problem}")
+        print(f"long: calibration {name}: code {out['runs'][name].get('code')}, expected "
+              f"{out['runs'][name]['expected']}", flush=True)
+
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        futures = {name: pool.submit(run, name, plan) for name, plan in plans.items()}
+        for name, future in futures.items():
+            collect(name, future)
+
+    # 105 C: the law from the model bench at that temperature, starting from the code of 27 C
+    found = out["runs"].get("tt", {}).get("code")
+    if found is None:
+        failures.append("calibration at 105 C: no code from the calibration at tt")
+        return out
+    print(f"long: {shlex.join(hot_params_command())}", flush=True)
+    with (BUILD / "params_hot.log").open("w") as log:
+        done = subprocess.run(hot_params_command(), cwd=ROOT, stdout=log,
+                              stderr=subprocess.STDOUT)
+    try:
+        path = hot_parameters()
+        if done.returncode and not path.is_file():
+            raise LongError(f"the model bench exited with {done.returncode}")
+        hot = read_parameters(path)
+        name = f"tt at {HOT} C"
+        with ThreadPoolExecutor(max_workers=1) as pool:
+            collect(name, pool.submit(run, name, (hot, law_of(hot), found)))
+        if name in out["runs"]:
+            out["runs"][name]["kept_mhz"] = float(law_of(hot)[found]) / 1e6
+            out["notes"]["hot_params"] = shlex.join(hot_params_command())
+    except (LongError, OSError, ValueError) as error:
+        failures.append(f"calibration at {HOT} C: {error} (build/long/params_hot.log)")
+    return out
+
+
+# Calibration of the extracted macro
+
+MACRO_DECK = ROOT / "benches" / "long" / "macro_calibration.sp"
+MACRO = ROOT / "build" / "calibrate"
+MACRO_PORTS = ("data", "pd", "trim3", "trim2", "trim1", "trim0", "cal_en", "iref", "ant", "lx",
+               "div", "vdd", "vss")
+MACRO_REFERENCE = 8e6
+MACRO_WINDOW = 6
+CAL_AT = 2e-6
+
+
+def fixture_parts(text: str) -> str:
+    """The bench fixture less its includes, its macro, its static trim pins and anything on
+    CAL_EN or DIV, which the calibration deck drives itself."""
+    kept, dropping, instances = [], False, 0
+    for line in text.splitlines():
+        words = line.split()
+        if line.startswith("+"):
+            if not dropping:
+                kept.append(line)
+            continue
+        name = words[0].upper() if words else ""
+        nodes = {word.upper() for word in words[1:]}
+        instances += name == "XDUT"
+        dropping = (name in ("XDUT", ".INCLUDE") or re.fullmatch(r"[VR]T[0-3]", name) is not None
+                    or (name[:1].isalpha() and bool(nodes & {"CAL_EN", "DIV"})))
+        if not dropping:
+            kept.append(line)
+    if instances != 1:
+        raise LongError(f"the fixture instantiates the macro {instances} times, expected once")
+    return "\n".join(kept) + "\n"
+
+
+def macro_ports(netlist: str) -> list[str]:
+    lines = netlist.splitlines()
+    starts = [index for index, line in enumerate(lines)
+              if re.match(r"\.subckt\s+liaison\s", line, re.IGNORECASE)]
+    if len(starts) != 1:
+        raise LongError(f"the netlist defines the macro {len(starts)} times, expected once")
+    ports = lines[starts[0]].split()[2:]
+    for line in lines[starts[0] + 1:]:
+        if not line.startswith("+"):
+            break
+        ports += line[1:].split()
+    return [port.lower() for port in ports if "=" not in port]
+
+
+def search_codes(carriers, search: fcal_bench.Search, steps: int) -> int:
+    """The code that the law leads to after some bit decisions, the next bit set."""
+    code = 0
+    for bit in range(3, 3 - steps, -1):
+        code |= 1 << bit
+        if carriers[code] * 2 ** search.window / (fcal_bench.DIVISION * search.reference) \
+                <= search.target:
+            code &= ~(1 << bit)
+    return code | (1 << (3 - steps)) if steps < 4 else code
+
+
+def macro_calibration(steps: int) -> int:
+    """A calibration on the extracted macro at tt, or its first bit decisions."""
+    began = clock.time()
+    current, reason = params_current(["tt"])
+    if current:
+        source = params_folder("tt")
+    else:
+        command = ["signoff", "sim", "signoff/liaison.toml", "model", "--corner", "tt",
+                   "--samples", "0", "-j", "1", "--out", "build/calibrate/params"]
+        print(f"calibrate: {shlex.join(command)} ({reason})", flush=True)
+        MACRO.mkdir(parents=True, exist_ok=True)
+        with (MACRO / "params.log").open("w") as log:
+            subprocess.run(command, cwd=ROOT, stdout=log, stderr=subprocess.STDOUT)
+        source = MACRO / "params" / "spec" / "model" / "tt"
+    for name in ("cells.spice", "header.spice", "parameters.spice"):
+        if not (source / name).is_file():
+            raise LongError(f"{(source / name).relative_to(ROOT)} is missing; see the model "
+                            "bench's log")
+    ports = macro_ports((source / "cells.spice").read_text())
+    if ports != list(MACRO_PORTS):
+        raise LongError(f"the extracted macro's ports are {' '.join(ports).upper()}, and the "
+                        f"deck needs {' '.join(MACRO_PORTS).upper()}")
+
+    folder = MACRO / "run"
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+    for name in ("cells.spice", "header.spice"):
+        shutil.copy(source / name, folder / name)
+    init = source.parent.parent.parent / "spice" / ".spiceinit"
+    shutil.copy(init, folder / ".spiceinit")
+    (folder / "fixture_parts.spice").write_text(
+        ".include cells.spice\n" + fixture_parts((ROOT / "benches" / "fixture.spice").read_text()))
+    for name in ("controller.spice", "fcal_pins.sv"):
+        shutil.copy(FCAL_DECKS / name, folder / name)
+    shutil.copy(MACRO_DECK, folder / MACRO_DECK.name)
+    target = round(TARGET * 2 ** MACRO_WINDOW / (fcal_bench.DIVISION * MACRO_REFERENCE))
+    search = fcal_bench.Search(MACRO_REFERENCE, MACRO_WINDOW, target)
+    stop = CAL_AT + steps * 2 * 2 ** MACRO_WINDOW / MACRO_REFERENCE + 1e-6
+    vdd = read_parameters(source / "parameters.spice")["vdd"]
+    (folder / "run.spice").write_text(
+        f".param vdd={vdd:g} fref={MACRO_REFERENCE:g} window={MACRO_WINDOW} target={target} "
+        f"trim_in=8 cal_at={CAL_AT:g} stop={stop:g}\n")
+    built = subprocess.run(["iverilog", "-g2012", "-o", "fcal_pins", "fcal_pins.sv", str(RTL)],
+                           cwd=folder, capture_output=True, text=True)
+    if built.returncode:
+        raise LongError(f"iverilog failed: {built.stdout}{built.stderr}")
+
+    print(f"calibrate: ngspice -b {MACRO_DECK.name} in {folder.relative_to(ROOT)}, {steps} "
+          f"steps to {stop * 1e6:.1f} us", flush=True)
+    log = folder / "macro_calibration.log"
+    started = clock.time()
+    with log.open("w") as out:
+        process = subprocess.Popen(["ngspice", "-b", MACRO_DECK.name], cwd=folder, stdout=out,
+                                   stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(process.pid, 0)
+    names = ["code_end", "busy_end", "done_end", "cal_en_on", "div_span"]
+    values = fcal_bench.read_measures(log.read_text(errors="replace"), names)
+    law = law_of(read_parameters(source / "parameters.spice"))
+    expected = ({search_codes(law, search, steps)} if steps < 5
+                else fcal_bench.expected_codes(law, search))
+    print(f"calibrate: ngspice exit {os.waitstatus_to_exitcode(status)}, "
+          f"{usage.ru_utime + usage.ru_stime:.0f} s CPU, {clock.time() - started:.0f} s wall, "
+          f"{clock.time() - began:.0f} s in all")
+    for name in names:
+        print(f"calibrate: {name} = {values[name]:.6g}" if name in values
+              else f"calibrate: {name} failed")
+    if "div_span" in values:
+        print(f"calibrate: carrier at 1000b {8 * 400 / values['div_span'] / 1e6:.2f} MHz from "
+              f"DIV, the model's law gives {law[8] / 1e6:.2f} MHz")
+    print(f"calibrate: after {steps} steps the law leads to "
+          + " or ".join(f"{code:04b}b" for code in sorted(expected)))
+    good = (os.waitstatus_to_exitcode(status) == 0 and len(values) == len(names)
+            and round(values["code_end"]) in expected)
+    print(f"calibrate: {'code as the law gives' if good else 'FAILED'}")
+    return 0 if good else 1
+
+
 # Record
 
 def limits() -> dict[str, tuple[str, float]]:
@@ -445,7 +811,83 @@ def bullets(items: list[str]) -> list[str]:
     return lines + [""]
 
 
-def document(results: dict, carriers: dict, failures: list[str], runs: dict) -> str:
+def calibration_section(calibration: dict) -> list[str]:
+    """Calibration runs as a document section."""
+    runs, notes = calibration.get("runs", {}), calibration.get("notes", {})
+    search = fcal_bench.Search(REFERENCE, WINDOW, round(TARGET * 2 ** WINDOW
+                                                        / (fcal_bench.DIVISION * REFERENCE)))
+    out = ["Calibration", "-----------", ""]
+    out += paragraph(
+        "fcal's RTL runs in Icarus through d_cosim around the envelope model, with the "
+        f"reference at {REFERENCE / 1e3:g} kHz, WINDOW {WINDOW} and TARGET {search.target}, "
+        f"that is {search.frequency / 1e6:.2f} MHz in counts of {search.count / 1e3:.0f} kHz. "
+        "The model takes the parameters of the model bench at each corner, trim law "
+        "included, so DIV runs at the law's carrier for whatever code fcal sets. The law "
+        "gives the nearest code to the target, and also its neighbour where the target lies "
+        "within one count of their midpoint. A run fails when fcal ends elsewhere, when "
+        "ERROR is high after it, or when a measure is missing.")
+    out += paragraph(
+        f"Each run is ``ngspice -b calibration.sp`` (deck ``benches/long/calibration.sp``, "
+        "with ``benches/fcal/calibration.spice``) in ``build/long/calibration/NAME/``. "
+        "The CPU time is that of the ngspice run, Icarus included.")
+
+    def row(name: str) -> list[str]:
+        result = runs.get(name)
+        if not result:
+            return [name] + ["failed"] * 7
+        codes = ", ".join(f"{code:04b}b" for code in result["expected"])
+        found = f"{result['code']:04b}b" if "code" in result else "failed"
+        return [name, f"{result['start']:04b}b" if "start" in result else "failed", found,
+                codes,
+                f"{result['carrier_mhz']:.2f}" if "carrier_mhz" in result else "failed",
+                f"{result['error_mhz']:+.2f}" if "error_mhz" in result else "failed",
+                f"{result['done_us']:.0f}" if "done_us" in result else "failed",
+                f"{result['cpu_s']:.0f}"]
+
+    header = ["Run", "Start code", "Code found", "Law gives", "Carrier (MHz)",
+              "Off target (MHz)", "DONE (us)", "CPU (s)"]
+    corners = [name for name in runs if "," not in name and " at " not in name]
+    out += ["Corners", "~~~~~~~", ""]
+    out += list_table(header, [row(name) for name in corners])
+
+    samples = [name for name in runs if ", sample " in name]
+    if "sigmas_pct" in notes:
+        sigmas = ", ".join(f"{value:.4f}" for value in notes["sigmas_pct"])
+        out += ["Mismatch of the trim bits", "~~~~~~~~~~~~~~~~~~~~~~~~~", ""]
+        out += paragraph(
+            "The kit draws each MIM unit with a relative sigma of sw_mm_cmim over the square "
+            f"root of its area (sw_mm_cmim {notes['coefficient']:g} um, drawn sides widened "
+            f"by {notes['bias_um']:g} um), so a bit of n units of 14 by 14 um has 1/sqrt(n) "
+            f"of a unit's sigma. Bits 0 to 3 get {sigmas} % of their capacitance. Each "
+            f"sample draws the four bits from a normal distribution with seed "
+            f"{notes['seed']} (numpy's default generator) and moves the tt law by each bit's "
+            "share of 1/f^2 times its deviation, as the law's own shift is applied. A bit's "
+            "share is the mean step in 1/f^2 that it makes between codes.")
+        rows = []
+        for name in samples:
+            deviations = notes.get(name, [])
+            rows.append(row(name)[:6] + [" ".join(f"{value:+.4f}" for value in deviations)])
+        out += list_table(header[:6] + ["Bits 0 to 3 (%)"], rows)
+
+    hot = f"tt at {HOT} C"
+    out += [f"From 27 C to {HOT} C", "~" * len(f"From 27 C to {HOT} C"), ""]
+    result, found = runs.get(hot), runs.get("tt", {}).get("code")
+    if result and found is not None and "kept_mhz" in result:
+        out += paragraph(
+            f"The law at {HOT} C comes from the model bench at tt with temp {HOT}, run as "
+            f"``{notes.get('hot_params', '')}``. At {HOT} C the code found at 27 C, "
+            f"{found:04b}b, gives {result['kept_mhz']:.2f} MHz, "
+            f"{result['kept_mhz'] - TARGET / 1e6:+.2f} MHz off the target. The calibration "
+            f"at {HOT} C starts from that code.")
+        out += list_table(header, [row(hot)])
+    else:
+        out += paragraph(f"The calibration at {HOT} C did not run or did not finish (see "
+                         "Failures).")
+    return out
+
+
+def document(results: dict, carriers: dict, failures: list[str], runs: dict,
+             calibration: dict | None = None) -> str:
     bounds = limits()
     rbw_lines = 2 * int(round(0.5 * (RBW_SHARE * PERIOD - 1))) + 1
     out = [".. Generated by make long (python3 -m liaison.long); do not edit.", "",
@@ -461,7 +903,8 @@ def document(results: dict, carriers: dict, failures: list[str], runs: dict) -> 
     out += ["Run", "---", ""]
     written = (f"``make long``, which runs ``{runs['command']}``," if runs["make"]
                else f"``{runs['command']}``")
-    out += paragraph(f"This record was written by {written} at the corners "
+    out += paragraph(f"This record was written by {written} on commit "
+                     f"{runs.get('commit', 'unknown')}, at the corners "
                      f"{', '.join(runs['corners'])}. The model parameters come from")
     out += [f"``{runs['params']}``", ""]
     out += paragraph(runs["params_note"])
@@ -578,6 +1021,9 @@ def document(results: dict, carriers: dict, failures: list[str], runs: dict) -> 
         ]
         out += list_table(["Figure"] + rate_names + ["Limit at 5 Mb/s"], rows)
 
+    if calibration is not None:
+        out += calibration_section(calibration)
+
     out += ["Failures", "--------", ""]
     over = unmet(results, bounds)
     if not failures and not over:
@@ -593,14 +1039,34 @@ def document(results: dict, carriers: dict, failures: list[str], runs: dict) -> 
 
 # Runner
 
+def commit() -> str:
+    """Short hash of HEAD, marked when the tree differs from it."""
+    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
+                          text=True).stdout.strip()
+    changed = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
+                             capture_output=True, text=True).stdout.strip()
+    return (head or "unknown") + (" with changes" if changed else "")
+
+
 def main(argv: list[str] | None = None) -> int:
     parser = argparse.ArgumentParser(prog="python3 -m liaison.long",
-                                     description="PRBS-10 records on the envelope model")
+                                     description="PRBS-10 records and calibrations on the envelope model")
     parser.add_argument("--corner", default=",".join(CORNERS))
     parser.add_argument("-j", "--jobs", type=int, default=2, choices=(1, 2))
     parser.add_argument("--fresh", action="store_true",
                         help="run the model bench even when its parameters are current")
+    parser.add_argument("--no-calibration", action="store_true",
+                        help="leave out the calibrations on the model")
+    parser.add_argument("--macro", type=int, metavar="STEPS", choices=range(1, 6),
+                        help="a calibration on the extracted macro at tt, its first STEPS "
+                        "decisions of five (make calibrate)")
     args = parser.parse_args(argv)
+    if args.macro:
+        try:
+            return macro_calibration(args.macro)
+        except (LongError, OSError, ValueError) as error:
+            print(f"calibrate: {error}", file=sys.stderr)
+            return 1
     corners = [name for name in args.corner.split(",") if name]
     unknown = [name for name in corners if name not in CORNERS]
     if unknown or not corners:
@@ -612,7 +1078,7 @@ def main(argv: list[str] | None = None) -> int:
     options = sys.argv[1:] if argv is None else argv
     runs = {"command": shlex.join(["python3", "-m", "liaison.long"] + options),
             "make": not options,
-            "corners": corners, "params": shlex.join(command)}
+            "corners": corners, "params": shlex.join(command), "commit": commit()}
 
     # model parameters
     try:
@@ -679,12 +1145,21 @@ def main(argv: list[str] | None = None) -> int:
                                                  for name, value in figures.items()
                                                  if name != "problems"))
 
+    # calibrations, two ngspice runs at a time
+    calibration = None
+    if not args.no_calibration:
+        try:
+            calibration = calibrations(model_params, args.jobs, failures)
+        except (LongError, OSError, ValueError) as error:
+            failures.append(f"calibration: {error}")
+            calibration = {"runs": {}, "notes": {}}
+
     # record
     (BUILD / "results.json").write_text(json.dumps(
-        {"runs": runs, "carriers": carriers, "results": results, "failures": failures},
-        indent=1) + "\n")
+        {"runs": runs, "carriers": carriers, "results": results, "failures": failures,
+         "calibration": calibration}, indent=1) + "\n")
     try:
-        DOCUMENT.write_text(document(results, carriers, failures, runs))
+        DOCUMENT.write_text(document(results, carriers, failures, runs, calibration))
     except (LongError, OSError, KeyError, tomllib.TOMLDecodeError) as error:
         print(f"long: {DOCUMENT.relative_to(ROOT)} not written: {error}", file=sys.stderr)
         return 1

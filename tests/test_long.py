@@ -261,3 +261,76 @@ def test_read_parameters(tmp_path):
         long.read_parameters(path)
     with pytest.raises(LongError, match="missing"):
         long.read_parameters(tmp_path / "absent.spice")
+
+
+BANK = """XCAP0A PLATE0 S sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+XCAP1A PLATE1 S sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+XCAP1B PLATE1 S sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+XCAP2A PLATE2 S sky130_fd_pr__cap_mim_m3_1 w=28 l=14
+XCAP3A PLATE3 S sky130_fd_pr__cap_mim_m3_1 w=28 l=28
+XBYPASS3 TRIM3 VSS sky130_fd_pr__cap_mim_m3_1 w=18.6 l=18.6
+"""
+
+
+def test_bit_sigmas_fall_with_the_square_root_of_area():
+    sigmas = long.bit_sigmas(BANK, 0.01, 0.0)
+    assert sigmas == pytest.approx([0.01 / 14, 0.01 / 14 / math.sqrt(2),
+                                    0.01 / 14 / math.sqrt(2), 0.01 / 28])
+    with pytest.raises(LongError):
+        long.bit_sigmas(BANK.replace("XCAP3A", "* XCAP3A"), 0.01, 0.0)
+    with pytest.raises(LongError):
+        long.bit_sigmas(BANK.replace("PLATE2 S", "PLATE1 S"), 0.01, 0.0)
+
+
+def test_mismatched_law_moves_the_codes_of_its_bit():
+    # 1/f^2 linear in the code, so bit b's share is 2^b steps
+    step = 1e-21
+    inverse = 1 / 440e6 ** 2 + step * np.arange(16)
+    law = 1 / np.sqrt(inverse)
+    assert long.mismatched_law(law, np.zeros(4)) == pytest.approx(law, rel=1e-12)
+    moved = long.mismatched_law(law, [0, 0, 0, 0.01])
+    expected = 1 / np.sqrt(inverse + 0.01 * 8 * step * (np.arange(16) >= 8))
+    assert moved == pytest.approx(expected, rel=1e-12)
+    assert np.all(moved[8:] < law[8:])
+    assert moved[:8] == pytest.approx(law[:8], rel=1e-12)
+    with pytest.raises(LongError):
+        long.mismatched_law(law[:15], np.zeros(4))
+    with pytest.raises(LongError):
+        long.mismatched_law(law, [0, 0, np.nan, 0])
+
+
+FIXTURE = """* fixture
+.include ../cells/liaison.spice
+.param tramp=20n
+VSUP VDD 0 dc {vdd}
+VT3 T3S 0 dc {vdd*bit3}
+RT3 T3S TRIM3 1k
+VCALEN CAL_EN 0 0
+XDUT DATA PD TRIM3 TRIM2 TRIM1 TRIM0 CAL_EN IREF ANT LX DIV VDD 0
++ liaison
+XCOIL VDD LX coil
+"""
+
+
+def test_fixture_parts_keep_the_surroundings_only():
+    parts = long.fixture_parts(FIXTURE)
+    assert parts.splitlines() == ["* fixture", ".param tramp=20n", "VSUP VDD 0 dc {vdd}",
+                                  "XCOIL VDD LX coil"]
+    with pytest.raises(LongError):
+        long.fixture_parts(FIXTURE.replace("XDUT", "XMACRO"))
+
+
+def test_macro_ports_across_continuation_lines():
+    netlist = ".subckt coil A B\n.ends\n.subckt liaison DATA PD TRIM3\n+ VDD VSS\nM1 a b c d\n"
+    assert long.macro_ports(netlist) == ["data", "pd", "trim3", "vdd", "vss"]
+    with pytest.raises(LongError):
+        long.macro_ports(netlist + netlist)
+
+
+def test_search_codes_follow_the_law():
+    law = 440e6 - 4e6 * np.arange(16)          # 408 MHz at code 8
+    search = long.fcal_bench.Search(8e6, 6, 405)
+    # 1000b is above 405 MHz, so bit 3 stays; 1100b (392) is below, so bit 2 goes
+    assert long.search_codes(law, search, 1) == 0b1100
+    assert long.search_codes(law, search, 2) == 0b1010
+    assert long.search_codes(law, search, 4) == 0b1000
