@@ -1,9 +1,9 @@
 Calibration of the extracted macro at 8 MHz with WINDOW 6, fcal's RTL in Icarus through d_cosim
 .include header.spice
-.include fixture_parts.spice
 .include run.spice
 .param code=8 target_next={target} target_change=1 trim_in_next={trim_in} trim_in_change=1
 .param div_load=20f
+.include fixture_parts.spice
 
 * the macro with fcal on its trim, DATA, PD and CAL_EN pins
 XDUT DATA PD TRIM3 TRIM2 TRIM1 TRIM0 CAL_EN IREF ANT LX DIV VDD 0 liaison
@@ -28,7 +28,7 @@ save v(vdd) v(trim3) v(trim2) v(trim1) v(trim0) v(cal_en) v(busy) v(done) v(erro
 run
 let half = 0.5 * v(vdd)
 let code = 8 * (v(trim3) gt half) + 4 * (v(trim2) gt half) + 2 * (v(trim1) gt half) + (v(trim0) gt half)
-let last = time[length(time) - 1]
+let last = time[length(time) - 1] - 1n
 meas tran code_end find code at=$&last
 meas tran busy_end find v(busy) at=$&last
 meas tran done_end find v(done) at=$&last
