@@ -27,6 +27,7 @@ CASES = ("low_reference", "high_reference", "illegal_window", "out_of_range", "r
 ABORT_LIMIT = 5e-9
 DIVISION = 8
 FIRST_TRIAL = 8
+# DIV against the law with REFCLK stopped; the warp at the 5 ns step is under 0.1 %
 DIV_TOLERANCE = 2e-3
 
 SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9,
