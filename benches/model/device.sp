@@ -22,7 +22,8 @@ VPULL VPU 0 {vpu_operating}
 VNB NB 0 {nb_operating}
 VKEY KEY 0 {vdd}
 RANT ANT 0 50
-XDUT DATA PD 0 0 0 0 IREF ANT LX VDD 0 VG NB VPU KEY S liaison_opened
+CDIV DIV 0 20f
+XDUT DATA PD 0 0 0 0 0 IREF ANT LX DIV VDD 0 VG NB VPU KEY S liaison_opened
 
 .control
 set wr_singlescale
