@@ -102,6 +102,16 @@ def expected_codes(carriers, search: Search) -> set[int]:
     return codes
 
 
+def centred_target(carriers, reference: float, window: int, near: float) -> int:
+    """TARGET at the carrier of the code nearest a frequency, so that only that code is right
+    and a wrong neighbour choice shows."""
+    carriers = np.asarray(carriers, dtype=float)
+    if carriers.shape != (model_bench.CODES,) or not np.isfinite(carriers).all():
+        raise BenchError("the law must give 16 finite carriers")
+    code = int(np.argmin(np.abs(carriers - near)))
+    return round(carriers[code] * 2 ** window / (DIVISION * reference))
+
+
 def span_periods(deck: str, name: str = "div_span") -> int:
     """DIV periods between the trigger and target edges of a span measure of the deck."""
     found = re.findall(rf"^meas tran {name} trig v\(div\) val=\S+ rise=(\d+)(?: td=\S+)? "
@@ -195,6 +205,7 @@ def judge(case: str, text: str, carriers, decks: dict[str, dict[str, float]], su
         checks.code(f"{case}: abort keeps the code", values, "code_abort",
                     {round(values.get("code_first", -1))})
         checks.level(f"{case}: BUSY low after the abort", values, "busy_abort", False, supply)
+        checks.need(f"{case}: second target away from a midpoint", len(codes) == 1)
         checks.need(f"{case}: second done", "done_second" in values)
         checks.code(f"{case}: second code", values, "code_second", codes)
         checks.level(f"{case}: no second error", values, "error_second", False, supply)
@@ -270,7 +281,17 @@ def main() -> int:
         # here it only gates DIV.
         model_bench.write_parameters(folder, corner_vdd, law.parameters())
 
-        decks = {case: deck_parameters((DECKS / f"{case}.sp").read_text()) for case in CASES}
+        # The second calibration aims at a code's own carrier near 400 MHz, so that the
+        # neighbour choice decides the result. A target near a midpoint accepts either code.
+        deck = folder / "high_reference.sp"
+        second = deck_parameters(deck.read_text())
+        target = centred_target(law.carriers, second["fref"], int(second["window"]), 400e6)
+        text, count = re.subn(r"\btarget_next=\S+", f"target_next={target}", deck.read_text())
+        if count != 1:
+            raise BenchError("high_reference.sp does not set target_next once")
+        deck.write_text(text)
+
+        decks = {case: deck_parameters((folder / f"{case}.sp").read_text()) for case in CASES}
         for case in CASES:
             try:
                 text, seconds = run_case(folder, case)

@@ -102,3 +102,12 @@ def test_stopped_div_is_held_to_the_law():
         figures = fcal_bench.judge("refclk_stop", text, LAW, decks, 1.8, checks)
         assert checks.failed == failed
         assert figures["refclk_stop_law_mhz"] == pytest.approx(LAW[8] / 1e6)
+
+
+def test_centred_target_sits_on_one_code():
+    # 8 MHz and WINDOW 6: one count is 1 MHz, and code 10 is 400 MHz
+    assert fcal_bench.centred_target(LAW, 8e6, 6, 401e6) == 400
+    assert fcal_bench.expected_codes(LAW, Search(8e6, 6, 400)) == {10}
+    assert fcal_bench.centred_target(LAW, 32768, 0, 420e6) == round(420e6 / (8 * 32768))
+    with pytest.raises(BenchError):
+        fcal_bench.centred_target(LAW[:15], 8e6, 6, 400e6)
