@@ -540,3 +540,13 @@ REFCLK-stop case at eight minutes a corner
    tt (``signoff sim signoff/liaison.toml fcal --corner tt``, commit 4417910). The deck counts
    10,000 DIV periods with the reference stopped and reads 387.28 MHz against 387.57 MHz from
    the law, the trapezoidal rule's warp at that step.
+
+fcal bench blind to a wrong neighbour at tt
+   With the planted fault ``tests/faults/fcal_neighbour_choice.patch`` applied to fcal's RTL,
+   the calibrations of the fcal bench at tt ended on code 0100b where 0101b is nearer, and the
+   bench still passed. Both of its targets, 405 MHz and 400 MHz, lay within one count of the
+   midpoint between two codes of the tt law after the merge of the tap (405.12 MHz between
+   0100b and 0101b, 399.47 MHz between 0101b and 0110b), and there either code is a right
+   answer. The second calibration of the high-reference case now aims at the carrier of the
+   code nearest 400 MHz, taken from the law at each corner, so only that code is right. With
+   the fault that calibration ends on 0100b against 0101b at tt.
