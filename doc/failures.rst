@@ -509,6 +509,48 @@ First halver marginal at ss, -40 C with low capacitors
    dividers' supply switch (4 um at 0.25 um, about 2 kohm at ss, -40 C) are the suspects. It is
    not repaired yet.
 
+Two rising edges from each bridge crossing
+   The first calibration bench never started a search. Its adc_bridge models had thresholds at
+   30% and 70% of the supply, so every edge of REFCLK passed through the bridge's unknown state,
+   and Icarus takes both 0 to x and x to 1 as rising edges, so each flop was clocked twice. The
+   bridges into fcal now have one threshold at half the supply, and fcal runs as in its RTL.
+
+Trim law scaled as a ratio
+   The first law took the small-signal resonance at LX at each code and scaled it by the ratio
+   of one transistor carrier to it. That ratio moves with the code (0.9195 at 0100b, 0.9238 at
+   1000b, 0.9328 at 1100b at tt), so a scale from 0100b left code 1000b 1.8 MHz low and one from
+   1100b 3.8 MHz high. The difference of 1/f^2 between the two, a fixed extra tank capacitance,
+   holds much better next to the compared code: from 0111b it puts 1000b within 0.04 MHz of the
+   transistors at tt (transistor runs at codes 0100b, 0111b, 1001b and 1100b on the extracted
+   macro of commit d1eba8f). The law is now shifted that way, from the run at 0111b, which
+   shares no bit with 1000b.
+
+REFCLK-stop case at eight minutes a corner
+   The first fcal bench took about 11 minutes of one core a corner, 503 s of it in the case
+   whose reference stops, because that case runs 5.4 ms until the DIV counter saturates. Over
+   its first 320 us it took 670,000 timepoints and rejected 209,000 of them (26 s of CPU at
+   tt). Three things held the step down. XSPICE lowers trtol from 7 to 1 in any circuit with an
+   A device, so the quadrature pair behind DIV, which then turned at carrier / 32, was held
+   below 3 ns by its truncation error. The 20 fF load on DIV, charged through the model's
+   1 ohm, cut the step at every edge. XSPICE also limits each Newton step of a code model's
+   analog input to 0.1 V, so every DIV edge at the adc_bridge cost about ten more iterations.
+   The pair now turns once every 16 DIV periods, the bridges' limit is lifted with the options
+   convabsstep and convstep, and the stop case steps at 5 ns with DIV unloaded: 66,000
+   timepoints with 25 rejected and 3.4 s over the same 320 us, and 62 s for the whole case at
+   tt (``signoff sim signoff/liaison.toml fcal --corner tt``, commit 4417910). The deck counts
+   10,000 DIV periods with the reference stopped and reads 387.28 MHz against 387.57 MHz from
+   the law, the trapezoidal rule's warp at that step.
+
+fcal bench blind to a wrong neighbour at tt
+   With the planted fault ``tests/faults/fcal_neighbour_choice.patch`` applied to fcal's RTL,
+   the calibrations of the fcal bench at tt ended on code 0100b where 0101b is nearer, and the
+   bench still passed. Both of its targets, 405 MHz and 400 MHz, lay within one count of the
+   midpoint between two codes of the tt law after the merge of the tap (405.12 MHz between
+   0100b and 0101b, 399.47 MHz between 0101b and 0110b), and there either code is a right
+   answer. The second calibration of the high-reference case now aims at the carrier of the
+   code nearest 400 MHz, taken from the law at each corner, so only that code is right. With
+   the fault that calibration ends on 0100b against 0101b at tt.
+
 First halver starved by the tap's short clock low phase
    The saved waveforms of the failing ss_cold_low_cap run show the tap's CLK high for 1.53 ns
    of each 2.14 ns carrier period, since TAP_GAIN swings from 0 to 1.23 V and stays below the
