@@ -108,10 +108,17 @@ pytest:
 	$(PYTHON) -m pytest -q tests
 
 # every configuration, then the open items, which signoff run does not print
+# The three run side by side, because the core's and the macro's checks fit in the idle cores of
+# the transmitter's planted faults; each prints its log when all are done.
 signoff:
-	@status=0; for config in $(SIGNED); do \
+	@mkdir -p build/signoff; status=0; pids=""; \
+	for config in $(SIGNED); do \
+	  signoff run $$config > build/signoff/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(SIGNED); do \
 	  echo "== signoff run $$config"; \
-	  signoff run $$config || status=1; \
+	  cat build/signoff/$$(basename $$config .toml).log; \
 	done; \
 	$(MAKE) --no-print-directory pending; \
 	exit $$status

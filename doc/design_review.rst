@@ -9,7 +9,7 @@ simulation and changed the tail, so it is listed in the same form. Cases C1 to C
 review of the first cut, which ran the schematic at the crossings of the specification's ranges.
 Cases T1 to T6 come from a review of the signed design, run on the extracted core the way an
 integrator would use it. Cases U1 to U6 come from a review of those margins on the
-extracted core.
+extracted core, and P1 to P4 from the review of the frequency calibration's plan.
 
 .. list-table::
    :header-rows: 1
@@ -287,3 +287,45 @@ extracted core.
        over 25 periods. The README records the CPU time of every bench of a whole run.
      - ``make bench-times`` on the clean-clone run recorded in the README, and the figures of
        every changed bench against the run before (codes equal, carrier within 0.33 MHz).
+   * - P1
+     - At 32.768 kHz with WINDOW 5 the target for 405 MHz is 49,438, which a 14-bit TARGET
+       wraps to 286. The count at 1000b wraps too, every bit is kept and the search ends at
+       1111b (371.9 MHz at tt). At 8 MHz with WINDOW 0 one count is 64 MHz of carrier, and the
+       search ends at 0100b or 0011b.
+     - serious
+     - TARGET and the DIV counter have 18 bits and the counter saturates, which holds the
+       largest count of the legal windows (about 242,000). The datasheet gives the legal pairs of
+       REFCLK and WINDOW, whose windows last from 8 us to 4 ms.
+     - ``fcal`` bench at every corner: a calibration against 32.768 kHz with WINDOW 0 and one
+       against 8 MHz with WINDOW 6, each ending at the law's nearest code, and the illegal pair
+       of 8 MHz with WINDOW 0, which ends with DONE and a code in range (row ``logic_function``).
+   * - P2
+     - With REFCLK gated off as PD_IN rises during a calibration, the abort never runs, and
+       the tap draws its on-current with PD high, some 60 times the power-down limit.
+     - serious
+     - The macro gates the tap and the prescaler with CAL_EN and SLEEP_B, so power-down never
+       depends on fcal. PD_IN and RESET_N clear CAL_EN, BUSY and the DATA force in fcal without
+       a clock edge, and a saturated DIV count ends a calibration whose reference has stopped,
+       with ERROR.
+     - ``powerdown`` bench, whose case with CAL_EN and PD high counts toward the row
+       ``powerdown_current``; ``fcal`` bench cases with PD_IN raised mid-count and with REFCLK
+       stopped mid-calibration.
+   * - P3
+     - A 50 fF tap capacitor into an inverter of 10 um of gate changes LX's load by about 9 fF
+       between on and off, 0.5 MHz of carrier, so the code found is not the nearest one near a
+       midpoint.
+     - minor
+     - The tap takes 15 fF from LX into a fixed 9 fF to VSS, and its input is biased through the
+       same resistor from a replica whether on or off, so LX sees nearly the same load in both
+       states.
+     - ``prescaler`` bench at every corner (row ``tap_pull``, at most 0.2 MHz), and the same
+       bench at the five crossings (``doc/failures.rst``).
+   * - P4
+     - An abort by PD_IN left a partial count in the DIV domain, which the next calibration
+       read as its first trial (40% of TARGET), so bit 3 was dropped at fast_hot and the search
+       ended out of band.
+     - minor
+     - The DIV-domain flops are held in reset while CAL_EN is low, and the counter restarts
+       at the opening edge of every window.
+     - ``fcal`` bench: a calibration aborted by PD_IN mid-count, then a calibration to a code's
+       own carrier, which must end at that code.

@@ -23,7 +23,8 @@ ROOT = Path(__file__).resolve().parent.parent
 DECKS = ROOT / "benches" / "fcal"
 RTL = ROOT / "rtl" / "fcal.sv"
 DECK_TIMEOUT = 900
-CASES = ("low_reference", "high_reference", "illegal_window", "out_of_range", "refclk_stop")
+# The high-reference case comes first, because it decides the neighbour choice in the shortest run.
+CASES = ("high_reference", "low_reference", "illegal_window", "out_of_range", "refclk_stop")
 ABORT_LIMIT = 5e-9
 DIVISION = 8
 FIRST_TRIAL = 8
@@ -301,6 +302,14 @@ def main() -> int:
                 continue
             figures[f"{case}_cpu_s"] = seconds
             figures.update(judge(case, text, law.carriers, decks, corner_vdd, checks))
+
+            # A failed check already fails the bench, so the longer cases are left out.
+            if checks.failed:
+                skipped = CASES[CASES.index(case) + 1:]
+                if skipped:
+                    print(f"fcal: not run after a failed check: {', '.join(skipped)}",
+                          file=sys.stderr)
+                break
     except (BenchError, MeasureError, WaveformError, OSError, ValueError, KeyError) as error:
         print(f"fcal: {error}", file=sys.stderr)
         return 1

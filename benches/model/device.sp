@@ -24,9 +24,10 @@ VKEY KEY 0 {vdd}
 RANT ANT 0 50
 CDIV DIV 0 20f
 
-* The tap's and prescaler's switched supplies and stages float while CAL_EN is low, and the sweep
-* then needed gmin stepping at every point. 10 Gohm on each node settles them, at under 0.2 nA a node.
-.options rshunt=1e10
+* The tap's and prescaler's switched supplies and stages float while CAL_EN is low, and under
+* the HSPICE-compatible mode the sweep then needed gmin stepping at every point. 10 Gohm on each
+* node (under 0.2 nA a node) and a stricter pivot choice settle them.
+.options rshunt=1e10 pivrel=1e-2
 XDUT DATA PD 0 0 0 0 0 IREF ANT LX DIV VDD 0 VG NB VPU KEY S liaison_opened
 
 .control

@@ -242,7 +242,7 @@ slow_cold, 68.5 ns at fast_hot and 109.2 ns at ss, 105 C, 1.6 V for an edge 50 n
 release, on the extracted core at the best code
 (`signoff sim crossings/crossings.toml wake --corner tt,slow_cold,fast_hot,ss_hot --at first_one=50e-9 --samples 0`,
 on commit 4049a1e). An edge 100 ns after the release rises within 35.2 ns there (`make crossings`). The best code differs by corner (0101b at tt, 0010b at slow_cold and 1001b at fast_hot on the extracted core, in the clean-clone run of .ci/run on commit 268ba82), so it is found once per part against a frequency
-reference.
+reference, on chip by fcal (see Frequency calibration) or by the SoC.
 
 ## Blocks
 
@@ -477,6 +477,48 @@ runs (see `liaison/README.md`), runs the model and the transistors on the same k
 prints `model.pout_error_db` for the row `model_agreement`. Our own row `model_power` holds the
 model's output power to the specification's -20 dBm, so that a circuit fault that weakens the
 carrier also shows in the model.
+
+## Frequency calibration
+
+The macro can find its own trim code against a reference clock. A 15 fF MIM taps LX into two
+NMOS common-source stages and a clock inverter (`cells/tap.spice`), and three true single-phase
+divide-by-2 stages bring out its eighth as DIV, 42.5 to 62.5 MHz for a carrier of 340 to
+500 MHz (`cells/prescaler.spice`). Both run only while CAL_EN is high and SLEEP low, on supplies that
+PMOS switches cut otherwise, so they draw no static current off and the macro's power-down never
+depends on the logic outside. The two blocks are drawn left of the match by `layout/tap.tcl`
+and `layout/prescaler.tcl`, and CAL_EN and DIV reach the bottom edge up the macro's left side.
+
+The controller `fcal` (`rtl/fcal.sv`) is synthesisable SystemVerilog that the SoC places as its
+own block. On a rising CAL it forces DATA high, sets CAL_EN and tries the trim bits from 3 down
+to 0. Each trial lets the bank settle for one window of 2^WINDOW REFCLK periods, counts DIV over
+the next one and keeps the bit while the count is above TARGET. A last count at the neighbouring
+code picks the nearer of the two codes around the target. The DIV side is an 18-bit saturating
+counter held in reset while CAL_EN is low, and its gate is synchronised into DIV's domain. PD_IN
+and RESET_N clear CAL_EN, BUSY and the DATA force without a clock edge, and a saturated count ends a
+calibration whose reference has stopped, with ERROR. The datasheet gives the ports, the sequence,
+TARGET's formula and the legal pairs of REFCLK and WINDOW.
+
+`flow/config.mk` and `flow/fcal.sdc` take fcal through the stock OpenROAD flow on sky130hd with
+the slow and fast Liberty corners (`make fcal-flow`, or the bench `fcal_flow`), and
+`flow/sta.tcl` then reads the routed netlist with its extracted parasitics in OpenSTA, one
+corner at a time, with a 5% derate. DIV is constrained at 80 MHz and REFCLK at 8 MHz, in
+asynchronous clock groups. The routed GDS and LEF are written under `build/fcal_flow/` and are
+not committed. @@FLOWFIGURES@@
+
+Three benches check the calibration. `prescaler` runs the extracted macro at codes 0000b and
+1111b with CAL_EN low and then high, and prints DIV's count against the carrier's cycles over
+8, the tap's pull on the carrier and the current of the tap and prescaler. `fcal_reset` runs
+fcal's RTL in Icarus with REFCLK running and DIV still, and counts the outputs that are x or z
+after reset. `fcal` runs fcal's RTL in Icarus through ngspice's d_cosim around the envelope
+model, whose trim inputs and DIV output follow a law of carrier against code taken at the
+corner from AC runs of the extracted macro at every code, shifted by one transient at 0111b.
+It checks the final code against the law's nearest code at 32.768 kHz with WINDOW 0 and at
+8 MHz with WINDOW 6, the illegal pair of 8 MHz with WINDOW 0, an abort by PD_IN and the
+calibration after it, a stopped REFCLK, a target beyond the trim range, and TRIM and DATA passing
+through, and prints the number of failed checks for the row `logic_function`. The model's
+envelope runs on its default parameters in that bench, because it only gates DIV there.
+`make calibrate` runs the first two decisions of a calibration on the extracted macro with
+fcal's RTL, outside CI. @@CALIBRATE@@
 
 ## Documents
 
