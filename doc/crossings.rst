@@ -109,6 +109,17 @@ ss_cold_low_cap, where the VPU replica runs short of headroom and VPU creeps to 
 it is a shown figure, and the carrier is on and in band within 175 ns at every crossing. The
 trim window without the MIM overlap is in the ``trim_no_overlap`` table below.
 
+The calibration's tap and prescaler were added to the macro after that run, so the whole run
+was not repeated. Their own bench, ``prescaler``, was run at the five crossings on the macro
+with both drawn (``signoff sim crossings/crossings.toml prescaler --corner ss_cold_low_cap``
+on commit 378354b, and the other four crossings with ``-j 2`` on commit 444ceb1, which has the
+same circuit and layout). DIV's count was exact at every crossing, at codes 0000b and 1111b,
+the tap's pull was at most 0.028 MHz (ss_cold_low_cap) against our own 0.2 MHz, and the
+current of the tap and prescaler at most 0.087 mA at ss_cold_low_cap and 0.155 mA over the
+other four, against 0.3 mA. The
+first run at ss_cold_low_cap, before the first divide-by-2 stage was widened, miscounted at
+0000b (``doc/failures.rst``).
+
 The schematic was not run again with the 45.6 nH coil or the drawn macro. Its table below is
 from the 44 nH coil, where every row that was run held except the trim window at
 ff_hot_low_supply, ff_cold and ss_cold_low_cap (best code 1111b), because the schematic carries

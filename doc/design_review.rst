@@ -308,8 +308,9 @@ extracted core, and P1 to P4 from the review of the frequency calibration's plan
        a clock edge, and a saturated DIV count ends a calibration whose reference has stopped,
        with ERROR.
      - ``powerdown`` bench, whose case with CAL_EN and PD high counts toward the row
-       ``powerdown_current``; ``fcal`` bench cases with PD_IN raised mid-count and with REFCLK
-       stopped mid-calibration.
+       ``powerdown_current`` (0.284 uA at fast_hot in ``make test`` on commit 6f6c044); ``fcal``
+       bench cases with PD_IN raised mid-count (CAL_EN fell 2.35 ns after PD_IN at tt) and with
+       REFCLK stopped mid-calibration.
    * - P3
      - A 50 fF tap capacitor into an inverter of 10 um of gate changes LX's load by about 9 fF
        between on and off, 0.5 MHz of carrier, so the code found is not the nearest one near a
@@ -318,8 +319,9 @@ extracted core, and P1 to P4 from the review of the frequency calibration's plan
      - The tap takes 15 fF from LX into a fixed 9 fF to VSS, and its input is biased through the
        same resistor from a replica whether on or off, so LX sees nearly the same load in both
        states.
-     - ``prescaler`` bench at every corner (row ``tap_pull``, at most 0.2 MHz), and the same
-       bench at the five crossings (``doc/failures.rst``).
+     - ``prescaler`` bench at every corner (row ``tap_pull``, at most 0.2 MHz; at most
+       0.020 MHz in ``make test`` on commit 6f6c044), and the same bench at the five crossings
+       (``doc/crossings.rst``).
    * - P4
      - An abort by PD_IN left a partial count in the DIV domain, which the next calibration
        read as its first trial (40% of TARGET), so bit 3 was dropped at fast_hot and the search

@@ -593,3 +593,10 @@ Device sweep of the model bench slowed by the calibration blocks
    with it, and the whole sweep in 160 s, on a copy of the tt run folder of commit 824460e. A
    shunt of 1e9 and 1e11 ohm took 26 and 19 s on the short sweep. The transient benches start
    from one operating point and do not show it.
+
+   The shunt alone still left gmin stepping at every point at slow_cold, so the sweep also takes
+   a stricter pivot choice (``pivrel=1e-2``): on a copy of that run folder the whole sweep then ran
+   in 128 s with no gmin stepping, and its drain current matched a copy of the macro without the
+   tap and prescaler within 1 pA. In ``make test`` on commit 6f6c044 the sweep ran without gmin
+   stepping at the three corners, but in the copy of the planted fault tail_feed_fingers at
+   slow_cold it stepped at every point again and took about 10 minutes. That part is not solved.

@@ -40,51 +40,14 @@ proc bias_column {net x y0 y1} {
     bias_land $net $x $y1
 }
 
-# Kit transistor with its own guard ring, gate contacts on one side only, so that the source
-# and drain strips can run out of the other side. Geometry is the generator's, relative to
-# the placement point.
+# Guarded kit transistor of the shared shapes, with a multi-finger device's gate contacts joined
 proc bias_mos {name kind w l nf x y side} {
-    global bias_dev
-    set device [dict get {n sky130_fd_pr__nfet_01v8 p sky130_fd_pr__pfet_01v8
-        lvt sky130_fd_pr__nfet_01v8_lvt} $kind]
-    # the generator takes the width of one finger, the schematic the total
-    set finger [expr {double($w) / $nf}]
-    set params [dict create w $finger l $l nf $nf guard 1]
-    if {$side eq "top"} {
-        dict set params botc 0
-    } else {
-        dict set params topc 0
-    }
-    box values ${x}um ${y}um ${x}um ${y}um
-    magic::gencell_create $device sky130 $params
-
-    set pitch [expr {$l + 0.29}]
-    set pmos [expr {$kind eq "p"}]
-    if {$side eq "top"} {
-        set diff_low [expr {$y + 0.475}]
-        set diff_high [expr {$diff_low + $finger}]
-        set pad_low [expr {$diff_high + ($pmos ? 0.205 : 0.16)}]
-        set ring_top [expr {$diff_high + ($pmos ? 0.92 : 0.87)}]
-    } else {
-        set diff_low [expr {$y + ($pmos ? 0.835 : 0.785)}]
-        set diff_high [expr {$diff_low + $finger}]
-        set pad_low [expr {$y + ($pmos ? 0.40 : 0.395)}]
-        set ring_top [expr {$diff_high + 0.56}]
-    }
-    set diff_right [expr {$x + 0.425 + $nf * $pitch + 0.29}]
-    set strips {}
-    for {set k 0} {$k <= $nf} {incr k} {
-        lappend strips [expr {$x + 0.57 + $k * $pitch}]
-    }
-    set gates {}
-    for {set k 0} {$k < $nf} {incr k} {
-        lappend gates [expr {$x + 0.715 + $l / 2.0 + $k * $pitch}]
-    }
-    set pad_width [expr {max(0.29, $l - 0.04)}]
-    set bias_dev($name) [dict create left [expr {$x - 0.265}] side $side strips $strips gates $gates \
-        diff_low $diff_low diff_high $diff_high pad_low $pad_low pad_width $pad_width \
-        ring [list [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$diff_right + 0.51}] $ring_top] \
-        right [expr {$diff_right + 0.69}]]
+    global bias_dev shape_dev
+    shape_guarded_mos $name $kind $w $l $nf $x $y $side
+    set bias_dev($name) $shape_dev($name)
+    set gates [dict get $bias_dev($name) gates]
+    set pad_low [dict get $bias_dev($name) pad_low]
+    set pad_width [dict get $bias_dev($name) pad_width]
 
     # gate contacts of a multi-finger device joined
     if {$nf > 1} {

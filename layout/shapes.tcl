@@ -120,7 +120,8 @@ proc shape_riser {net x heights} {
 # side bottom is the reverse.
 proc shape_guarded_mos {name kind w l nf x y side} {
     global shape_dev
-    set device [dict get {n sky130_fd_pr__nfet_01v8 p sky130_fd_pr__pfet_01v8} $kind]
+    set device [dict get {n sky130_fd_pr__nfet_01v8 p sky130_fd_pr__pfet_01v8
+        lvt sky130_fd_pr__nfet_01v8_lvt} $kind]
     set finger [expr {double($w) / $nf}]
     set params [dict create w $finger l $l nf $nf guard 1]
     if {$side eq "top"} {
