@@ -305,12 +305,12 @@ extracted core, and P1 to P4 from the review of the frequency calibration's plan
      - serious
      - The macro gates the tap and the prescaler with CAL_EN and SLEEP_B, so power-down never
        depends on fcal. PD_IN and RESET_N clear CAL_EN, BUSY and the DATA force in fcal without
-       a clock edge, and a saturated DIV count ends a calibration whose reference has stopped,
-       with ERROR.
+       a clock edge, and a saturated DIV count ends a calibration whose reference has stopped
+       during a count window, with ERROR.
      - ``powerdown`` bench, whose case with CAL_EN and PD high counts toward the row
        ``powerdown_current`` (0.284 uA at fast_hot in ``make test`` on commit 6f6c044); ``fcal``
        bench cases with PD_IN raised mid-count (CAL_EN fell 2.35 ns after PD_IN at tt) and with
-       REFCLK stopped mid-calibration.
+       REFCLK stopped in the first count window.
    * - P3
      - A 50 fF tap capacitor into an inverter of 10 um of gate changes LX's load by about 9 fF
        between on and off, 0.5 MHz of carrier, so the code found is not the nearest one near a
@@ -331,3 +331,9 @@ extracted core, and P1 to P4 from the review of the frequency calibration's plan
        at the opening edge of every window.
      - ``fcal`` bench: a calibration aborted by PD_IN mid-count, then a calibration to a code's
        own carrier, which must end at that code.
+   * - D1
+     - Documents overclaimed: REFCLK stopped between count windows hangs a calibration;
+       first-one rise, release drift and wake-up hold under narrower conditions.
+     - moderate
+     - The logic stays; datasheet, README and fcal's header state the conditions.
+     - No bench or run.

@@ -528,8 +528,8 @@ def characteristics(values, specs, model, power, runs: Runs, verdict: str) -> st
         ("Bit errors", "5 Mb/s, 16 bits", "function", signed, "", 0),
         ("Bit errors at 10 Mb/s", "16 bits", "rate_10mbps_corners", signed, "", 0),
         ("Bit errors at 20 Mb/s", "16 bits", "rate_20mbps", signed, "", 0),
-        ("Wake-up", "PD release to 90 % envelope in band, data at one", "wake_up", signed,
-         "ns", 1),
+        ("Wake-up", "PD released 280 ns after a 20 ns supply ramp, data at one", "wake_up",
+         signed, "ns", 1),
         ("Wake-up, settled power-down", "first one 100 ns after the release",
          "wake_up_settled", signed, "ns", 1),
         ("Rise of the first one", "data low at the release, one 100 ns later",
@@ -731,7 +731,7 @@ MARGIN_ROWS = [
      "ns", 0),
     ("Trim change with the carrier on, ss hot", "ss, 1.6 V, 105 C, high passives",
      "settle_trim_ss_hot", "ns", 0),
-    ("Carrier drift after a release", "from a settled power-down, 400 ns against 3 us",
+    ("Carrier drift after a release", "from a settled power-down, 400 ns against 3 us, code 1000b",
      "settle_release_drift", "MHz", 3),
     ("Carrier drift after a release, ss hot", "ss, 1.6 V, 105 C, high passives",
      "settle_release_drift_ss_hot", "MHz", 3),
@@ -837,7 +837,8 @@ def results_block(values, core_values, specs, model, runs: Runs) -> str:
     add("Envelope fall, 5 Mb/s (ns)", "envelope_fall", 1)
     add("Bit errors, 16-bit pattern at 5 Mb/s, typical alone", "function_typical", 0)
     add("Bit errors, 16-bit pattern at 5 Mb/s", "function", 0)
-    add("Wake-up, PD release to 90% envelope in band (ns)", "wake_up", 1)
+    add("Wake-up to 90% envelope in band, PD released 280 ns after a 20 ns supply ramp, "
+        "data at one (ns)", "wake_up", 1)
     add("Power-down current, codes 0000b and 1111b, worse one (uA)", "powerdown_current", 2)
     add("Active current, data at one (mA)", "active_current", 3)
     add("First one 100 ns after a wake-up with data low, rise (ns)", "wake_first_rise", 1)

@@ -6,7 +6,7 @@
 // keeps the bit while the count is above TARGET. A last count at the neighbouring code picks the
 // nearer of the two, DONE rises and TRIM holds the code. PD_IN and RESET_N clear CAL_EN, BUSY and the
 // DATA force at once, with a synchronous release, and so does a saturated DIV counter, which is how a
-// calibration ends whose reference has stopped.
+// calibration ends whose reference has stopped during a count window.
 
 `timescale 1ns / 1ps
 
